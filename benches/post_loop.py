@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""Loop-gain figures of the closed loop, from $SIGNOFF_DIR/loop.raw.
+
+Reads an AC (complex) plot with the vectors
+
+    frequency   Hz
+    tdm         differential loop gain, a return ratio (positive real at DC)
+    hcm         H = v(sense)/v(vcm) of the common-mode loop
+    ycm_vcm     output common mode, vcm driven, sense held at AC ground
+    ycm_both    output common mode, vcm and sense driven by one unit signal
+
+(each may also be written as ``v(name)``; all are required) and prints
+
+    dm_ugb_mhz  crossover of |tdm| through 1, MHz
+    dm_pm_deg   phase margin of tdm, degrees (tdm must be positive real at DC)
+    cm_dc_gain  Re T_cm at the lowest frequency, with its sign
+    cm_ugb_mhz  crossover of |T_cm| through 1, MHz
+    cm_pm_deg   phase margin of T_cm, degrees
+
+one a line as ``name = number``. The common-mode amplifier's pair has a
+small common-mode gain: with k = ycm_both / ycm_vcm, the return ratio of
+the common-mode loop is
+
+    T_cm = H (1 - k) / (1 - H (1 - k))
+
+When the rest of the common-mode loop is unstable at DC, T_cm is negative
+real there (cm_dc_gain < 0) and the margin is taken from the principal
+value of arg T_cm at the crossover (measure.phase_margin with
+rest_unstable=True); otherwise by the rule of the differential loop.
+
+Exits 1, after printing what it could, with a message on stderr if the file
+or a vector is missing, the frequencies are not positive and increasing, or
+a crossing is not found.
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
+
+import numpy as np  # noqa: E402
+
+from kudzu import measure  # noqa: E402
+from kudzu.raw import find_plot, read_raw  # noqa: E402
+
+RAW_NAME = "loop.raw"
+VECTORS = ["frequency", "tdm", "hcm", "ycm_vcm", "ycm_both"]
+
+
+def check_frequency(freq: np.ndarray, path: str) -> None:
+    """Raises ValueError unless the frequencies are real, finite, positive and increasing."""
+    if np.iscomplexobj(freq):
+        raise ValueError(f"{path}: the frequencies are not real")
+    if freq.size < 2:
+        raise ValueError(f"{path}: fewer than two frequencies")
+    if not np.all(np.isfinite(freq)):
+        raise ValueError(f"{path}: the frequencies hold NaN or infinite values")
+    if freq[0] <= 0.0 or np.any(np.diff(freq) <= 0.0):
+        raise ValueError(f"{path}: the frequencies are not positive and increasing")
+
+
+def main() -> int:
+    errors: list[str] = []
+
+    def report(name: str, value: float) -> None:
+        if not np.isfinite(value):
+            errors.append(f"{name} is not a finite number ({value})")
+            return
+        print(f"{name} = {value:.6g}", flush=True)
+
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        print("post_loop: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    path = os.path.join(run_dir, RAW_NAME)
+    try:
+        plot = find_plot(read_raw(path, all_plots=True), VECTORS)
+        if not plot.is_complex:
+            raise ValueError(f"{path}: plot '{plot.plotname}' is not complex (not an AC plot)")
+        freq = plot["frequency"]
+        check_frequency(freq, path)
+        tdm = plot.find("tdm")
+        hcm = plot.find("hcm")
+        ycm_vcm = plot.find("ycm_vcm")
+        ycm_both = plot.find("ycm_both")
+    except ValueError as exc:
+        print(f"post_loop: {exc}", file=sys.stderr)
+        return 1
+
+    try:
+        ugb, pm = measure.phase_margin(freq, tdm)
+        report("dm_ugb_mhz", ugb / 1e6)
+        report("dm_pm_deg", pm)
+    except ValueError as exc:
+        errors.append(f"differential loop: {exc}")
+
+    try:
+        k = measure.cm_gain_ratio(ycm_vcm, ycm_both)
+        t_cm = measure.cm_loop_gain(hcm, k)
+        dc_gain = float(t_cm[0].real)
+        report("cm_dc_gain", dc_gain)
+        ugb, pm = measure.phase_margin(freq, t_cm, rest_unstable=dc_gain < 0.0)
+        report("cm_ugb_mhz", ugb / 1e6)
+        report("cm_pm_deg", pm)
+    except ValueError as exc:
+        errors.append(f"common-mode loop: {exc}")
+
+    for message in errors:
+        print(f"post_loop: {message}", file=sys.stderr)
+    return 1 if errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+* ota top level
+.include ota_bias.spice
+.include ota_input.spice
+.include ota_output.spice
+.include ota_cmsense.spice
+.include ota_cmfb.spice
+.include ota_replica.spice
+.include ota_clamp.spice
+
+.subckt ota inp inn outp outn vcm ibias en vdd vss
+
+* bias
+xbias ibias en vbn vbp vbc iclamp vdd vss ota_bias
+
+* signal path
+xinput inp inn o1p o1n vbp vbn vcmfb vboost vdd vss ota_input
+xoutp o1p outp vbp vbc vboost vdd vss ota_output
+xoutn o1n outn vbp vbc vboost vdd vss ota_output
+
+* common-mode loop
+xsense outp outn sense vss ota_cmsense
+xcmfb sense vcm vcmfb vbn vbp vdd vss ota_cmfb
+
+* adaptive bias
+xreplica inp inn adapt_in vbp vbn vdd vss ota_replica
+xclamp adapt_in vboost iclamp vbp vbn vdd vss ota_clamp
+
+* estimated wire loads
+xwinp inp vss cparasitic c=30f
+xwinn inn vss cparasitic c=30f
+xwo1p o1p vss cparasitic c=20f
+xwo1n o1n vss cparasitic c=20f
+xwsense sense vss cparasitic c=10f
+xwadapt adapt_in vss cparasitic c=20f
+xwboost vboost vss cparasitic c=20f
+.ends ota

@@ -1,0 +1,117 @@
+Design notes
+============
+
+Each entry records a failure met while the OTA was designed, its cause and the
+fix. Figures come from schematic runs of the bench named in the entry, made with
+the kit's corner libraries and the estimated wire loads of ``cells/ota.spice``.
+The adaptive bias was a stand-in (boost line held near threshold) in the runs
+of the first six entries, because the replica and the clamp were designed in
+parallel.
+
+Closed-loop gain of -1.07 dB at ff_hot
+--------------------------------------
+
+Run: ``function`` at ff_hot, first cut. The output cascode bias came from a
+weak-inversion diode under a cascode replica, so the drain of the common-source
+device sat at a threshold-like 0.16 V at ff_hot while its saturation voltage
+was 0.27 V. The common-source device was in triode, the output stage lost its
+gain and the loop gain at 1 MHz fell to about 1.
+
+Fix: the common-source device was widened to 20/1 and the cascode to 20/0.5,
+and ``vbc`` is now made by a wide-swing cascode bias, a diode over a device of
+the common-source current density whose gate is also ``vbc``. The drain then
+tracks the saturation voltage, with 0.01 to 0.05 V of margin at every corner
+(operating-point run of the closed loop).
+
+Loop crossover of 13.7 MHz at ss_hot
+------------------------------------
+
+Run: ``loop`` at ss_hot, first cut. The weak-inversion pair loses gm as the
+temperature rises, and 12.5 uA a side gave 13.7 MHz against the 15 MHz row.
+
+Fix: the tail was raised from 25 uA to 30 uA (15 uA a side). The crossover at
+ss_hot is now 22 MHz.
+
+Phase margin of 53.4 deg at ff_hot
+----------------------------------
+
+Run: ``loop`` at ff_hot with a 3.6 kOhm nulling resistor. The zero of Cc and
+Rz sat above the second pole.
+
+Fix: Rz was raised to 24 squares of rppd (6.2 kOhm typical), which puts the
+left-half-plane zero near the second pole. The differential margin is 67.7 deg
+or more at every corner.
+
+DC gain of 60.5 dB at ff_hot
+----------------------------
+
+Run: ``openloop`` at ff_hot. The output PMOS current source (40/1) and the
+triode common-source device limited the second stage to 32 dB.
+
+Fix: the current source became 80/2, and the cascode bias fix above keeps the
+common-source device saturated. The second stage now gives 40 dB at ff_hot and
+the total is 69 dB.
+
+Sense resistors of 1.06 MOhm at ff_hot
+--------------------------------------
+
+Run: ``loop`` at ff_hot, which prints ``rsense_mohm``. 1000 squares of rhigh
+measured 1.06 MOhm at bcs and 85 C.
+
+Fix: each resistor is now 1120 squares (0.5 um by 560 um), 1.19 MOhm at ff_hot.
+
+Common-mode loads in strong inversion at ff_hot
+-----------------------------------------------
+
+Run: operating point of the closed loop at ff_hot. The 2/4 loads on ``vcmfb``
+needed 0.39 V of drain voltage while the first-stage outputs sat at 0.35 V.
+
+Fix: the loads became 4/2 (the same 8 um2 of gate for matching) with a 3.6/2
+diode in the CMFB, which leaves 0.12 V of margin at ff_hot.
+
+Common-mode loop gain read from vcm came out negative at DC
+-----------------------------------------------------------
+
+Run: ``loop`` at every corner, first cut. H = v(sense)/v(vcm) measured 1.04 to
+1.06 at 1 kHz, so H/(1 - H) was about -20 and the post script refused it. Two
+causes were found. The CMFB pair had a single-ended output (one drain copied
+into the ``vcmfb`` diode), so a change of its tail current moved the output as
+if it were a signal, and the pair's common-mode gain times the very high DC
+gain of the loop exceeded 1. Separately, the application's own network closes a
+positive common-mode loop: the outputs set the input common mode, the input
+pair's tail current follows it through the tail's output conductance, and the
+first-stage outputs, which see only a few uS, amplify that by about 2 before
+the output stage. A Tian probe in the ``vcmfb`` line of a scratch copy of the
+schematic confirmed a negative return ratio at DC (-127 to -206) for a loop
+that settles well in every transient.
+
+Fix: the CMFB amplifier now takes the difference of its two drain currents
+(PMOS mirror load, the vcm side copied onto the sense side) on top of a standing
+10 uA, which cancels its tail current and widens the range to 43 uA. The
+``loop`` bench holds ``sense`` at AC through a large capacitor in two more runs
+to measure the pair's remaining common-mode gain k, and the post script uses
+T = H (1 - k) / (1 - H (1 - k)). Because the positive loop through the network
+is still above 1, T stays negative real at DC (one open-loop pole in the right
+half-plane, encircled once), and the margin is read from the principal phase
+at the crossover. ``cm_dc_gain`` is printed so that this stays visible. A
+cascoded input tail, or a common-mode conductance at the first-stage outputs,
+would bring that loop below 1, and is left for the next revision.
+
+Boosted OTA latched with its outputs at a rail
+----------------------------------------------
+
+Run: ``clamp`` (whole OTA with 10 uA pulled from ``adapt_in``) and ``settle``
+at ff_hot. With 7.5 load-sink units a side against a 1:5 tail boost, the tail
+boost ran out of headroom at ss_cold (the pair source sits 0.13 to 0.2 V below
+vdd), the sinks won, the first-stage outputs fell to 0.03 V and both outputs
+went to vdd. At ff_hot the opposite happened: the surplus of the tail boost
+exceeded the CMFB range, the output common mode fell to 0.35 V, the output stage
+lost its gain, the input error kept the replica steering, and ``settle`` found
+this state as its operating point.
+
+Fix: the tail boost is now 1:3 from a 2-unit PMOS diode, the sinks are 3 units
+a side (two thirds of half the tail boost), and the CMFB tail is 33 uA, so the
+surplus at ff and the deficit at ss_cold both stay inside the CMFB range. With
+the boost held on, the output common mode stays at 0.51 to 0.56 V at every
+corner (``clamp`` runs, whole OTA), and ``settle`` follows both steps at every
+corner. The price is a smaller tail boost, so the slew ratio falls.

@@ -1,0 +1,599 @@
+"""Measurements on simulated waveforms: loop gain, slew rate, settling.
+
+Every function checks its inputs and raises ``ValueError`` (more precisely
+:class:`MeasureError` when the waveform cannot give the figure) on NaN or
+infinite values, empty arrays, arrays of different lengths, and waveforms
+that do not hold the event being measured. A figure that cannot be decided
+is never returned as zero.
+
+Conventions:
+
+- ``T`` is a return ratio: positive real at DC for a negative feedback loop,
+  so the phase margin is ``180 deg + arg T`` at the crossover. A loop whose
+  rest is itself unstable at DC (one right-half-plane open-loop pole) has
+  ``T`` negative real at DC; :func:`phase_margin` then takes ``arg T`` as a
+  principal value (``rest_unstable=True``).
+- Times in seconds, frequencies in hertz, phases in degrees.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+__all__ = [
+    "MeasureError",
+    "crossover",
+    "phase_margin",
+    "cm_gain_ratio",
+    "cm_loop_gain",
+    "slew_rate",
+    "settling_time",
+    "Step",
+    "steps",
+    "find_steps",
+    "step_windows",
+    "window_mean",
+    "tail_mean",
+]
+
+#: Part of the step over which slew_rate takes each slope.
+SLEW_FRACTION = 0.05
+#: Part of the step that the output must reach for slew_rate to be decided.
+SLEW_REACH = 0.95
+#: Part of the window that the output must stay settled at its end.
+SETTLED_TAIL = 0.10
+
+
+class MeasureError(ValueError):
+    """A waveform does not hold what the measurement needs."""
+
+
+# ---------------------------------------------------------------- checks
+
+
+def _real(values, name: str) -> np.ndarray:
+    array = np.asarray(values)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, not of shape {array.shape}")
+    if array.size == 0:
+        raise ValueError(f"{name} is empty")
+    if np.iscomplexobj(array):
+        raise ValueError(f"{name} must be real")
+    try:
+        array = array.astype(float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not numeric") from None
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _complex(values, name: str) -> np.ndarray:
+    array = np.asarray(values)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, not of shape {array.shape}")
+    if array.size == 0:
+        raise ValueError(f"{name} is empty")
+    try:
+        array = array.astype(complex)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not numeric") from None
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _scalar(value, name: str) -> float:
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, not {value!r}") from None
+    if not np.isfinite(number):
+        raise ValueError(f"{name} must be finite, not {number}")
+    return number
+
+
+def _same_length(a: np.ndarray, b: np.ndarray, names: str) -> None:
+    if a.size != b.size:
+        raise ValueError(f"{names} have different lengths ({a.size} and {b.size})")
+
+
+def _frequency_and_gain(freq, loop_gain):
+    f = _real(freq, "freq")
+    t = _complex(loop_gain, "loop_gain")
+    _same_length(f, t, "freq and loop_gain")
+    if f.size < 2:
+        raise ValueError("freq needs at least two points")
+    if np.any(f <= 0):
+        raise ValueError("freq must be positive")
+    if np.any(np.diff(f) <= 0):
+        raise ValueError("freq must increase strictly")
+    return f, t
+
+
+def _time_and_wave(time, v, name: str = "v"):
+    t = _real(time, "time")
+    w = _real(v, name)
+    _same_length(t, w, f"time and {name}")
+    if t.size < 2:
+        raise ValueError("time needs at least two points")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time must not decrease")
+    if t[-1] <= t[0]:
+        raise ValueError("time spans no interval")
+    return t, w
+
+
+def _window(t: np.ndarray, w: np.ndarray, start: float, end: float):
+    """Samples of w on [start, end], with values interpolated at both ends."""
+    if not t[0] <= start < end <= t[-1]:
+        raise ValueError(
+            f"the window [{start:.6g}, {end:.6g}] s is not inside the record "
+            f"[{t[0]:.6g}, {t[-1]:.6g}] s"
+        )
+    inner = (t > start) & (t < end)
+    tw = np.concatenate(([start], t[inner], [end]))
+    ww = np.concatenate(([np.interp(start, t, w)], w[inner], [np.interp(end, t, w)]))
+    return tw, ww
+
+
+# ------------------------------------------------------------ loop gain
+
+
+def _first_fall_through_one(f: np.ndarray, t: np.ndarray) -> int:
+    magnitude = np.abs(t)
+    above = magnitude >= 1.0
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    if falls.size == 0:
+        if np.all(above):
+            detail = f"|T| stays at or above 1 up to {f[-1]:.6g} Hz"
+        elif not np.any(above):
+            detail = "|T| is below 1 at every frequency"
+        else:
+            detail = "|T| only rises through 1"
+        raise MeasureError(f"|T| never falls through 1: {detail}")
+    i = int(falls[0])
+    if magnitude[i + 1] == 0.0:
+        raise MeasureError(f"|T| is exactly zero at {f[i + 1]:.6g} Hz")
+    return i
+
+
+def _log_fraction(f: np.ndarray, t: np.ndarray, i: int) -> float:
+    """Where, between points i and i+1, log|T| reaches 0 (0 at i, 1 at i+1)."""
+    y0 = np.log(np.abs(t[i]))
+    y1 = np.log(np.abs(t[i + 1]))
+    return float(y0 / (y0 - y1))
+
+
+def crossover(freq, loop_gain) -> float:
+    """Crossover frequency f_c of a loop gain T(f), in hertz.
+
+    f_c is the first frequency at which |T| falls through 1:
+    the first pair of points with |T(f_i)| >= 1 > |T(f_i+1)|, between which
+
+        log f_c = log f_i + (log f_i+1 - log f_i) * log|T_i| / (log|T_i| - log|T_i+1|)
+
+    (straight-line interpolation of log|T| against log f).
+    Raises MeasureError if |T| never falls through 1.
+    """
+    f, t = _frequency_and_gain(freq, loop_gain)
+    i = _first_fall_through_one(f, t)
+    x = _log_fraction(f, t, i)
+    return float(np.exp(np.log(f[i]) + x * (np.log(f[i + 1]) - np.log(f[i]))))
+
+
+def _principal_degrees(angle: float) -> float:
+    """An angle in degrees brought into (-180, 180]."""
+    return float(180.0 - (180.0 - angle) % 360.0)
+
+
+def phase_margin(freq, loop_gain, rest_unstable=False) -> tuple[float, float]:
+    """Crossover frequency and phase margin of a return ratio T(f).
+
+        PM = 180 deg + arg T(f_c)
+
+    where f_c = crossover(freq, loop_gain).
+
+    Default (``rest_unstable=False``): arg T is unwrapped from the lowest
+    frequency up, then interpolated linearly in log f at f_c. T must be a
+    return ratio of a negative feedback loop, positive real at DC: a
+    lowest-frequency point with Re T <= 0 (phase beyond +-90 deg) means the
+    loop gain has the wrong sign or the sweep starts too high, and raises
+    MeasureError.
+
+    ``rest_unstable=True``: the rest of the loop is unstable at DC, so T
+    is negative real there and the loop has one right-half-plane open-loop
+    pole; the closed loop is stable when the Nyquist plot of T encircles -1
+    once counter-clockwise. arg T is then the principal value, in
+    (-180, 180] deg: the phases of the two points around the crossover are
+    unwrapped against each other only, interpolated linearly in log f at
+    f_c, and PM = 180 deg + arg T(f_c) is brought into (-180, 180] deg.
+    Applied to a loop with a stable rest (T(0) > 0), this rule would give
+    the same margin as the default one; but Re T >= 0 at the lowest
+    frequency raises MeasureError here, since the rest is then not unstable
+    as claimed. A sign error (-T in place of T) gives PM = arg T(f_c) of the
+    true loop, which is negative for any real loop.
+
+    Returns (f_c in Hz, PM in degrees).
+    """
+    if not isinstance(rest_unstable, (bool, np.bool_)):
+        raise TypeError(f"rest_unstable must be True or False, not {rest_unstable!r}")
+    f, t = _frequency_and_gain(freq, loop_gain)
+    if rest_unstable and t[0].real >= 0.0:
+        raise MeasureError(
+            f"T is not negative real at the lowest frequency ({f[0]:.6g} Hz, "
+            f"phase {np.degrees(np.angle(t[0])):.1f} deg): the rest of the loop "
+            "is not unstable at DC, so rest_unstable=True does not apply"
+        )
+    if not rest_unstable and t[0].real <= 0.0:
+        raise MeasureError(
+            f"T is not positive real at the lowest frequency ({f[0]:.6g} Hz, "
+            f"phase {np.degrees(np.angle(t[0])):.1f} deg): not the return ratio "
+            "of a negative feedback loop, or the sweep starts too high"
+        )
+    i = _first_fall_through_one(f, t)
+    x = _log_fraction(f, t, i)
+    fc = float(np.exp(np.log(f[i]) + x * (np.log(f[i + 1]) - np.log(f[i]))))
+    if rest_unstable:
+        pair = np.degrees(np.unwrap(np.angle(t[i : i + 2])))
+        phase_c = pair[0] + x * (pair[1] - pair[0])
+        return fc, _principal_degrees(180.0 + _principal_degrees(phase_c))
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    phase_c = phase[i] + x * (phase[i + 1] - phase[i])
+    return fc, float(180.0 + phase_c)
+
+
+def cm_gain_ratio(ycm_vcm, ycm_both) -> np.ndarray:
+    """Common-mode gain of the common-mode amplifier's pair against its mean gain.
+
+    The amplifier's output is gd (vcm - s) + gc (vcm + s)/2. With ycm_vcm
+    the output common mode for vcm driven and the sense input s held at AC
+    ground, and ycm_both the same with vcm and s driven by one unit signal,
+
+        k = ycm_both / ycm_vcm = gc / (gd + gc/2)
+
+    whatever the forward gain between the amplifier and the output.
+    Raises ValueError where ycm_vcm = 0 exactly.
+    """
+    alone = _complex(ycm_vcm, "ycm_vcm")
+    both = _complex(ycm_both, "ycm_both")
+    _same_length(alone, both, "ycm_vcm and ycm_both")
+    if np.any(alone == 0.0):
+        raise ValueError("ycm_vcm = 0 exactly: the ratio k is undefined there")
+    return both / alone
+
+
+def cm_loop_gain(h, k=0.0) -> np.ndarray:
+    """Common-mode loop gain T from the closed-loop transfer H = v(sense)/v(vcm).
+
+    The common-mode amplifier's output is gd (vcm - s) + gc (vcm + s)/2 and
+    the forward path gives s = Z times it. With u = Z (gd + gc/2) and
+    k = gc / (gd + gc/2) (see :func:`cm_gain_ratio`),
+
+        H = u / (1 + u (1 - k))
+
+    and the return ratio of the sense loop, T = u (1 - k) = Z (gd - gc/2), is
+
+        T = H (1 - k) / (1 - H (1 - k))
+
+    which is T = H / (1 - H) for a pair without common-mode gain (k = 0).
+    k is a scalar or an array as long as h; either may be complex.
+    Raises ValueError where 1 - H (1 - k) = 0 exactly (infinite loop gain).
+    """
+    hh = _complex(h, "h")
+    kk = np.asarray(k)
+    if kk.ndim == 0:
+        try:
+            kk = complex(kk)
+        except (TypeError, ValueError):
+            raise ValueError(f"k must be a number, not {k!r}") from None
+        if not np.isfinite(kk):
+            raise ValueError(f"k must be finite, not {kk}")
+    else:
+        kk = _complex(kk, "k")
+        _same_length(hh, kk, "h and k")
+    forward = hh * (1.0 - kk)
+    denominator = 1.0 - forward
+    if np.any(denominator == 0.0):
+        raise ValueError("H (1 - k) = 1 exactly: the loop gain is infinite there")
+    return forward / denominator
+
+
+# ------------------------------------------------------------- transient
+
+
+def _first_reach(t, u, reach, levels, side):
+    """Time at which progress u first reaches each level.
+
+    reach is the running maximum of u. side "left" gives the first time
+    u >= level; side "right" gives the first time u > level, which at a
+    level equal to an earlier peak is the later crossing (the limit from
+    above of the first-reach time).
+    """
+    k = np.searchsorted(reach, levels, side=side)
+    k = np.clip(k, 1, u.size - 1)
+    u0, u1 = u[k - 1], u[k]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        fraction = np.clip((levels - u0) / (u1 - u0), 0.0, 1.0)
+    fraction = np.nan_to_num(fraction)
+    times = t[k - 1] + fraction * (t[k] - t[k - 1])
+    at_start = levels <= reach[0] if side == "left" else levels < reach[0]
+    return np.where(at_start, t[0], times)
+
+
+def slew_rate(time, v, t0, t1, step) -> float:
+    """Slew rate of v for a step of size ``step`` between t0 and t1, in units/s.
+
+    With the progress u(t) = (v(t) - v(t0)) / step (0 at t0, 1 at a full
+    step) and t(L) the first time u reaches the level L,
+
+        SR = max over 0 <= L <= 0.95 of  0.05 |step| / (t(L + 0.05) - t(L))
+
+    i.e. the largest slope over any 5 % of the step. Levels beyond the
+    highest one reached are left out. The maximum is taken exactly: with
+    v linear between samples, t(L + 0.05) - t(L) is smallest at a sample
+    level or at a sample level minus 5 %, and every one of those is tried.
+
+    Returns the magnitude (positive for either sign of step).
+    Raises MeasureError if v never reaches 95 % of the step in [t0, t1].
+    """
+    t, w = _time_and_wave(time, v)
+    start = _scalar(t0, "t0")
+    end = _scalar(t1, "t1")
+    size = _scalar(step, "step")
+    if size == 0.0:
+        raise ValueError("step must not be zero")
+    tw, ww = _window(t, w, start, end)
+    u = (ww - ww[0]) / size
+    reach = np.maximum.accumulate(u)
+    if reach[-1] < SLEW_REACH:
+        raise MeasureError(
+            f"the output reaches only {100 * reach[-1]:.1f} % of the "
+            f"{size:.6g} step between {start:.6g} s and {end:.6g} s "
+            f"({100 * SLEW_REACH:.0f} % needed)"
+        )
+    top = min(1.0 - SLEW_FRACTION, reach[-1] - SLEW_FRACTION)
+    levels = np.concatenate((reach, reach - SLEW_FRACTION, [0.0, top]))
+    levels = np.unique(np.clip(levels, 0.0, top))
+    upper = np.minimum(levels + SLEW_FRACTION, reach[-1])
+    t_low = _first_reach(tw, u, reach, levels, "right")
+    t_high = _first_reach(tw, u, reach, upper, "left")
+    travel = t_high - t_low
+    if np.min(travel) <= 0.0:
+        raise MeasureError(
+            "the output jumps 5 % of the step in no time: the time points "
+            "are too coarse or repeated"
+        )
+    return float(np.max((upper - levels) * abs(size) / travel))
+
+
+def settling_time(time, v, t_step, final, step, tolerance=0.005, t_end=None) -> float:
+    """Settling time of v after a step at t_step, in seconds.
+
+    With the band  |v - final| <= tolerance * |step|,  the settling time is
+
+        t_s = t_in - t_step
+
+    where t_in is the last time v enters the band (interpolated between
+    the last sample outside and the first inside) within [t_step, t_end];
+    t_end defaults to the end of the record. It is 0 if v is inside the
+    band over the whole window.
+
+    Rule for an undecided record: v must be inside the band at t_end and
+    stay there for at least the last 10 % of the window,
+    t_end - t_in >= 0.10 (t_end - t_step); otherwise MeasureError.
+    """
+    t, w = _time_and_wave(time, v)
+    start = _scalar(t_step, "t_step")
+    target = _scalar(final, "final")
+    size = _scalar(step, "step")
+    tol = _scalar(tolerance, "tolerance")
+    end = t[-1] if t_end is None else _scalar(t_end, "t_end")
+    if size == 0.0:
+        raise ValueError("step must not be zero")
+    if tol <= 0.0:
+        raise ValueError("tolerance must be positive")
+    band = tol * abs(size)
+    tw, ww = _window(t, w, start, end)
+    error = ww - target
+    outside = np.abs(error) > band
+    if outside[-1]:
+        raise MeasureError(
+            f"v is outside the +-{band:.6g} band around {target:.6g} at the end "
+            f"of the window ({end:.6g} s): it never settles in the record"
+        )
+    if not np.any(outside):
+        return 0.0
+    k = int(np.flatnonzero(outside)[-1])
+    boundary = target + np.copysign(band, error[k])
+    fraction = (boundary - ww[k]) / (ww[k + 1] - ww[k])
+    t_in = tw[k] + fraction * (tw[k + 1] - tw[k])
+    if end - t_in < SETTLED_TAIL * (end - start):
+        raise MeasureError(
+            f"v enters the band only {end - t_in:.6g} s before the end of the "
+            f"window, less than {100 * SETTLED_TAIL:.0f} % of it: undecided"
+        )
+    return float(t_in - start)
+
+
+# ---------------------------------------------------------------- steps
+
+
+#: Histogram bins over the input's range used to find its levels.
+_LEVEL_BINS = 50
+#: Part of the record that the input must dwell in a bin for it to be a level.
+_LEVEL_DWELL = 0.005
+#: Distance from a level, as part of the input's range, still counted on it.
+_LEVEL_NEAR = 0.05
+
+
+def _dwell_weights(t: np.ndarray) -> np.ndarray:
+    dt = np.diff(t)
+    weights = np.zeros(t.size)
+    weights[:-1] += dt / 2
+    weights[1:] += dt / 2
+    return weights
+
+
+def _levels(t: np.ndarray, w: np.ndarray, low: float, span: float) -> np.ndarray:
+    """The values a stepped waveform dwells on, lowest first."""
+    weights = _dwell_weights(t)
+    bins = np.minimum(((w - low) / span * _LEVEL_BINS).astype(int), _LEVEL_BINS - 1)
+    dwell = np.bincount(bins, weights=weights, minlength=_LEVEL_BINS)
+    held = dwell >= _LEVEL_DWELL * (t[-1] - t[0])
+    levels = []
+    b = 0
+    while b < _LEVEL_BINS:
+        if not held[b]:
+            b += 1
+            continue
+        first = b
+        while b < _LEVEL_BINS and held[b]:
+            b += 1
+        members = (bins >= first) & (bins < b)
+        values, mass = w[members], weights[members]
+        order = np.argsort(values)
+        cumulative = np.cumsum(mass[order])
+        median = values[order][np.searchsorted(cumulative, cumulative[-1] / 2)]
+        levels.append(float(median))
+    return np.array(levels)
+
+
+@dataclass(frozen=True)
+class Step:
+    """One edge of a stepped input.
+
+    time: the 50 % crossing; sign: +1 rising, -1 falling; before, after: the
+    levels it leaves and reaches; leave: the last sample time on the level
+    before (where the transition starts); arrive: the first sample time on
+    the new level.
+    """
+
+    time: float
+    sign: int
+    before: float
+    after: float
+    leave: float
+    arrive: float
+
+
+def steps(time, vin) -> list[Step]:
+    """The edges of a stepped input, in time order, as :class:`Step` records.
+
+    The levels of the input are the values it dwells on (at least 0.5 %
+    of the record within 2 % of its range). Each sample within 5 % of the
+    range from a level is on that level; an edge is a move from one level
+    L_a to another L_b, and its time is the first crossing of the 50 %
+    point (L_a + L_b) / 2 after leaving L_a, interpolated between samples.
+    Its sign is +1 for L_b > L_a and -1 otherwise.
+
+    Raises MeasureError if the input does not step.
+    """
+    t, w = _time_and_wave(time, vin, "vin")
+    low, high = float(np.min(w)), float(np.max(w))
+    span = high - low
+    if span <= 1e-12 * max(1.0, abs(high), abs(low)):
+        raise MeasureError("the input is constant: no step found")
+    levels = _levels(t, w, low, span)
+    if levels.size < 2:
+        raise MeasureError("the input does not dwell on two levels: no step found")
+    if np.min(np.diff(levels)) <= 2 * _LEVEL_NEAR * span:
+        raise MeasureError(
+            f"the input's levels {', '.join(f'{x:.6g}' for x in levels)} are too "
+            "close to tell apart"
+        )
+    distance = np.abs(w[:, None] - levels[None, :])
+    nearest = np.argmin(distance, axis=1)
+    on_level = distance[np.arange(w.size), nearest] <= _LEVEL_NEAR * span
+    labelled = np.flatnonzero(on_level)
+    labels = nearest[labelled]
+    changes = np.flatnonzero(labels[1:] != labels[:-1])
+    found = []
+    for c in changes:
+        a, b = int(labelled[c]), int(labelled[c + 1])
+        level_a, level_b = levels[labels[c]], levels[labels[c + 1]]
+        sign = 1 if level_b > level_a else -1
+        middle = (level_a + level_b) / 2
+        progress = sign * (w[a : b + 1] - middle)
+        k = max(int(np.flatnonzero(progress >= 0)[0]), 1)
+        p0, p1 = progress[k - 1], progress[k]
+        t0, t1 = t[a + k - 1], t[a + k]
+        crossing = t0 + (0.0 - p0) / (p1 - p0) * (t1 - t0)
+        found.append(
+            Step(
+                time=float(crossing),
+                sign=sign,
+                before=float(level_a),
+                after=float(level_b),
+                leave=float(t[a]),
+                arrive=float(t[b]),
+            )
+        )
+    if not found:
+        raise MeasureError("the input stays on one level: no step found")
+    return found
+
+
+def find_steps(time, vin) -> tuple[np.ndarray, np.ndarray]:
+    """Edges of a stepped input: their times (50 % crossings) and signs.
+
+    See :func:`steps` for how levels and edges are found.
+    Returns (times in s, signs as +1/-1), in time order.
+    Raises MeasureError if the input does not step.
+    """
+    found = steps(time, vin)
+    return (
+        np.array([s.time for s in found]),
+        np.array([s.sign for s in found], dtype=int),
+    )
+
+
+def step_windows(time, found: list[Step]):
+    """The windows around each step, for levels before and after it.
+
+    For step k, returns ((b0, b1), (a0, a1)):
+
+    - after  = from its edge to the moment the input leaves its level for the
+      next edge, or to the end of the record for the last step;
+    - before = from the previous step's edge (the start of the record for
+      the first step) to the moment the input leaves its level for this edge.
+
+    Ending a window where the input leaves its level keeps the next
+    transition out of a mean over the window's end.
+    """
+    t = _real(time, "time")
+    if not found:
+        raise ValueError("no steps")
+    windows = []
+    for k, step in enumerate(found):
+        b0 = float(t[0]) if k == 0 else found[k - 1].time
+        a1 = found[k + 1].leave if k + 1 < len(found) else float(t[-1])
+        if not (t[0] <= b0 < step.leave <= step.time < a1 <= t[-1]):
+            raise MeasureError(
+                f"the step at {step.time:.6g} s has no room before or after it "
+                "in the record"
+            )
+        windows.append(((b0, step.leave), (step.time, a1)))
+    return windows
+
+
+def window_mean(time, v, t0, t1) -> float:
+    """Time average of v over [t0, t1]: (1 / (t1 - t0)) * integral of v dt.
+
+    v is taken linear between samples (trapezoidal rule).
+    """
+    t, w = _time_and_wave(time, v)
+    tw, ww = _window(t, w, _scalar(t0, "t0"), _scalar(t1, "t1"))
+    return float(np.sum((ww[1:] + ww[:-1]) / 2 * np.diff(tw)) / (tw[-1] - tw[0]))
+
+
+def tail_mean(time, v, t0, t1, fraction=0.05) -> float:
+    """Time average of v over the last ``fraction`` of the window [t0, t1]."""
+    start = _scalar(t0, "t0")
+    end = _scalar(t1, "t1")
+    part = _scalar(fraction, "fraction")
+    if not 0.0 < part <= 1.0:
+        raise ValueError("fraction must be in (0, 1]")
+    return window_mean(time, v, end - part * (end - start), end)

@@ -1,0 +1,315 @@
+"""The post scripts of benches/, run as the sign-off flow runs them, on cases with known answers."""
+
+import math
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from kudzu.raw import read_raw
+
+SCRIPTS = {"loop": "loop.raw", "slew": "slew.raw", "settle": "settle.raw"}
+
+
+def cm_exact():
+    """Crossover (MHz) and margin (deg) of T = 100 / ((1 + jf/100k)(1 + jf/5M)) (loop_nocross.raw)."""
+    t = lambda f: 100 / ((1 + 1j * f / 100e3) * (1 + 1j * f / 5e6))  # noqa: E731
+    fc = brentq(lambda f: abs(t(f)) - 1, 1e6, 1e8, xtol=1e-6)
+    pm = 180 - math.degrees(math.atan(fc / 100e3) + math.atan(fc / 5e6))
+    return fc / 1e6, pm
+
+
+def cm_rhp(f):
+    """T = 500 / ((jf/10k - 1)(1 + jf/5M)) of loop.raw: one right-half-plane pole."""
+    return 500 / ((1j * f / 10e3 - 1) * (1 + 1j * f / 5e6))
+
+
+def cm_rhp_exact():
+    """Crossover (MHz) and principal-angle margin (deg) of cm_rhp.
+
+    arg T = -180 + atan(f/10k) - atan(f/5M) deg, so PM = atan(f_c/10k) - atan(f_c/5M).
+    """
+    fc = brentq(lambda f: abs(cm_rhp(f)) - 1, 1e6, 1e8, xtol=1e-6)
+    pm = math.degrees(math.atan(fc / 10e3) - math.atan(fc / 5e6))
+    return fc / 1e6, pm
+
+
+def binary_without(cases, name, vector):
+    """The bytes of a one-plot binary case with one vector taken out of header and data."""
+    data = (cases / name).read_bytes()
+    plot = read_raw(cases / name)
+    start = data.index(b"Binary:\n") + len(b"Binary:\n")
+    head, listing = data[:start].decode().split("\nVariables:\n")
+    lines = listing[: -len("Binary:\n")].splitlines()
+    assert len(lines) == len(plot.names)
+    drop = plot.names.index(vector)
+    kept = []
+    for line in lines[:drop] + lines[drop + 1 :]:
+        fields = line.split("\t")
+        fields[1] = str(len(kept))
+        kept.append("\t".join(fields))
+    count = f"No. Variables: {len(plot.names)}\n"
+    assert count in head + "\n"
+    head = (head + "\n").replace(count, f"No. Variables: {len(plot.names) - 1}\n")
+    width = 2 if plot.is_complex else 1
+    table = np.frombuffer(data, "<f8", plot.npoints * len(plot.names) * width, start)
+    table = table.reshape(plot.npoints, len(plot.names), width)
+    table = np.delete(table, drop, axis=1)
+    text = head + "Variables:\n" + "\n".join(kept) + "\nBinary:\n"
+    return text.encode() + table.astype("<f8").tobytes()
+
+
+def settle_exact(sr):
+    """Settling to 0.5 % of a 0.8 V step: ramp over 0.72 V, then tau = 0.08 V / SR."""
+    return (0.72 / sr + 0.08 / sr * math.log(0.1 / 0.005)) * 1e9
+
+
+def binary_with(cases, name, edit):
+    """The bytes of a one-plot binary case with edit(table, names) applied to its data.
+
+    table holds one row a point and one column a variable (two, real and
+    imaginary parts, in a complex plot).
+    """
+    data = (cases / name).read_bytes()
+    plot = read_raw(cases / name)
+    width = len(plot.names) * (2 if plot.is_complex else 1)
+    start = data.index(b"Binary:\n") + len(b"Binary:\n")
+    table = np.frombuffer(data, "<f8", plot.npoints * width, start).copy()
+    assert start + table.nbytes == len(data)
+    table = table.reshape(plot.npoints, width)
+    edit(table, plot.names)
+    return data[:start] + table.astype("<f8").tobytes()
+
+
+def as_ascii(cases, name):
+    """A one-plot binary case rewritten in ngspice's ASCII form ("Values:")."""
+    data = (cases / name).read_bytes()
+    plot = read_raw(cases / name)
+    header = data[: data.index(b"Binary:\n")].decode()
+    lines = [header + "Values:\n"]
+    for i in range(plot.npoints):
+        cells = []
+        for array in plot.arrays:
+            value = array[i]
+            if plot.is_complex:
+                cells.append(f"{value.real:.15e},{complex(value).imag:.15e}")
+            else:
+                cells.append(f"{value:.15e}")
+        lines.append(f" {i}\t" + "\n\t".join(cells) + "\n\n")
+    return "".join(lines).encode()
+
+
+# ------------------------------------------------------------ good cases
+
+
+def test_post_loop_prints_the_known_margins(run_post, cases):
+    run = run_post("loop", {"loop.raw": "loop.raw"})
+    assert run.returncode == 0, run.stderr
+    assert list(run.figures) == ["dm_ugb_mhz", "dm_pm_deg", "cm_dc_gain", "cm_ugb_mhz", "cm_pm_deg"]
+    # single pole, A0 = 1000 at 10 kHz: crossover 10 kHz * sqrt(A0^2 - 1)
+    assert run.figures["dm_ugb_mhz"] == pytest.approx(0.01 * math.sqrt(1000**2 - 1), rel=1e-5)
+    assert run.figures["dm_pm_deg"] == pytest.approx(
+        90 + math.degrees(math.atan(1 / math.sqrt(1000**2 - 1))), abs=0.005
+    )
+    # the rest of the common-mode loop is unstable: T(0) = -500 at the lowest frequency
+    f0 = read_raw(cases / "loop.raw")["frequency"][0]
+    assert run.figures["cm_dc_gain"] == pytest.approx(cm_rhp(f0).real, rel=1e-5)
+    assert run.figures["cm_dc_gain"] < 0
+    fc, pm = cm_rhp_exact()
+    assert run.figures["cm_ugb_mhz"] == pytest.approx(fc, rel=1e-3)
+    assert run.figures["cm_pm_deg"] == pytest.approx(pm, abs=0.05)
+    assert 45 < pm < 60
+
+
+def test_post_slew_prints_the_known_rates(run_post):
+    run = run_post("slew", {"slew.raw": "slew.raw"})
+    assert run.returncode == 0, run.stderr
+    assert list(run.figures) == ["sr_vus", "sr_static_vus", "ratio", "tie_ua", "tied_rise_pct"]
+    # boosted: 12 V/us after the rising edge, 10 after the falling one
+    assert run.figures["sr_vus"] == pytest.approx(10, rel=1e-3)
+    # tied: 2.5 V/us after the rising edge, 3 after the falling one
+    assert run.figures["sr_static_vus"] == pytest.approx(2.5, rel=1e-3)
+    assert run.figures["ratio"] == pytest.approx(4, rel=2e-3)
+    assert run.figures["tie_ua"] == pytest.approx(2, rel=1e-3)
+    # quiescent 100 uA, largest bump 110 uA
+    assert run.figures["tied_rise_pct"] == pytest.approx(10, abs=0.01)
+
+
+def test_post_settle_prints_the_known_times(run_post):
+    run = run_post("settle", {"settle.raw": "settle.raw"})
+    assert run.returncode == 0, run.stderr
+    assert list(run.figures) == ["settle_ns", "settle_pos_ns", "settle_neg_ns"]
+    pos, neg = settle_exact(5e6), settle_exact(2.5e6)  # 191.93 ns and 383.86 ns
+    assert run.figures["settle_pos_ns"] == pytest.approx(pos, abs=0.3)
+    assert run.figures["settle_neg_ns"] == pytest.approx(neg, abs=0.3)
+    assert run.figures["settle_ns"] == pytest.approx(neg, abs=0.3)
+
+
+@pytest.mark.parametrize("script", list(SCRIPTS))
+def test_ascii_files_give_the_same_figures(run_post, cases, script):
+    binary = run_post(script, {SCRIPTS[script]: SCRIPTS[script]})
+    ascii_ = run_post(script, {SCRIPTS[script]: as_ascii(cases, SCRIPTS[script])})
+    assert ascii_.returncode == binary.returncode == 0, ascii_.stderr
+    assert ascii_.figures == binary.figures
+
+
+# ------------------------------------------------------- failing figures
+
+
+def test_post_slew_fails_on_an_idle_tie_after_printing(run_post):
+    run = run_post("slew", {"slew.raw": "slew_notie.raw"})
+    assert run.returncode == 1
+    assert run.figures["sr_vus"] == pytest.approx(10, rel=1e-3)
+    assert run.figures["ratio"] == pytest.approx(4, rel=2e-3)
+    assert run.figures["tie_ua"] == 0
+    assert run.figures["tied_rise_pct"] == pytest.approx(50, abs=0.01)
+    assert "tie_ua" in run.stderr and "tied_rise_pct" in run.stderr
+
+
+def test_post_loop_fails_on_a_missing_crossing(run_post):
+    run = run_post("loop", {"loop.raw": "loop_nocross.raw"})
+    assert run.returncode == 1
+    assert "dm_ugb_mhz" not in run.figures and "dm_pm_deg" not in run.figures
+    # a common-mode loop with a stable rest: T(0) = +100, the margin by the default rule
+    assert list(run.figures) == ["cm_dc_gain", "cm_ugb_mhz", "cm_pm_deg"]
+    assert run.figures["cm_dc_gain"] == pytest.approx(100, rel=1e-5)
+    fc, pm = cm_exact()
+    assert run.figures["cm_ugb_mhz"] == pytest.approx(fc, rel=1e-3)
+    assert run.figures["cm_pm_deg"] == pytest.approx(pm, abs=0.05)
+    assert "never falls through 1" in run.stderr
+
+
+@pytest.mark.parametrize("vector", ["ycm_vcm", "ycm_both"])
+def test_post_loop_fails_without_a_common_mode_ratio_vector(run_post, cases, tmp_path, vector):
+    data = binary_without(cases, "loop.raw", vector)
+    check = tmp_path / "check.raw"
+    check.write_bytes(data)
+    plot = read_raw(check)
+    assert vector not in plot.names and len(plot.names) == 4
+    np.testing.assert_array_equal(plot["hcm"], read_raw(cases / "loop.raw")["hcm"])
+    run = run_post("loop", {"loop.raw": data})
+    assert run.returncode == 1
+    assert run.figures == {}
+    assert vector in run.stderr
+
+
+def test_post_loop_fails_where_ycm_vcm_is_zero(run_post, cases):
+    def spoil(table, names):
+        column = 2 * names.index("ycm_vcm")
+        table[5, column : column + 2] = 0.0
+
+    run = run_post("loop", {"loop.raw": binary_with(cases, "loop.raw", spoil)})
+    assert run.returncode == 1
+    assert "cm_dc_gain" not in run.figures and "cm_pm_deg" not in run.figures
+    assert run.figures["dm_pm_deg"] == pytest.approx(90, abs=0.1)
+    assert "ycm_vcm = 0" in run.stderr
+
+
+def test_post_loop_fails_on_bad_frequencies(run_post, cases):
+    def spoil(table, names):
+        table[3, 0] = table[2, 0]
+
+    run = run_post("loop", {"loop.raw": binary_with(cases, "loop.raw", spoil)})
+    assert run.returncode == 1
+    assert run.figures == {}
+    assert "increasing" in run.stderr
+
+
+def test_post_settle_fails_when_the_output_does_not_invert(run_post, cases):
+    def flip(table, names):
+        table[:, names.index("vod")] *= -1
+
+    run = run_post("settle", {"settle.raw": binary_with(cases, "settle.raw", flip)})
+    assert run.returncode == 1
+    assert run.figures == {}
+    assert "does not follow the input" in run.stderr
+
+
+@pytest.mark.parametrize("script", list(SCRIPTS))
+def test_nan_in_the_data_fails(run_post, cases, script):
+    def spoil(table, names):
+        table[table.shape[0] // 2, 2] = np.nan
+
+    run = run_post(script, {SCRIPTS[script]: binary_with(cases, SCRIPTS[script], spoil)})
+    assert run.returncode == 1
+    assert "NaN" in run.stderr or "finite" in run.stderr
+    for value in run.figures.values():
+        assert math.isfinite(value)
+
+
+# ------------------------------------------------------------ bad files
+
+
+@pytest.mark.parametrize("script", list(SCRIPTS))
+@pytest.mark.parametrize("cut", [8, 1000])
+def test_truncated_file_fails(run_post, cases, script, cut):
+    data = (cases / SCRIPTS[script]).read_bytes()
+    run = run_post(script, {SCRIPTS[script]: data[:-cut]})
+    assert run.returncode != 0
+    assert run.figures == {}
+    assert "truncated" in run.stderr
+
+
+@pytest.mark.parametrize("script", list(SCRIPTS))
+@pytest.mark.parametrize("cut", [2, 30, 1000])
+def test_truncated_ascii_file_fails(run_post, cases, script, cut):
+    data = as_ascii(cases, SCRIPTS[script]).rstrip(b"\n") + b"\n"
+    run = run_post(script, {SCRIPTS[script]: data[:-cut]})
+    assert run.returncode != 0
+    assert run.figures == {}
+    assert "truncated" in run.stderr
+
+
+@pytest.mark.parametrize("script", list(SCRIPTS))
+def test_more_points_announced_than_present_fails(run_post, cases, script):
+    data = (cases / SCRIPTS[script]).read_bytes()
+    npoints = read_raw(cases / SCRIPTS[script]).npoints
+    old = f"No. Points: {npoints}\n".encode()
+    bad = data.replace(old, f"No. Points: {npoints + 1}\n".encode(), 1)
+    assert bad != data
+    run = run_post(script, {SCRIPTS[script]: bad})
+    assert run.returncode != 0
+    assert run.figures == {}
+    assert "truncated" in run.stderr
+
+
+@pytest.mark.parametrize("script", list(SCRIPTS))
+def test_garbled_header_fails(run_post, cases, script):
+    data = (cases / SCRIPTS[script]).read_bytes()
+    start = data.index(b"No. Variables:")
+    end = data.index(b"\n", start) + 1
+    run = run_post(script, {SCRIPTS[script]: data[:start] + data[end:]})
+    assert run.returncode != 0
+    assert run.figures == {}
+    assert "No. Variables" in run.stderr
+
+
+@pytest.mark.parametrize(
+    "script, source, missing",
+    [
+        ("loop", "fmt_bin.raw", "tdm"),
+        ("settle", "slew.raw", "vod"),
+        ("slew", "settle.raw", "vod_boost"),
+    ],
+)
+def test_missing_vector_fails(run_post, script, source, missing):
+    run = run_post(script, {SCRIPTS[script]: source})
+    assert run.returncode != 0
+    assert run.figures == {}
+    assert missing in run.stderr
+
+
+@pytest.mark.parametrize("script", list(SCRIPTS))
+def test_missing_file_fails(run_post, script):
+    run = run_post(script, {})
+    assert run.returncode != 0
+    assert run.figures == {}
+    assert "no such raw file" in run.stderr
+
+
+@pytest.mark.parametrize("script", list(SCRIPTS))
+def test_unset_signoff_dir_fails(run_post, script):
+    run = run_post(script, {SCRIPTS[script]: SCRIPTS[script]}, signoff_dir=False)
+    assert run.returncode != 0
+    assert run.figures == {}
+    assert "SIGNOFF_DIR" in run.stderr

@@ -1,0 +1,34 @@
+# Test inputs
+
+Every `.raw` file named below is generated: the test session runs `make_cases.py --out` into a temporary folder, so no raw file is committed. `make_cases.py` runs ngspice on the deck
+of the same stem (`.sp`, with `slew_body.inc` for the two slew decks) in a
+temporary folder and copies the raw files back. The decks hold only ideal
+elements (sources, resistors, capacitors, controlled and behavioural
+sources), so the known answers below follow from their parameters alone.
+The first line of each raw file, its `Title:`, names the generator.
+
+Regenerate with `python3 tests/cases/make_cases.py` (needs ngspice on PATH);
+name decks to run only those, for example
+`python3 tests/cases/make_cases.py loop.sp loop_nocross.sp`.
+
+The two loop decks model the common-mode amplifier's pair with a small
+common-mode gain: its output is gd (vcm - s) + gc (vcm + s)/2 with
+gc/gd = 0.02 and gd - gc/2 = 1, so k = ycm_both / ycm_vcm = gc / (gd + gc/2)
+= 0.02/1.01 at every frequency, and the return ratio of the sense loop is
+the forward path Z. `ycm_vcm` and `ycm_both` are the output of a copy of the
+forward path with the sense input held at AC ground, and with it driven by
+`vcm`.
+
+| File | Written by | Holds | Known answer |
+|---|---|---|---|
+| `fmt_bin.raw` | `formats.sp` | binary; a transient plot, then an AC plot (complex) of an RC low-pass, R = 1 kOhm, C = 1 nF | `v(out)` = 1 / (1 + j 2 pi f R C); `v(in)` = the PWL source |
+| `fmt_ascii.raw` | `formats.sp` | the same two plots in ASCII | the same values, to 15 digits |
+| `batch.raw` | `batch.sp` (`ngspice -b -r`) | binary; AC, operating point and transient plots, padded `No. Points` | as above |
+| `loop.raw` | `loop.sp` | AC: `frequency`, `tdm`, `hcm`, `ycm_vcm`, `ycm_both` | `tdm` = 1000 / (1 + jf/10 kHz): crossover 10 kHz * sqrt(1000^2 - 1), PM 90 + atan(1/sqrt(1000^2 - 1)) deg; common-mode loop whose rest is unstable: T = 500 / ((jf/10 kHz - 1)(1 + jf/5 MHz)), T(0) = -500, one right-half-plane pole, principal-angle PM = atan(f_c/10 kHz) - atan(f_c/5 MHz) = 51.68 deg at f_c = 3.931 MHz; `hcm` = H with H (1 - k) = T/(1 + T) |
+| `loop_nocross.raw` | `loop_nocross.sp` | as `loop.raw`, but `tdm` = 0.5 / (1 + jf/10 kHz) and a common-mode loop whose rest is stable: T = 100 / ((1 + jf/100 kHz)(1 + jf/5 MHz)) | `tdm` never crosses 1; common-mode PM 180 - atan(f_c/100 kHz) - atan(f_c/5 MHz) = 39.59 deg at f_c = 6.248 MHz |
+| `slew.raw` | `slew.sp` | transient: `vid`, `vod_boost`, `vod_tied`, `i_tie`, `i_tied` | boosted slew 12 V/us after the rising input edge and 10 V/us after the falling one; tied 2.5 and 3 V/us; tie current peaks at 2 uA; the tied supply current rises from 100 uA to 110 uA (10 %) |
+| `slew_notie.raw` | `slew_notie.sp` | as `slew.raw` | no current in the tie; the tied supply current rises 50 % |
+| `settle.raw` | `settle.sp` | transient: `vid`, `vod` | settling to 0.5 % in 0.72/5 us + 16 ns ln 20 = 191.93 ns after the rising input edge, and 288 ns + 32 ns ln 20 = 383.86 ns after the falling one |
+
+Damaged files (truncated, garbled headers, NaN values) are not stored: the
+tests make them from these files in temporary folders.
