@@ -11,6 +11,7 @@ Reads a transient plot with the vectors
     i_tie      current in the 0 V source that ties it off, A
     i_tied     supply current of the tied loop, A, positive when drawn from
                the supply
+    i_boost    supply current of the working loop, A, the same sign
 
 (each may also be written as ``v(name)`` or ``i(name)``). The input's edges
 are its 50 % crossings; each step's window runs from its edge to where the
@@ -30,6 +31,7 @@ and prints, one a line as ``name = number``:
     tie_ua         largest |i_tie| during the steps, uA
     tied_rise_pct  largest rise of i_tied during the steps over its mean in
                    the 100 ns before the first step, %
+    tied_idle_pct  mean of i_tied over mean of i_boost in those 100 ns, less 1, %
 
 where "during the steps" runs from where the input leaves its level for the
 first edge to the end of the record, and the 100 ns end there too.
@@ -38,8 +40,9 @@ Exits 1, after printing what it could, with a message on stderr if the file
 or a vector is missing, the input lacks a step of either sign, an output
 does not follow the input (moves less than half the input step) or does not
 reach 95 % of its step, or if tie_ua < 0.1 (the tie carries no current, so
-it did not reach a real node) or tied_rise_pct > 20 (the tied loop leaves
-its quiescent state).
+it did not reach a real node), tied_rise_pct > 20 (the tied loop leaves
+its quiescent state) or tied_idle_pct > 10 (the tied loop idles above the
+working one, as it does when the tie turns the mirror fully on).
 """
 
 import os
@@ -59,6 +62,7 @@ FOLLOW = 0.5
 QUIESCENT_S = 100e-9
 TIE_MIN_UA = 0.1
 TIED_RISE_MAX_PCT = 20.0
+TIED_IDLE_MAX_PCT = 10.0
 
 
 def main() -> int:
@@ -157,6 +161,19 @@ def main() -> int:
             errors.append(
                 f"tied_rise_pct = {rise_pct:.6g} is above {TIED_RISE_MAX_PCT:g}: "
                 "the tied loop leaves its quiescent state"
+            )
+        i_boost = plot.find("i_boost")
+        working = measure.window_mean(time, i_boost, start, first)
+        if working <= 0:
+            raise ValueError(
+                f"the working loop's quiescent supply current is {working:.6g} A: "
+                "not drawn from the supply (sign?)"
+            )
+        idle_pct = 100.0 * (quiescent - working) / working
+        if report("tied_idle_pct", idle_pct) and idle_pct > TIED_IDLE_MAX_PCT:
+            errors.append(
+                f"tied_idle_pct = {idle_pct:.6g} is above {TIED_IDLE_MAX_PCT:g}: "
+                "the tied loop idles above the working one, so the tie turns the mirror on"
             )
     except ValueError as exc:
         errors.append(f"i_tied: {exc}")

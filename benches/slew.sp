@@ -34,14 +34,15 @@ cloadnb outnb 0 2p
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(sp) v(sn) v(outpa) v(outna) v(outpb) v(outnb) i(vtie) i(vddb)
+save v(sp) v(sn) v(outpa) v(outna) v(outpb) v(outnb) i(vtie) i(vddb) i(vdda)
 tran 0.2n 3.5u 1u 0.2n
 let vid = v(sp) - v(sn)
 let vod_boost = v(outpa) - v(outna)
 let vod_tied = v(outpb) - v(outnb)
 let i_tie = i(vtie)
 let i_tied = -i(vddb)
-settype notype i_tie i_tied
-write slew.raw vid vod_boost vod_tied i_tie i_tied
+let i_boost = -i(vdda)
+settype notype i_tie i_tied i_boost
+write slew.raw vid vod_boost vod_tied i_tie i_tied i_boost
 .endc
 .end

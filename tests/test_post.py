@@ -124,7 +124,9 @@ def test_post_loop_prints_the_known_margins(run_post, cases):
 def test_post_slew_prints_the_known_rates(run_post):
     run = run_post("slew", {"slew.raw": "slew.raw"})
     assert run.returncode == 0, run.stderr
-    assert list(run.figures) == ["sr_vus", "sr_static_vus", "ratio", "tie_ua", "tied_rise_pct"]
+    assert list(run.figures) == [
+        "sr_vus", "sr_static_vus", "ratio", "tie_ua", "tied_rise_pct", "tied_idle_pct"
+    ]
     # boosted: 12 V/us after the rising edge, 10 after the falling one
     assert run.figures["sr_vus"] == pytest.approx(10, rel=1e-3)
     # tied: 2.5 V/us after the rising edge, 3 after the falling one
@@ -133,6 +135,8 @@ def test_post_slew_prints_the_known_rates(run_post):
     assert run.figures["tie_ua"] == pytest.approx(2, rel=1e-3)
     # quiescent 100 uA, largest bump 110 uA
     assert run.figures["tied_rise_pct"] == pytest.approx(10, abs=0.01)
+    # both loops idle at 100 uA
+    assert run.figures["tied_idle_pct"] == pytest.approx(0, abs=0.01)
 
 
 def test_post_settle_prints_the_known_times(run_post):
@@ -164,6 +168,17 @@ def test_post_slew_fails_on_an_idle_tie_after_printing(run_post):
     assert run.figures["tie_ua"] == 0
     assert run.figures["tied_rise_pct"] == pytest.approx(50, abs=0.01)
     assert "tie_ua" in run.stderr and "tied_rise_pct" in run.stderr
+
+
+def test_post_slew_fails_when_the_tied_loop_idles_high(run_post):
+    run = run_post("slew", {"slew.raw": "slew_idle.raw"})
+    assert run.returncode == 1
+    # the rates still come out, and the tie carries current
+    assert run.figures["ratio"] == pytest.approx(4, rel=2e-3)
+    assert run.figures["tie_ua"] == pytest.approx(2, rel=1e-3)
+    # 150 uA against 100 uA
+    assert run.figures["tied_idle_pct"] == pytest.approx(50, abs=0.01)
+    assert "tied_idle_pct" in run.stderr and "tie_ua" not in run.stderr
 
 
 def test_post_loop_fails_on_a_missing_crossing(run_post):

@@ -29,6 +29,7 @@ DECKS = {
     "loop_nocross.sp": ([], [], ["loop_nocross.raw"]),
     "slew.sp": (["slew_body.inc"], [], ["slew.raw"]),
     "slew_notie.sp": (["slew_body.inc"], [], ["slew_notie.raw"]),
+    "slew_idle.sp": (["slew_body.inc"], [], ["slew_idle.raw"]),
     "settle.sp": ([], [], ["settle.raw"]),
 }
 

@@ -12,6 +12,9 @@ btn otn 0 v = 0.6 - (0.4 - resp(time - 200.5n, {sr_tied_pos}) + resp(time - 1200
 * the tie: current drawn through a 0 V source, peaks of tie_pk after each edge
 itie ntie 0 pwl(0 0 220n 0 240n {tie_pk} 300n 0 1220n 0 1240n {tie_pk} 1300n 0 2200n 0)
 vtie ntie 0 0
-* the tied loop's supply: quiescent 100 uA, bumps to tied_pk and 105 uA
+* the tied loop's supply: quiescent q_tied, bumps by tied_pk - 100 uA and by 5 uA
 vsup sup 0 1.2
-iload sup 0 pwl(0 100u 250n 100u 300n {tied_pk} 500n 100u 1250n 100u 1300n 105u 1500n 100u 2200n 100u)
+iload sup 0 pwl(0 {q_tied} 250n {q_tied} 300n {q_tied + tied_pk - 100u} 500n {q_tied} 1250n {q_tied} 1300n {q_tied + 5u} 1500n {q_tied} 2200n {q_tied})
+* the working loop's supply: quiescent 100 uA, boosted to 400 uA during each step
+vsupb supb 0 1.2
+iloadb supb 0 pwl(0 100u 210n 100u 220n 400u 300n 100u 1210n 100u 1220n 400u 1300n 100u 2200n 100u)

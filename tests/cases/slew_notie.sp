@@ -1,7 +1,7 @@
 * generated test input (tests/cases/make_cases.py): the same, but no current in the tie and the tied supply +50 %, writes slew_notie.raw
 * Slew rates are per input edge: _pos after the rising edge, _neg after the falling one.
 .param sr_boost_pos=12e6 sr_boost_neg=10e6 sr_tied_pos=2.5e6 sr_tied_neg=3e6
-.param tie_pk=0 tied_pk=150u
+.param tie_pk=0 tied_pk=150u q_tied=100u
 .include slew_body.inc
 .control
 set num_threads=1
@@ -11,6 +11,7 @@ let vod_boost = v(ob)
 let vod_tied = v(otp) - v(otn)
 let i_tie = vtie#branch
 let i_tied = -vsup#branch
-write slew_notie.raw vid vod_boost vod_tied i_tie i_tied
+let i_boost = -vsupb#branch
+write slew_notie.raw vid vod_boost vod_tied i_tie i_tied i_boost
 .endc
 .end
