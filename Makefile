@@ -18,6 +18,10 @@ test:
 $(BENCHES):
 	signoff sim $(CONFIG) $@ $(if $(CORNER),--corner $(CORNER))
 
-# Run each block's shortest bench at the crossings of the ranges
+# Run the short benches at the crossings of the ranges, outside CI
 crossings:
-	python3 scripts/crossings.py
+	mkdir -p build
+	rm -f build/crossings.log
+	for bench in function loop startup clamp; do \
+		signoff sim crossings/ota.toml $$bench >> build/crossings.log 2>&1 || exit 1; \
+	done; cat build/crossings.log

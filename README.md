@@ -1,0 +1,160 @@
+# kudzu-tail: adaptive-bias fully differential OTA on IHP SG13G2
+
+kudzu-tail is a fully differential two-stage Miller OTA hard block for the
+active-RC baseband filter of a low-power receiver, built from the 1.2 V
+`sg13_lv` devices of IHP SG13G2. It idles at 0.46 mW with an untrimmed offset
+of 3.4 mV (3 sigma). When a strong blocker drives a large error across its
+inputs, a replica pair steers current through a scaling-and-clamping nonlinear
+current mirror, which boosts the input tail and both output current sources
+and clamps the boost at a level set by the reference current. The block runs
+from 1.08 V to 1.32 V between -40 C and 85 C, takes a 10 uA reference at
+`ibias` and is powered down by `en`.
+
+The circuit exists as schematics (hand-written SPICE, one block a file under
+`cells/`). The layout and the behavioural model are not built yet, so every
+figure below is from the schematic with estimated wire loads.
+
+## Block diagram
+
+```
+             ibias  en                                vcm
+               |    |                                  |
+          +----v----v---+ vbn vbp vbc   +--------------v-+  sense  +-------------+
+          |  ota_bias   |-------------->|    ota_cmfb    |<--------| ota_cmsense |<--+--+
+          +------+------+               +-------+--------+         +-------------+   |  |
+                 | iclamp                       | vcmfb                              |  |
+                 v                              v                                    |  |
+  inp --+-->+-----------+   o1p, o1n   +-------------------+  outp ------------------+--|--> outp
+        |   | ota_input |------------->| ota_output (x2)   |  outn ---------------------+--> outn
+  inn --+-->+-----^-----+              +---------^---------+
+        |         | tail boost, sinks            | output boost
+        |   +-----+------+  adapt_in   +---------+-----+
+        +-->| ota_replica|------------>|   ota_clamp   |--> vboost
+            +------------+             +---------------+
+```
+
+| block | function |
+|---|---|
+| `ota_bias` | reference diode, `vbn`, `vbp`, wide-swing cascode bias `vbc`, the clamp reference `iclamp`, and the switches that put every bias at its rail when `en` is low |
+| `ota_input` | PMOS pair (4 x 10/0.5 a side), 30 uA tail, NMOS loads split into a fixed part and a CMFB part, tail boost and matching load sinks |
+| `ota_output` | cascoded NMOS common source, 100 uA PMOS source with its boost mirror, Cc = 0.94 pF with Rz = 6.2 kOhm (rppd) |
+| `ota_cmsense` | two 1.19 MOhm (ff_hot) rhigh resistors with 0.22 pF bypass capacitors |
+| `ota_cmfb` | NMOS pair comparing `sense` with `vcm`, mirror load, difference current into the `vcmfb` diode |
+| `ota_replica` | replica pair with an 8 uA tail, two rectified subtractors with a dead zone, summed into `adapt_in` |
+| `ota_clamp` | the scaling-and-clamping mirror in its complementary weak-inversion form, its replica-biased clamp and keep-alive, driving the `vboost` line |
+
+## Ports
+
+Subcircuit `ota`, port order `inp inn outp outn vcm ibias en vdd vss`.
+
+| port | direction | level | use |
+|---|---|---|---|
+| inp, inn | in | common mode 0.35 V | PMOS gates; `outp` is on the `inp` side, vout = A (inp - inn) |
+| outp, outn | out | common mode 0.6 V | 2 pF each, plus the feedback network |
+| vcm | in | 0.6 V | output common-mode reference, gate only |
+| ibias | in | 10 uA into the pin | reference current |
+| en | in | CMOS, high = on | low: every bias at its rail, outputs high impedance, supply below 1 uA |
+| vdd, vss | supply | 1.08 V to 1.32 V | one supply, -40 C to 85 C |
+
+The nets `adapt_in` (the mirror's input) and `sense` (the sensed output common
+mode) are named at the top level, so that benches reach them as `xdut.adapt_in`
+and `xdut.sense`.
+
+## Application
+
+The block is meant for unity-gain inverting stages with 20 kOhm rppd input and
+feedback resistors. The driving stage's common mode must be 0.1 V, or the
+inputs must be brought to 0.35 V by other means, because the input tail has
+too little headroom at the slow, cold corner with its inputs at 0.6 V.
+
+## Results
+
+Every figure comes from `make signoff` (`signoff run signoff/ota.toml`) on the
+schematic, at the corners that each row names (tt 1.2 V 27 C, ss 1.08 V -40 C
+and 85 C with worst-case passives, ff 1.32 V -40 C and 85 C with best-case
+passives). The worst corner is given.
+
+| row | limit | value | worst corner | source | run |
+|---|---|---|---|---|---|
+| function_tt, closed-loop gain at 1 MHz after wake-up | -0.2 to 0.2 dB | -0.036 dB | tt | schematic | `function` bench |
+| function, the same at every corner | -0.2 to 0.2 dB | -0.048 dB | ss_hot | schematic | `function` bench |
+| dc_gain | 60 dB min | 69.8 dB | ss_hot | schematic | `openloop` bench |
+| ugb, differential loop-gain crossover | 15 MHz min | 21.8 MHz | ss_hot | schematic | `loop` bench |
+| pm_dm | 55 deg min | 67.1 deg | ff_cold | schematic | `loop` bench |
+| pm_cm | 45 deg min | 81.5 deg | ff_cold | schematic | `loop` bench |
+| offset, 3 sigma of 50 samples | 6 mV max | 3.44 mV | tt | schematic | `offset` bench |
+| slew_boost | 3 x min | 1.46 x (not met) | ss_cold | schematic | `slew` bench |
+| peak_current | 1.1 mA max | 1.02 mA | ff_hot | schematic | `overload` bench |
+| quiescent | 0.48 mW max | 0.460 mW | tt | schematic | `quiescent` bench |
+| model_settle | 15 % max | not built | | | |
+| noise (stretch) | 20 nV/rtHz max | 18.6 nV/rtHz | ss_hot | schematic | `noise` bench |
+| hd3 (stretch) | -50 dBc max | not built | | | |
+
+The `ugb` row is read as the crossover of the differential loop gain in the
+closed loop. That is about 1.8 times stricter than the closed-loop -3 dB
+bandwidth, because the feedback factor is one half.
+
+Rows of the project's own, in `signoff/ota.toml`:
+
+| row | limit | value | worst corner | source | run |
+|---|---|---|---|---|---|
+| startup, output common mode after a start with both outputs at vdd | 550 to 650 mV | 614 mV | ff_hot | schematic | `startup` bench |
+| off_current, supply with `en` low | 1 uA max | 0.48 uA | tt | schematic | `quiescent` bench |
+| burst_cm, common-mode excursion during a 5 us overload burst | 100 mV max | 206 mV (not met) | ss_hot | schematic | `overload` bench |
+| settle_time (stretch), 0.5 % settling of a 0.8 V step | 500 ns max | 69 ns | ss_hot | schematic | `settle` bench |
+| boost_rise (stretch), 10 to 90 % rise of a boost unit | 5 ns max | 3.7 ns | ff_hot | schematic | `clamp` bench |
+
+What is not met or not built is listed in `signoff/pending`, which CI prints.
+The design failures met so far, with their causes and fixes, are in
+`doc/design_notes.rst`, and the review of the plan with the run that covers
+each finding is in `doc/design_review.rst`.
+
+## Running it
+
+The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11
+with numpy, scipy, pytest and matplotlib, and the `signoff` command. `signoff`
+is the project's sign-off tool: it runs the benches at every corner, compares
+the locked specification and prints a verdict on its last line. Only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+stands in `signoff/pending`.
+
+On a fresh machine, from the repository's root:
+
+```
+make signoff      # signoff run on the OTA at the five corners
+make test         # the pytest suite of the measurement code
+```
+
+`make BENCH` runs one bench at every corner (`make loop CORNER=tt` at one),
+and `make crossings` runs the short benches at the crossings of the ranges
+that CI does not cover (results in `doc/crossings.rst`). `.ci/run` installs
+what it uses, runs `make test`, runs `signoff run` on every configuration in
+`signoff/` and prints `signoff/pending`.
+
+## Benches
+
+Each bench is a plain ngspice deck under `benches/`. Slew, settling and phase
+margin are read from ngspice raw files by `benches/post_*.py`, which use the
+`kudzu` package under `python/` and fail on a missing crossing, a truncated
+file or a missing vector.
+
+| bench | figures |
+|---|---|
+| function | gain_db, vocm_mv |
+| openloop | gain_db, stage1_db, stage2_db, gbw_mhz |
+| loop | rsense_mohm, dm_ugb_mhz, dm_pm_deg, cm_dc_gain, cm_ugb_mhz, cm_pm_deg |
+| offset | vos_mv (at the pins), vod_mv |
+| slew | sr_vus, sr_static_vus, ratio, tie_ua, tied_rise_pct, tied_idle_pct |
+| overload | peak_ma, idle_ma, vocm_high_mv, vocm_low_mv, vocm_burst_mv, recover_ns |
+| quiescent | off_ua, idd_ua, power_mw |
+| noise | en_nv (input-referred, OTA alone) |
+| settle | settle_ns, settle_pos_ns, settle_neg_ns |
+| clamp | knee_ua, clamp_ua, adapt_pos_ua, adapt_neg_ua, adapt_dead_na, adapt_asym_pct, rise_ns, boost_supply_ua |
+| startup | vocm_end_mv, vod_end_mv |
+
+The common-mode loop is measured from `vcm`. With H = v(sense)/v(vcm) and the
+pair's common-mode gain k from two runs with `sense` held at AC, the return
+ratio is T = H (1 - k) / (1 - H (1 - k)). In the application a positive
+common-mode loop through the feedback network and the input tail makes the
+rest of the loop unstable at DC, so T is negative real at DC (`cm_dc_gain`)
+and the margin is read from the principal phase at the crossover.
