@@ -82,5 +82,17 @@ meas tran boosted avg idd2 from=3u to=4u
 let boost_supply_ua = (boosted - quiet)*1e6
 echo "rise_ns = $&rise_ns"
 echo "boost_supply_ua = $&boost_supply_ua"
+
+* output common mode and CMFB gate with the boost held on
+let vocm = (v(outp) + v(outn))/2
+meas tran held_cm avg vocm from=3u to=4u
+meas tran held_gate avg v(xdut.vcmfb) from=3u to=4u
+meas tran quiet_gate avg v(xdut.vcmfb) from=1.5u to=1.99u
+let held_vocm_mv = held_cm*1e3
+let held_vcmfb_mv = held_gate*1e3
+let quiet_vcmfb_mv = quiet_gate*1e3
+echo "held_vocm_mv = $&held_vocm_mv"
+echo "held_vcmfb_mv = $&held_vcmfb_mv"
+echo "quiet_vcmfb_mv = $&quiet_vcmfb_mv"
 .endc
 .end

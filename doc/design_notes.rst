@@ -115,3 +115,35 @@ surplus at ff and the deficit at ss_cold both stay inside the CMFB range. With
 the boost held on, the output common mode stays at 0.51 to 0.56 V at every
 corner (``clamp`` runs, whole OTA), and ``settle`` follows both steps at every
 corner. The price is a smaller tail boost, so the slew ratio falls.
+
+Slew ratio of 1.46 at ss_cold (first attempt)
+---------------------------------------------
+
+Run: ``slew`` at ss_cold and ss_hot, with the boost proportions of the entry
+above. The boosted loop slews at 88 V/us at ss_cold against 60 V/us with the
+mirror tied off, a ratio of 1.46 (1.54 at ss_hot), against the 3 of the
+specification. Two causes were seen. The static slew is already fast: with
+Cc = 0.94 pF, a 30 uA tail and 100 uA output sources, a 0.8 V step is over in
+about 13 ns, while the replica and the mirror need 5 to 8 ns before the boost
+reaches its full value (the ``clamp`` step alone rises in 2.4 to 3.7 ns, the
+rest is the replica's delay). And the boosted first stage can give at most
+(30 + 45) uA / 0.94 pF, about 80 V/us a side, because the tail boost was cut
+to 1:3 to keep the common mode inside the CMFB range, and at ss_cold the tail
+has only 0.13 to 0.2 V of headroom, so it delivers less than that.
+
+Next: a tail boost that does not need headroom (boost the pair current
+through its loads instead of its source), a faster replica path, and a tail
+boost tied to its own sinks so that its size is not limited by the CMFB
+range. The row stays in ``signoff/pending`` with this figure.
+
+Output common mode during a burst of 206 mV at ss_hot (first attempt)
+---------------------------------------------------------------------
+
+Run: ``overload`` at ss_cold and ss_hot. During a 1.6 Vpp burst the output
+common mode swings from 505 to 806 mV at ss_hot (127 mV of excursion at
+ss_cold), against the 100 mV of the project's ``burst_cm`` row. The output
+boost adds up to 170 uA to both output sources at each edge, which lifts both
+outputs before the common-mode loop, with its 13 MHz crossover at ss_hot,
+can answer. The peak current row holds (1.02 mA at ff_hot). The row stays in
+``signoff/pending``. Next: feed part of the output boost to the output NMOS
+as well, so the boost moves no common-mode current.

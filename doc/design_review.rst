@@ -91,12 +91,16 @@ repeated by CI.
      - high
      - Tail boost and sinks proportioned so the surplus and the deficit fall
        inside a CMFB range of 43 uA, fixed loads kept at 4 uA.
-     - ``clamp`` with the boost held on (signoff, whole OTA): output common
-       mode 0.51 to 0.56 V at every corner, no latch. ``overload`` during
-       the burst: 127 mV at ss_cold, 206 mV at ss_hot, against 100 mV, still
-       open (row ``burst_cm`` in ``signoff/pending``). The 100 mV DC
-       differential error through the open-loop servo is not run yet
-       (listed in ``signoff/pending``).
+     - ``clamp`` with the boost held fully on by 10 uA pulled from
+       ``adapt_in`` (signoff, whole OTA in closed loop, own row
+       ``boost_held_cm``): output common mode 512 mV at ff_hot to 560 mV at
+       ss_cold, no latch, but the drift below 0.6 V shows the CMFB at the end
+       of its range. The review asked for a 100 mV DC differential error held
+       through the open-loop servo instead; that was not run, because a held
+       error at the pins drives an open-loop output to a rail, and the held
+       current at ``adapt_in`` puts the same boost on with the outputs in
+       range. ``overload`` during the burst: 127 mV at ss_cold, 206 mV at
+       ss_hot, against 100 mV. Both stay open in ``signoff/pending``.
    * - DR9
      - The settling time jumps when a ringing extremum crosses the 0.5 %
        band, and the model's boost curve has no lag.

@@ -101,6 +101,7 @@ Rows of the project's own, in `signoff/ota.toml`:
 | startup, output common mode after a start with both outputs at vdd | 550 to 650 mV | 614 mV | ff_hot | schematic | `startup` bench |
 | off_current, supply with `en` low | 1 uA max | 0.48 uA | tt | schematic | `quiescent` bench |
 | burst_cm, common-mode excursion during a 5 us overload burst | 100 mV max | 206 mV (not met) | ss_hot | schematic | `overload` bench |
+| boost_held_cm, output common mode with the boost held fully on | 500 to 700 mV | 512 mV | ff_hot | schematic | `clamp` bench |
 | settle_time (stretch), 0.5 % settling of a 0.8 V step | 500 ns max | 69 ns | ss_hot | schematic | `settle` bench |
 | boost_rise (stretch), 10 to 90 % rise of a boost unit | 5 ns max | 3.7 ns | ff_hot | schematic | `clamp` bench |
 
@@ -149,7 +150,7 @@ file or a missing vector.
 | quiescent | off_ua, idd_ua, power_mw |
 | noise | en_nv (input-referred, OTA alone) |
 | settle | settle_ns, settle_pos_ns, settle_neg_ns |
-| clamp | knee_ua, clamp_ua, adapt_pos_ua, adapt_neg_ua, adapt_dead_na, adapt_asym_pct, rise_ns, boost_supply_ua |
+| clamp | knee_ua, clamp_ua, adapt_pos_ua, adapt_neg_ua, adapt_dead_na, adapt_asym_pct, rise_ns, boost_supply_ua, held_vocm_mv, held_vcmfb_mv, quiet_vcmfb_mv |
 | startup | vocm_end_mv, vod_end_mv |
 
 The common-mode loop is measured from `vcm`. With H = v(sense)/v(vcm) and the
