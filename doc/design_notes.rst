@@ -147,3 +147,19 @@ outputs before the common-mode loop, with its 13 MHz crossover at ss_hot,
 can answer. The peak current row holds (1.02 mA at ff_hot). The row stays in
 ``signoff/pending``. Next: feed part of the output boost to the output NMOS
 as well, so the boost moves no common-mode current.
+
+Open-loop operating points lost in the offset and noise benches
+---------------------------------------------------------------
+
+Run: ``offset`` (50 mismatch samples) and ``noise`` at ss_hot, through a DC
+servo made of an integrator on vod. ngspice's operating point failed, fell
+back to a transient and settled with the outputs at a rail in 48 of 50
+samples (-47 to +46 mV read as offset) and in the noise run (2.3 mV/rtHz).
+The fixture asked the solver to find a gain-of-3000 open loop's balance.
+
+Fix: ``offset`` now holds the OTA in the application's unity-gain loop with
+ideal fixture resistors and reads v(inp) - v(inn) at the pins, where the
+loop holds the offset and no resistor mismatch enters. ``openloop`` and
+``noise`` close the same network through 1 GH chokes, which sets the closed
+loop's operating point and leaves the OTA open above a few tens of mHz. The
+offset is 3.44 mV at 3 sigma over 50 samples and every sample converged.

@@ -90,6 +90,11 @@ passives). The worst corner is given.
 | noise (stretch) | 20 nV/rtHz max | 18.6 nV/rtHz | ss_hot | schematic | `noise` bench |
 | hd3 (stretch) | -50 dBc max | not built | | | |
 
+The noise figure is the OTA alone, referred to its input. A check on one
+rppd and one rhigh resistor in ngspice gave 17.81 nV/rtHz against the 17.86
+nV/rtHz of their thermal noise, so the kit's poly resistors are noisy in
+`.noise` and the sense resistors are counted.
+
 The `ugb` row is read as the crossover of the differential loop gain in the
 closed loop. That is about 1.8 times stricter than the closed-loop -3 dB
 bandwidth, because the feedback factor is one half.
