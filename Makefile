@@ -4,7 +4,7 @@ CONFIG := signoff/ota.toml
 BENCHES := function openloop loop offset slew overload quiescent noise settle startup clamp
 CORNER ?=
 
-.PHONY: signoff test crossings $(BENCHES)
+.PHONY: signoff test results crossings $(BENCHES)
 
 # Run every bench at every corner and judge the figures
 signoff:
@@ -13,6 +13,10 @@ signoff:
 # Run the measurement tests
 test:
 	python3 -m pytest -q
+
+# Print the worst figure of every row from the last run
+results:
+	python3 scripts/results.py
 
 # Run one bench, at every corner or at CORNER
 $(BENCHES):

@@ -41,6 +41,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import numpy as np  # noqa: E402
 
 from kudzu import measure  # noqa: E402
+from kudzu.post import Figures, run_file  # noqa: E402
 from kudzu.raw import find_plot, read_raw  # noqa: E402
 
 RAW_NAME = "loop.raw"
@@ -60,20 +61,9 @@ def check_frequency(freq: np.ndarray, path: str) -> None:
 
 
 def main() -> int:
-    errors: list[str] = []
-
-    def report(name: str, value: float) -> None:
-        if not np.isfinite(value):
-            errors.append(f"{name} is not a finite number ({value})")
-            return
-        print(f"{name} = {value:.6g}", flush=True)
-
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        print("post_loop: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    path = os.path.join(run_dir, RAW_NAME)
+    figures = Figures("post_loop")
     try:
+        path = run_file(RAW_NAME)
         plot = find_plot(read_raw(path, all_plots=True), VECTORS)
         if not plot.is_complex:
             raise ValueError(f"{path}: plot '{plot.plotname}' is not complex (not an AC plot)")
@@ -84,30 +74,27 @@ def main() -> int:
         ycm_vcm = plot.find("ycm_vcm")
         ycm_both = plot.find("ycm_both")
     except ValueError as exc:
-        print(f"post_loop: {exc}", file=sys.stderr)
-        return 1
+        return figures.abort(exc)
 
     try:
         ugb, pm = measure.phase_margin(freq, tdm)
-        report("dm_ugb_mhz", ugb / 1e6)
-        report("dm_pm_deg", pm)
+        figures.report("dm_ugb_mhz", ugb / 1e6)
+        figures.report("dm_pm_deg", pm)
     except ValueError as exc:
-        errors.append(f"differential loop: {exc}")
+        figures.error(f"differential loop: {exc}")
 
     try:
         k = measure.cm_gain_ratio(ycm_vcm, ycm_both)
         t_cm = measure.cm_loop_gain(hcm, k)
         dc_gain = float(t_cm[0].real)
-        report("cm_dc_gain", dc_gain)
+        figures.report("cm_dc_gain", dc_gain)
         ugb, pm = measure.phase_margin(freq, t_cm, rest_unstable=dc_gain < 0.0)
-        report("cm_ugb_mhz", ugb / 1e6)
-        report("cm_pm_deg", pm)
+        figures.report("cm_ugb_mhz", ugb / 1e6)
+        figures.report("cm_pm_deg", pm)
     except ValueError as exc:
-        errors.append(f"common-mode loop: {exc}")
+        figures.error(f"common-mode loop: {exc}")
 
-    for message in errors:
-        print(f"post_loop: {message}", file=sys.stderr)
-    return 1 if errors else 0
+    return figures.finish()
 
 
 if __name__ == "__main__":

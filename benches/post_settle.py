@@ -41,6 +41,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import numpy as np  # noqa: E402
 
 from kudzu import measure  # noqa: E402
+from kudzu.post import Figures, run_file  # noqa: E402
 from kudzu.raw import find_plot, read_raw  # noqa: E402
 
 RAW_NAME = "settle.raw"
@@ -50,20 +51,9 @@ FOLLOW = 0.5
 
 
 def main() -> int:
-    errors: list[str] = []
-
-    def report(name: str, value: float) -> None:
-        if not np.isfinite(value):
-            errors.append(f"{name} is not a finite number ({value})")
-            return
-        print(f"{name} = {value:.6g}", flush=True)
-
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        print("post_settle: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    path = os.path.join(run_dir, RAW_NAME)
+    figures = Figures("post_settle")
     try:
+        path = run_file(RAW_NAME)
         plot = find_plot(read_raw(path, all_plots=True), ["time", "vid", "vod"])
         time = plot["time"]
         vid = plot.find("vid")
@@ -73,8 +63,7 @@ def main() -> int:
         found = measure.steps(time, vid)
         windows = measure.step_windows(time, found)
     except ValueError as exc:
-        print(f"post_settle: {exc}", file=sys.stderr)
-        return 1
+        return figures.abort(exc)
     signs = np.array([step.sign for step in found])
 
     settle = {1: [], -1: []}
@@ -93,25 +82,23 @@ def main() -> int:
             ts = measure.settling_time(time, vod, t0, final, ideal, TOLERANCE, t_end=t1)
             settle[step.sign].append(ts)
         except ValueError as exc:
-            errors.append(f"{label}: {exc}")
+            figures.error(f"{label}: {exc}")
 
     worst = {}
     for sign, name in ((1, "rising"), (-1, "falling")):
         if not np.any(signs == sign):
-            errors.append(f"the input has no {name} step")
+            figures.error(f"the input has no {name} step")
         elif len(settle[sign]) == np.count_nonzero(signs == sign):
             worst[sign] = max(settle[sign])
 
     if 1 in worst and -1 in worst:
-        report("settle_ns", max(worst.values()) * 1e9)
+        figures.report("settle_ns", max(worst.values()) * 1e9)
     if 1 in worst:
-        report("settle_pos_ns", worst[1] * 1e9)
+        figures.report("settle_pos_ns", worst[1] * 1e9)
     if -1 in worst:
-        report("settle_neg_ns", worst[-1] * 1e9)
+        figures.report("settle_neg_ns", worst[-1] * 1e9)
 
-    for message in errors:
-        print(f"post_settle: {message}", file=sys.stderr)
-    return 1 if errors else 0
+    return figures.finish()
 
 
 if __name__ == "__main__":

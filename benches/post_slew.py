@@ -53,6 +53,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import numpy as np  # noqa: E402
 
 from kudzu import measure  # noqa: E402
+from kudzu.post import Figures, run_file  # noqa: E402
 from kudzu.raw import find_plot, read_raw  # noqa: E402
 
 RAW_NAME = "slew.raw"
@@ -66,21 +67,9 @@ TIED_IDLE_MAX_PCT = 10.0
 
 
 def main() -> int:
-    errors: list[str] = []
-
-    def report(name: str, value: float) -> bool:
-        if not np.isfinite(value):
-            errors.append(f"{name} is not a finite number ({value})")
-            return False
-        print(f"{name} = {value:.6g}", flush=True)
-        return True
-
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        print("post_slew: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    path = os.path.join(run_dir, RAW_NAME)
+    figures = Figures("post_slew")
     try:
+        path = run_file(RAW_NAME)
         plot = find_plot(read_raw(path, all_plots=True), ["time", "vid"])
         if plot.is_complex:
             raise ValueError(f"{path}: plot '{plot.plotname}' is complex, not a transient")
@@ -89,13 +78,12 @@ def main() -> int:
         found = measure.steps(time, vid)
         windows = measure.step_windows(time, found)
     except ValueError as exc:
-        print(f"post_slew: {exc}", file=sys.stderr)
-        return 1
+        return figures.abort(exc)
     first = found[0].leave  # where the input leaves its level for the first edge
     signs = np.array([step.sign for step in found])
     for sign, name in ((1, "rising"), (-1, "falling")):
         if not np.any(signs == sign):
-            errors.append(f"the input has no {name} step")
+            figures.error(f"the input has no {name} step")
 
     def slew(vector: str):
         """Smallest over the two signs of the slew rate of one output, V/s."""
@@ -114,7 +102,7 @@ def main() -> int:
                 rates[int(sign)].append(measure.slew_rate(time, wave, t0, t1, step))
             except ValueError as exc:
                 failed = True
-                errors.append(f"{vector}, step {k + 1} at {t0 * 1e9:.6g} ns: {exc}")
+                figures.error(f"{vector}, step {k + 1} at {t0 * 1e9:.6g} ns: {exc}")
         if failed or not rates[1] or not rates[-1]:
             return None
         return min(min(rates[1]), min(rates[-1]))
@@ -124,23 +112,23 @@ def main() -> int:
         try:
             value = slew(vector)
         except ValueError as exc:
-            errors.append(f"{vector}: {exc}")
+            figures.error(f"{vector}: {exc}")
             value = None
-        if value is not None and report(name, value / 1e6):
+        if value is not None and figures.report(name, value / 1e6):
             sr[name] = value
     if len(sr) == 2:
-        report("ratio", sr["sr_vus"] / sr["sr_static_vus"])
+        figures.report("ratio", sr["sr_vus"] / sr["sr_static_vus"])
 
     during = time >= first
     try:
         tie_ua = float(np.max(np.abs(plot.find("i_tie")[during]))) * 1e6
-        if report("tie_ua", tie_ua) and tie_ua < TIE_MIN_UA:
-            errors.append(
+        if figures.report("tie_ua", tie_ua) and tie_ua < TIE_MIN_UA:
+            figures.error(
                 f"tie_ua = {tie_ua:.6g} is below {TIE_MIN_UA}: the tie carries no "
                 "current, so it does not reach a real node"
             )
     except ValueError as exc:
-        errors.append(f"i_tie: {exc}")
+        figures.error(f"i_tie: {exc}")
 
     try:
         i_tied = plot.find("i_tied")
@@ -157,8 +145,8 @@ def main() -> int:
                 "from the supply (sign?)"
             )
         rise_pct = 100.0 * (float(np.max(i_tied[during])) - quiescent) / quiescent
-        if report("tied_rise_pct", rise_pct) and rise_pct > TIED_RISE_MAX_PCT:
-            errors.append(
+        if figures.report("tied_rise_pct", rise_pct) and rise_pct > TIED_RISE_MAX_PCT:
+            figures.error(
                 f"tied_rise_pct = {rise_pct:.6g} is above {TIED_RISE_MAX_PCT:g}: "
                 "the tied loop leaves its quiescent state"
             )
@@ -170,17 +158,15 @@ def main() -> int:
                 "not drawn from the supply (sign?)"
             )
         idle_pct = 100.0 * (quiescent - working) / working
-        if report("tied_idle_pct", idle_pct) and idle_pct > TIED_IDLE_MAX_PCT:
-            errors.append(
+        if figures.report("tied_idle_pct", idle_pct) and idle_pct > TIED_IDLE_MAX_PCT:
+            figures.error(
                 f"tied_idle_pct = {idle_pct:.6g} is above {TIED_IDLE_MAX_PCT:g}: "
                 "the tied loop idles above the working one, so the tie turns the mirror on"
             )
     except ValueError as exc:
-        errors.append(f"i_tied: {exc}")
+        figures.error(f"i_tied: {exc}")
 
-    for message in errors:
-        print(f"post_slew: {message}", file=sys.stderr)
-    return 1 if errors else 0
+    return figures.finish()
 
 
 if __name__ == "__main__":

@@ -104,7 +104,7 @@ Rows of the project's own, in `signoff/ota.toml`:
 | row | limit | value | worst corner | source | run |
 |---|---|---|---|---|---|
 | startup, output common mode after a start with both outputs at vdd | 550 to 650 mV | 614 mV | ff_hot | schematic | `startup` bench |
-| off_current, supply with `en` low | 1 uA max | 0.48 uA | tt | schematic | `quiescent` bench |
+| off_current, supply with `en` low | 1 uA max | 0.51 uA | tt | schematic | `quiescent` bench |
 | burst_cm, common-mode excursion during a 5 us overload burst | 100 mV max | 206 mV (not met) | ss_hot | schematic | `overload` bench |
 | boost_held_cm, output common mode with the boost held fully on | 500 to 700 mV | 512 mV | ff_hot | schematic | `clamp` bench |
 | settle_time (stretch), 0.5 % settling of a 0.8 V step | 500 ns max | 69 ns | ss_hot | schematic | `settle` bench |
@@ -131,6 +131,8 @@ make signoff      # signoff run on the OTA at the five corners
 make test         # the pytest suite of the measurement code
 ```
 
+`make results` prints the worst figure of every row from the last run
+(`scripts/results.py`, which reads `build/signoff/ota/spec/values.csv`).
 `make BENCH` runs one bench at every corner (`make loop CORNER=tt` at one),
 and `make crossings` runs the short benches at the crossings of the ranges
 that CI does not cover (results in `doc/crossings.rst`). `.ci/run` installs
