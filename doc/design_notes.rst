@@ -163,3 +163,21 @@ loop holds the offset and no resistor mismatch enters. ``openloop`` and
 ``noise`` close the same network through 1 GH chokes, which sets the closed
 loop's operating point and leaves the OTA open above a few tens of mHz. The
 offset is 3.44 mV at 3 sigma over 50 samples and every sample converged.
+
+Slew ratio and burst common mode, second attempt
+------------------------------------------------
+
+Runs: ``slew``, ``overload`` and ``clamp`` on schematic copies with the output
+boost mirror changed, outside CI. Doubling the output boost (1:20) made
+things worse: the ratio fell to 1.39 at ss_cold and 0.55 at ss_hot, the
+burst lifted the output common mode to 1.08 V and the peak current reached
+1.32 mA at ff_hot. Halving it (1:5) helped a little: 1.50 x at ss_cold and
+1.58 x at ss_hot, a burst excursion of 119 mV at ss_hot and a peak of 0.78 mA
+at ff_hot. But with the boost held on, the output common mode fell to 485 mV
+at ff_hot, below the 500 mV of the ``boost_held_cm`` row, because the output
+boost no longer offset part of the tail-boost surplus that the CMFB pair must
+answer with an input error. A CMFB pair twice as wide brought it back to
+522 mV, but put the common-mode crossover (61 MHz at ss_cold) above the
+differential one. The 1:10 mirror was kept. This confirms that the output
+boost is not what limits the slew: the first stage and the boost delay are.
+Both rows stay in ``signoff/pending``.
