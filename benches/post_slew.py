@@ -138,25 +138,25 @@ def main() -> int:
                 f"the record holds only {(first - time[0]) * 1e9:.6g} ns before "
                 f"the first edge, {QUIESCENT_S * 1e9:.6g} ns are needed"
             )
-        quiescent = measure.window_mean(time, i_tied, start, first)
-        if quiescent <= 0:
-            raise ValueError(
-                f"the quiescent supply current is {quiescent:.6g} A: not drawn "
-                "from the supply (sign?)"
-            )
+
+        def idle_mean(wave, whose: str) -> float:
+            """Mean supply current before the first step, which must be drawn."""
+            mean = measure.window_mean(time, wave, start, first)
+            if mean <= 0:
+                raise ValueError(
+                    f"{whose} quiescent supply current is {mean:.6g} A: not drawn "
+                    "from the supply (sign?)"
+                )
+            return mean
+
+        quiescent = idle_mean(i_tied, "the")
         rise_pct = 100.0 * (float(np.max(i_tied[during])) - quiescent) / quiescent
         if figures.report("tied_rise_pct", rise_pct) and rise_pct > TIED_RISE_MAX_PCT:
             figures.error(
                 f"tied_rise_pct = {rise_pct:.6g} is above {TIED_RISE_MAX_PCT:g}: "
                 "the tied loop leaves its quiescent state"
             )
-        i_boost = plot.find("i_boost")
-        working = measure.window_mean(time, i_boost, start, first)
-        if working <= 0:
-            raise ValueError(
-                f"the working loop's quiescent supply current is {working:.6g} A: "
-                "not drawn from the supply (sign?)"
-            )
+        working = idle_mean(plot.find("i_boost"), "the working loop's")
         idle_pct = 100.0 * (quiescent - working) / working
         if figures.report("tied_idle_pct", idle_pct) and idle_pct > TIED_IDLE_MAX_PCT:
             figures.error(

@@ -1,4 +1,4 @@
-* generated test input (tests/cases/make_cases.py): slew rates 12/10 V/us boosted, 2.5/3 V/us tied, tie 2 uA, tied supply +10 %, but the tied loop idles at 150 uA against the working loop's 100 uA (its mirror input tied to the wrong rail), writes slew_idle.raw
+* generated test input (tests/cases/make_cases.py): slew rates 12/10 V/us boosted, 2.5/3 V/us tied, tie 2 uA, tied supply bumps by 10 uA, but the tied loop idles at 150 uA against the working loop's 100 uA (its mirror input tied to the wrong rail), writes slew_idle.raw
 * Slew rates are per input edge: _pos after the rising edge, _neg after the falling one.
 .param sr_boost_pos=12e6 sr_boost_neg=10e6 sr_tied_pos=2.5e6 sr_tied_neg=3e6
 .param tie_pk=2u tied_pk=110u q_tied=150u
