@@ -3,8 +3,7 @@
 kudzu-tail is a fully differential two-stage Miller OTA hard block for the
 active-RC baseband filter of a low-power receiver, built from the 1.2 V
 `sg13_lv` devices of IHP SG13G2. In schematic runs of `make signoff` it idles at
-0.46 mW with an untrimmed offset
-of 3.4 mV (3 sigma). When a strong blocker drives a large error across its
+0.46 mW with an untrimmed offset of 3.4 mV (3 sigma). When a strong blocker drives a large error across its
 inputs, a replica pair steers current through a scaling-and-clamping nonlinear
 current mirror, which boosts the input tail and both output current sources
 and clamps the boost at a level set by the reference current. The block runs
