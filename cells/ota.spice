@@ -13,17 +13,17 @@
 xbias ibias en vbn vbp vbc iclamp vdd vss ota_bias
 
 * signal path
-xinput inp inn o1p o1n vbp vbn vcmfb vboost vdd vss ota_input
-xoutp o1p outp vbp vbc vboost vdd vss ota_output
-xoutn o1n outn vbp vbc vboost vdd vss ota_output
+xinput inp inn o1p o1n vbp vbn vcmfb vboost_p vboost_n vdd vss ota_input
+xoutp o1p o1n outp vbp vbc vboost_p vboost_n vdd vss ota_output
+xoutn o1n o1p outn vbp vbc vboost_n vboost_p vdd vss ota_output
 
 * common-mode loop
 xsense outp outn sense vss ota_cmsense
 xcmfb sense vcm vcmfb vbn vbp vdd vss ota_cmfb
 
-* adaptive bias
-xreplica inp inn adapt_in vbp vbn vdd vss ota_replica
-xclamp adapt_in vboost iclamp vbp vbn vdd vss ota_clamp
+* adaptive bias, one mirror a sign
+xreplica inp inn adapt_p adapt_n outp outn vbp vbn vdd vss ota_replica
+xclamp adapt_p adapt_n vboost_p vboost_n iclamp vbp vbn vdd vss ota_clamp
 
 * estimated wire loads
 xwinp inp vss cparasitic c=30f
@@ -31,6 +31,8 @@ xwinn inn vss cparasitic c=30f
 xwo1p o1p vss cparasitic c=20f
 xwo1n o1n vss cparasitic c=20f
 xwsense sense vss cparasitic c=10f
-xwadapt adapt_in vss cparasitic c=20f
-xwboost vboost vss cparasitic c=20f
+xwadaptp adapt_p vss cparasitic c=20f
+xwadaptn adapt_n vss cparasitic c=20f
+xwboostp vboost_p vss cparasitic c=30f
+xwboostn vboost_n vss cparasitic c=30f
 .ends ota

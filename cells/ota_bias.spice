@@ -11,12 +11,12 @@ xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum length, logic only
 * stays below 1 uA.
 xswref vbn en ibias vss sg13_lv_nmos w=4u l=0.13u $ wide, under 10 mV in series with the diode
 xpark ibias en vdd vdd sg13_lv_pmos w=1u l=0.13u $ carries the 10 uA reference when off
-xref vbn vbn vss vss sg13_lv_nmos w=2u l=1u $ NMOS unit, 10 uA, L = 1 um for matching
+xref vbn vbn vss vss sg13_lv_nmos w=8u l=4u $ 32 um2, W/L of the NMOS unit, so mismatch does not move every current
 xvbnoff vbn enb vss vss sg13_lv_nmos w=1u l=0.13u $ switch only
 
 * vbp diode, 10 uA
-xnp vbp vbn vss vss sg13_lv_nmos w=2u l=1u $ NMOS unit copy
-xpd vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u $ PMOS unit, 10 uA with 0.2 V of saturation voltage
+xnp vbp vbn vss vss sg13_lv_nmos w=8u l=4u $ matches xref, 10 uA into the vbp diode
+xpd vbp vbp vdd vdd sg13_lv_pmos w=8u l=2u $ 16 um2, W/L of the PMOS unit at the length of the output sources
 xvbpoff vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u $ switch only
 
 * clamp reference

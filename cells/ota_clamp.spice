@@ -1,53 +1,48 @@
-* Scaling-and-clamping boost mirror
+* Scaling-and-clamping boost mirrors
 
-.subckt ota_clamp adapt_in vboost iclamp vbp vbn vdd vss
+* One mirror a sign. The input current enters a PMOS diode at adapt, its scaled
+* copy runs through the series NMOS into the line diode, and the series device
+* saturates once its source reaches vclamp less its gate-source voltage.
+.subckt ota_clamp_mirror adapt vboost vclamp vbp vbn vdd vss
 
 * Input diode and scaled copy
-* short and narrow, so adapt_in is light and follows the replica within a few ns
-xin adapt_in adapt_in vdd vdd sg13_lv_pmos w=1.2u l=0.3u ng=2
-* nine fingers against the diode's two set a gain of 4.5, so the knee sits near 2 uA
-xcopy drain adapt_in vdd vdd sg13_lv_pmos w=5.4u l=0.3u ng=9
+xin adapt adapt vdd vdd sg13_lv_pmos w=1.2u l=0.3u ng=2 $ short and narrow, adapt stays light
+xcopy drain adapt vdd vdd sg13_lv_pmos w=10.8u l=0.3u ng=18 $ gain 9, the knee near 2.2 uA
 
-* Series device and boost diode
-* wide for weak inversion at the clamp, short to keep its channel off the vboost line
-xseries drain iclamp vboost vss sg13_lv_nmos w=10u l=0.5u ng=2
-* one unit of the receiving blocks' copies
-xdiode1 vboost vboost vss vss sg13_lv_nmos w=2u l=1u ng=1
-* second unit, so each copy carries half the diode current
-xdiode2 vboost vboost vss vss sg13_lv_nmos w=2u l=1u ng=1
+* Series device and line diode
+xseries drain vclamp vboost vss sg13_lv_nmos w=20u l=0.5u ng=4 $ four replica series devices, clamps at 20 uA
+xdiode vboost vboost vss vss sg13_lv_nmos w=2.4u l=0.3u ng=2 $ line unit, W/L 8, four replica diodes
 
 * Keep-alive from vbp
-* two long minimum-width devices in series give 20 to 40 nA
-xkeep1 keep vbp vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
-* second half of the stack
-xkeep2 vboost vbp keep vdd sg13_lv_pmos w=0.15u l=10u ng=1
+xkeep1 keep vbp vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ two long devices in series, 20 to 40 nA
+xkeep2 vboost vbp keep vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ second half of the stack
 
 * Input pre-bias from vbn
 * Tens of nA hold the input diode near its threshold, so a step does not start
-* from vdd. Through the copy they add about 0.15 uA of keep-alive to the diode.
-* five long minimum-width devices in series give 24 to 40 nA
-xprebias1 adapt_in vbn prebias1 vss sg13_lv_nmos w=0.15u l=10u ng=1
-* stack device 2
-xprebias2 prebias1 vbn prebias2 vss sg13_lv_nmos w=0.15u l=10u ng=1
-* stack device 3
-xprebias3 prebias2 vbn prebias3 vss sg13_lv_nmos w=0.15u l=10u ng=1
-* stack device 4
-xprebias4 prebias3 vbn prebias4 vss sg13_lv_nmos w=0.15u l=10u ng=1
-* stack device 5
-xprebias5 prebias4 vbn vss vss sg13_lv_nmos w=0.15u l=10u ng=1
+* from vdd.
+xprebias1 adapt vbn prebias1 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ ten long devices in series, 10 to 20 nA
+xprebias2 prebias1 vbn prebias2 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack device 2
+xprebias3 prebias2 vbn prebias3 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack device 3
+xprebias4 prebias3 vbn prebias4 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack device 4
+xprebias5 prebias4 vbn prebias5 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack device 5
+xprebias6 prebias5 vbn prebias6 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack device 6
+xprebias7 prebias6 vbn prebias7 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack device 7
+xprebias8 prebias7 vbn prebias8 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack device 8
+xprebias9 prebias8 vbn prebias9 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack device 9
+xprebias10 prebias9 vbn vss vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack device 10
+.ends ota_clamp_mirror
 
-* Clamp replica at half scale
+.subckt ota_clamp adapt_p adapt_n vboost_p vboost_n iclamp vbp vbn vdd vss
+xmirror_p adapt_p vboost_p iclamp vbp vbn vdd vss ota_clamp_mirror
+xmirror_n adapt_n vboost_n iclamp vbp vbn vdd vss ota_clamp_mirror
+
+* Clamp replica at a quarter scale
 * The replica's drain sits at vdd, as the series device's drain does in clamp.
-* Its diode current is compared with iclamp by a cascoded 2:1 copy whose drain
-* is the gate line (the iclamp pin), so the boost diode clamps at iclamp.
-* half the series device, so the replica draws 5 uA
-xrseries vdd iclamp rsource vss sg13_lv_nmos w=5u l=0.5u ng=1
-* one unit, half the boost diode
-xrdiode rsource rsource vss vss sg13_lv_nmos w=2u l=1u ng=1
-* diode-connected cascode drops the copies' drains to the diode's level
-xcascode iclamp iclamp compare vss sg13_lv_nmos w=4u l=1u ng=1
-* first unit of the 2:1 copy
-xcompare1 compare rsource vss vss sg13_lv_nmos w=2u l=1u ng=1
-* second unit of the 2:1 copy
-xcompare2 compare rsource vss vss sg13_lv_nmos w=2u l=1u ng=1
-.ends
+* Its current is compared with iclamp by a cascoded 2:1 copy whose drain is the
+* gate line (the iclamp pin), so each line clamps at four times iclamp / 2.
+xrseries vdd iclamp rsource vss sg13_lv_nmos w=5u l=0.5u ng=1 $ a quarter of a series device, 5 uA
+xrdiode rsource rsource vss vss sg13_lv_nmos w=0.6u l=0.3u ng=1 $ a quarter of a line diode
+xcascode iclamp iclamp compare vss sg13_lv_nmos w=4u l=1u ng=1 $ diode-connected, drops the copies to the diode's level
+xcompare1 compare rsource vss vss sg13_lv_nmos w=0.6u l=0.3u ng=1 $ first unit of the 2:1 copy
+xcompare2 compare rsource vss vss sg13_lv_nmos w=0.6u l=0.3u ng=1 $ second unit of the 2:1 copy
+.ends ota_clamp

@@ -1,5 +1,5 @@
 * ota input stage
-.subckt ota_input inp inn o1p o1n vbp vbn vcmfb vboost vdd vss
+.subckt ota_input inp inn o1p o1n vbp vbn vcmfb vboost_p vboost_n vdd vss
 
 * tail, 30 uA
 xtail cs vbp vdd vdd sg13_lv_pmos w=48u l=4u ng=6 $ L = 4 um, its output resistance sets the input common-mode rejection
@@ -14,19 +14,21 @@ xpairn o1n inn cs cs sg13_lv_pmos w=40u l=0.5u ng=4 $ 4 x 10/0.5, weak inversion
 xfixp o1p vbn vss vss sg13_lv_nmos w=0.8u l=1u $ 0.4 NMOS unit, 4 uA
 xfixn o1n vbn vss vss sg13_lv_nmos w=0.8u l=1u $ 0.4 NMOS unit, 4 uA
 
-* common-mode loads, 11 uA a side at balance
+* common-mode loads, about 10 uA a side at balance
 xcmp o1p vcmfb vss vss sg13_lv_nmos w=4u l=2u $ 8 um2 for offset, saturated down to 0.23 V
 xcmn o1n vcmfb vss vss sg13_lv_nmos w=4u l=2u $ 8 um2 for offset, saturated down to 0.23 V
 
-* tail boost, three vboost units into a 1:3 PMOS mirror
-xbtn bt vboost vss vss sg13_lv_nmos w=6u l=1u $ three boost units, 15 uA at the clamp
-xbtd bt bt vdd vdd sg13_lv_pmos w=8u l=1u $ two PMOS units, low source-gate voltage for the tail headroom
-xbtc cs bt vdd vdd sg13_lv_pmos w=24u l=1u ng=3 $ 1:3, 45 uA into the tail at the clamp
+* tail boost, one copy a sign into a shared PMOS diode
+xbtnp bt vboost_p vss vss sg13_lv_nmos w=0.72u l=0.3u $ 0.3 line unit, 6 uA at the clamp
+xbtnn bt vboost_n vss vss sg13_lv_nmos w=0.72u l=0.3u $ matches xbtnp
+xbtd bt bt vdd vdd sg13_lv_pmos w=8u l=1u $ low source-gate voltage for the tail headroom
+xbtc cs bt vdd vdd sg13_lv_pmos w=8u l=1u $ 1:1 into the tail, gm1 rises 1.2 times for one sign
 
-* boost load sinks, 3 vboost units a side
-* Two thirds of half the tail boost, so that the surplus stays inside the upper
-* range of the common-mode loads where the tail boost is full (ff), and the deficit
-* inside their lower range where the tail runs out of headroom (ss_cold).
-xbsp o1p vboost vss vss sg13_lv_nmos w=6u l=1u $ 15 uA at the clamp
-xbsn o1n vboost vss vss sg13_lv_nmos w=6u l=1u $ 15 uA at the clamp
+* boost load sinks, 0.7 of half the tail share
+* The surplus of the delivered tail boost stays upward, inside the range of the
+* common-mode loads, so a short tail boost cannot latch the outputs.
+xbspp o1p vboost_p vss vss sg13_lv_nmos w=0.25u l=0.3u $ 2.1 uA at the clamp
+xbspn o1p vboost_n vss vss sg13_lv_nmos w=0.25u l=0.3u $ 2.1 uA at the clamp
+xbsnp o1n vboost_p vss vss sg13_lv_nmos w=0.25u l=0.3u $ 2.1 uA at the clamp
+xbsnn o1n vboost_n vss vss sg13_lv_nmos w=0.25u l=0.3u $ 2.1 uA at the clamp
 .ends ota_input
