@@ -6,8 +6,9 @@ Modules:
 - ``kudzu.measure``: loop gain, phase margin, slew rate, settling time.
 - ``kudzu.corners``: picks the worst corner and reads sign-off value tables.
 - ``kudzu.post``: figure printing and error collection shared by the post scripts.
+- ``kudzu.rules``: latch-up tie distance and wide-metal spacing of a layout.
 
-Only numpy and scipy are needed.
+Only numpy and scipy are needed, and the klayout module for ``kudzu.rules``.
 """
 
-__all__ = ["raw", "measure", "corners", "post"]
+__all__ = ["raw", "measure", "corners", "post", "rules"]
