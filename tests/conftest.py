@@ -81,3 +81,18 @@ def run_post(tmp_path, generated_cases):
         return PostRun(proc)
 
     return run
+
+
+@pytest.fixture
+def run_rules(capsys):
+    """Run kudzu.rules on a layout in this process, as scripts/rules.py runs it."""
+    from kudzu import rules
+
+    def run(gds, cell: str | None = None) -> PostRun:
+        capsys.readouterr()
+        args = [str(gds)] + ([cell] if cell else [])
+        code = rules.main(args)
+        out, err = capsys.readouterr()
+        return PostRun(subprocess.CompletedProcess(args, code, out, err))
+
+    return run
