@@ -3,8 +3,10 @@
 CONFIG := signoff/ota.toml
 BENCHES := function openloop loop offset slew overload quiescent noise settle startup clamp
 CORNER ?=
+GDS ?= build/gds/ota.gds
+CELL ?= ota
 
-.PHONY: signoff test results crossings $(BENCHES)
+.PHONY: signoff test results rules crossings $(BENCHES)
 
 # Run every bench at every corner and judge the figures
 signoff:
@@ -17,6 +19,10 @@ test:
 # Print the worst figure of every row from the last run
 results:
 	python3 scripts/results.py
+
+# Measure the latch-up and wide-metal rules on the layout
+rules:
+	python3 scripts/rules.py $(GDS) $(CELL)
 
 # Run one bench, at every corner or at CORNER
 $(BENCHES):

@@ -118,9 +118,9 @@ each finding is in `doc/design_review.rst`.
 ## Running it
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11
-with numpy, scipy, pytest and matplotlib, and the `signoff` command. `signoff`
-is the project's sign-off tool: it runs the benches at every corner, compares
-the locked specification and prints a verdict on its last line. Only
+with numpy, scipy, pytest, matplotlib and klayout, and the `signoff` command.
+`signoff` is the project's sign-off tool: it runs the benches at every corner,
+compares the locked specification and prints a verdict on its last line. Only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands in `signoff/pending`.
 
@@ -133,6 +133,9 @@ make test         # the pytest suite of the measurement code
 
 `make results` prints the worst figure of every row from the last run
 (`scripts/results.py`, which reads `build/signoff/ota/spec/values.csv`).
+`make rules` measures the farthest N+ point from a substrate tie (LU.b) and
+the space beside wide metal lines on `build/gds/ota.gds` (`scripts/rules.py`),
+printing each figure as `name = number` and failing on any violation.
 `make BENCH` runs one bench at every corner (`make loop CORNER=tt` at one),
 and `make crossings` runs the short benches at the crossings of the ranges
 that CI does not cover (results in `doc/crossings.rst`). `.ci/run` installs
