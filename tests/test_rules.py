@@ -345,7 +345,7 @@ def test_cell_is_flattened(run_rules, tmp_path):
 # ------------------------------------------------------------ the command
 
 
-@pytest.mark.parametrize("cell, passes", [("ota", True), ("nokit", False)])
+@pytest.mark.parametrize("cell, passes", [("ota", True), ("nocell", False)])
 def test_command_exit_code(tmp_path, cell, passes):
     proc = subprocess.run(
         [sys.executable, str(ROOT / "scripts" / "rules.py"), passing_layout(tmp_path / "ota.gds"), cell],
