@@ -1,5 +1,5 @@
 ota slew: boosted and tied-off loops side by side
-* two closed loops from one source, the second with adapt_in tied to its vdd
+* two closed loops from one source, the second with both mirror inputs tied to its vdd
 vss vss 0 0
 vcm vcm 0 0.6
 vdda vdda 0 {vdd}
@@ -21,9 +21,10 @@ xrfna outna inpa vss rppd w=1u l=75u
 cloadpa outpa 0 2p
 cloadna outna 0 2p
 
-* tied-off loop: the PMOS input diode of the mirror is held off
+* tied-off loop: both PMOS input diodes of the mirrors are held off
 xb inpb innb outpb outnb vcm ibiasb en vddb vss ota
-vtie vddb xb.adapt_in 0
+vtiep vddb xb.adapt_p 0
+vtien vddb xb.adapt_n 0
 xrspb sp innb vss rppd w=1u l=75u
 xrsnb sn inpb vss rppd w=1u l=75u
 xrfpb outpb innb vss rppd w=1u l=75u
@@ -34,15 +35,19 @@ cloadnb outnb 0 2p
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(sp) v(sn) v(outpa) v(outna) v(outpb) v(outnb) i(vtie) i(vddb) i(vdda)
-tran 0.2n 3.5u 1u 0.2n
+save v(sp) v(sn) v(outpa) v(outna) v(outpb) v(outnb) v(xa.vboost_p) v(xa.vboost_n) i(vtiep) i(vtien) i(vddb) i(vdda)
+tran 0.1n 3.5u 1u 0.1n
 let vid = v(sp) - v(sn)
 let vod_boost = v(outpa) - v(outna)
 let vod_tied = v(outpb) - v(outnb)
-let i_tie = i(vtie)
+let vcm_boost = (v(outpa) + v(outna))/2
+let vline_p = v(xa.vboost_p)
+let vline_n = v(xa.vboost_n)
+let i_tie_p = i(vtiep)
+let i_tie_n = i(vtien)
 let i_tied = -i(vddb)
 let i_boost = -i(vdda)
-settype notype i_tie i_tied i_boost
-write slew.raw vid vod_boost vod_tied i_tie i_tied i_boost
+settype notype i_tie_p i_tie_n i_tied i_boost
+write slew.raw vid vod_boost vod_tied vcm_boost vline_p vline_n i_tie_p i_tie_n i_tied i_boost
 .endc
 .end
