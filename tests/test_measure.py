@@ -462,6 +462,54 @@ def test_window_mean_is_a_time_average():
     assert measure.tail_mean(t, v, 0, 3, fraction=0.5) == pytest.approx(2.0)
 
 
+def supply_bump(t, rise_start, rise_end, fall_end, idle=100e-6, peak=400e-6):
+    """A supply current that ramps from idle to peak and back."""
+    return np.interp(t, [0, rise_start, rise_end, fall_end, t[-1]], [idle, idle, peak, idle, idle])
+
+
+@pytest.mark.parametrize("t", [np.linspace(0, 1e-6, 501), np.linspace(0, 1e-6, 10001)])
+def test_onset_time_of_a_ramp(t):
+    """100 uA to 400 uA from 210 ns to 240 ns: 90 % of the rise at 237 ns."""
+    i = supply_bump(t, 210e-9, 240e-9, 320e-9)
+    assert measure.onset_time(t, i, 200.5e-9, 100e-6) == pytest.approx(36.5e-9, abs=1e-15)
+    assert measure.onset_time(t, i, 200.5e-9, 100e-6, fraction=0.5) == pytest.approx(24.5e-9, abs=1e-15)
+    # the baseline counts: from zero, 90 % of 400 uA is reached at 236 ns
+    assert measure.onset_time(t, i, 200.5e-9, 0.0) == pytest.approx(35.5e-9, abs=1e-15)
+
+
+def test_onset_time_in_a_window():
+    t = np.linspace(0, 2e-6, 2001)
+    i = supply_bump(t, 210e-9, 220e-9, 300e-9) + supply_bump(t, 1210e-9, 1240e-9, 1320e-9, 0.0, 600e-6)
+    assert measure.onset_time(t, i, 200.5e-9, 100e-6, t_end=1.2e-6) == pytest.approx(18.5e-9, abs=1e-15)
+    # 600 uA above the baseline: 90 % at 1237 ns
+    assert measure.onset_time(t, i, 1200.5e-9, 100e-6) == pytest.approx(36.5e-9, abs=1e-15)
+
+
+def test_onset_time_is_zero_above_the_level():
+    t = np.linspace(0, 1e-6, 101)
+    i = supply_bump(t, 0.1e-6, 0.2e-6, 0.8e-6)
+    assert measure.onset_time(t, i, 0.3e-6, 100e-6) == 0.0
+
+
+def test_onset_time_raises_without_a_rise():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.onset_time(t, np.full(t.size, 100e-6), 0.2e-6, 100e-6)
+    falling = supply_bump(t, 0.3e-6, 0.4e-6, 0.6e-6, 100e-6, 50e-6)
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.onset_time(t, falling, 0.2e-6, 100e-6)
+    with pytest.raises(ValueError, match="fraction"):
+        measure.onset_time(t, supply_bump(t, 0.3e-6, 0.4e-6, 0.6e-6), 0.2e-6, 100e-6, fraction=0)
+
+
+def test_window_max_is_interpolated_at_the_ends():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 4.0, 2.0, 0.0])
+    assert measure.window_max(t, v, 0, 3) == pytest.approx(4.0)
+    assert measure.window_max(t, v, 1.5, 2.5) == pytest.approx(3.0)
+    assert measure.window_max(t, v, 0.25, 0.5) == pytest.approx(2.0)
+
+
 # ------------------------------------------------------ bad inputs raise
 
 GOOD_T = np.linspace(0, 1e-6, 11)
@@ -477,6 +525,8 @@ CALLS = {
     "settling_time": lambda t, v: measure.settling_time(t, v, 0, 1.0, 1.0),
     "find_steps": lambda t, v: measure.find_steps(t, v),
     "window_mean": lambda t, v: measure.window_mean(t, v, 0, 1e-6),
+    "window_max": lambda t, v: measure.window_max(t, v, 0, 1e-6),
+    "onset_time": lambda t, v: measure.onset_time(t, v, 0, -1.0),
 }
 
 

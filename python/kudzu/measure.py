@@ -1,20 +1,4 @@
-"""Measurements on simulated waveforms: loop gain, slew rate, settling.
-
-Every function checks its inputs and raises ``ValueError`` (more precisely
-:class:`MeasureError` when the waveform cannot give the figure) on NaN or
-infinite values, empty arrays, arrays of different lengths, and waveforms
-that do not hold the event being measured. A figure that cannot be decided
-is never returned as zero.
-
-Conventions:
-
-- ``T`` is a return ratio: positive real at DC for a negative feedback loop,
-  so the phase margin is ``180 deg + arg T`` at the crossover. A loop whose
-  rest is itself unstable at DC (one right-half-plane open-loop pole) has
-  ``T`` negative real at DC; :func:`phase_margin` then takes ``arg T`` as a
-  principal value (``rest_unstable=True``).
-- Times in seconds, frequencies in hertz, phases in degrees.
-"""
+"""Measurements on simulated waveforms."""
 
 from __future__ import annotations
 
@@ -36,6 +20,8 @@ __all__ = [
     "step_windows",
     "window_mean",
     "tail_mean",
+    "window_max",
+    "onset_time",
 ]
 
 #: Part of the step over which slew_rate takes each slope.
@@ -597,3 +583,40 @@ def tail_mean(time, v, t0, t1, fraction=0.05) -> float:
     if not 0.0 < part <= 1.0:
         raise ValueError("fraction must be in (0, 1]")
     return window_mean(time, v, end - part * (end - start), end)
+
+
+def window_max(time, v, t0, t1) -> float:
+    """Largest value of v over [t0, t1], v linear between samples."""
+    t, w = _time_and_wave(time, v)
+    _, ww = _window(t, w, _scalar(t0, "t0"), _scalar(t1, "t1"))
+    return float(np.max(ww))
+
+
+def onset_time(time, v, t_step, baseline, fraction=0.9, t_end=None) -> float:
+    """Time from t_step until v first reaches a part of its rise, in seconds.
+
+    With the rise R = max(v) - baseline over [t_step, t_end], the level is
+    baseline + fraction * R, and the time at which v first reaches it is
+    interpolated between samples. t_end defaults to the end of the record.
+    Raises MeasureError if v does not rise above the baseline.
+    """
+    t, w = _time_and_wave(time, v)
+    start = _scalar(t_step, "t_step")
+    base = _scalar(baseline, "baseline")
+    part = _scalar(fraction, "fraction")
+    end = t[-1] if t_end is None else _scalar(t_end, "t_end")
+    if not 0.0 < part <= 1.0:
+        raise ValueError("fraction must be in (0, 1]")
+    tw, ww = _window(t, w, start, end)
+    rise = float(np.max(ww)) - base
+    if rise <= 0.0:
+        raise MeasureError(
+            f"v does not rise above its baseline {base:.6g} between {start:.6g} s "
+            f"and {end:.6g} s"
+        )
+    level = base + part * rise
+    k = int(np.flatnonzero(ww >= level)[0])
+    if k == 0:
+        return 0.0
+    share = (level - ww[k - 1]) / (ww[k] - ww[k - 1])
+    return float(tw[k - 1] + share * (tw[k] - tw[k - 1]) - start)
