@@ -52,6 +52,7 @@ def main() -> int:
     if unknown:
         print(f"make_cases: no such deck: {', '.join(unknown)}", file=sys.stderr)
         return 1
+    out.mkdir(parents=True, exist_ok=True)
     for deck in chosen:
         needs, extra, outputs = DECKS[deck]
         with tempfile.TemporaryDirectory(prefix="kudzu_cases_") as tmp:
