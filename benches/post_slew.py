@@ -1,49 +1,5 @@
 #!/usr/bin/env python3
-"""Slew-rate figures of the adaptive bias, from $SIGNOFF_DIR/slew.raw.
-
-Reads a transient plot with the vectors
-
-    time       s
-    vid        differential input of the source, V (steps of either sign)
-    vod_boost  differential output of the closed loop, adaptive bias working, V
-    vod_tied   differential output of the same loop built again with the
-               adaptive mirror's input tied off, V
-    i_tie      current in the 0 V source that ties it off, A
-    i_tied     supply current of the tied loop, A, positive when drawn from
-               the supply
-    i_boost    supply current of the working loop, A, the same sign
-
-(each may also be written as ``v(name)`` or ``i(name)``). The input's edges
-are its 50 % crossings; each step's window runs from its edge to where the
-input leaves its level for the next edge, or to the end of the record; the
-window before it, from the previous edge (or the start) to where the input
-leaves its level for this edge. For each output and step:
-
-    output step  (mean of the output over the last 5 % of the window)
-                 - (mean of the output over the last 5 % of the window before)
-    slew rate    largest slope over any 5 % of that step in the window
-
-and prints, one a line as ``name = number``:
-
-    sr_vus         slew rate of vod_boost, the smaller of the two signs, V/us
-    sr_static_vus  slew rate of vod_tied, the smaller of the two signs, V/us
-    ratio          sr_vus / sr_static_vus
-    tie_ua         largest |i_tie| during the steps, uA
-    tied_rise_pct  largest rise of i_tied during the steps over its mean in
-                   the 100 ns before the first step, %
-    tied_idle_pct  mean of i_tied over mean of i_boost in those 100 ns, less 1, %
-
-where "during the steps" runs from where the input leaves its level for the
-first edge to the end of the record, and the 100 ns end there too.
-
-Exits 1, after printing what it could, with a message on stderr if the file
-or a vector is missing, the input lacks a step of either sign, an output
-does not follow the input (moves less than half the input step) or does not
-reach 95 % of its step, or if tie_ua < 0.1 (the tie carries no current, so
-it did not reach a real node), tied_rise_pct > 20 (the tied loop leaves
-its quiescent state) or tied_idle_pct > 10 (the tied loop idles above the
-working one, as it does when the tie turns the mirror fully on).
-"""
+"""Slew figures of the adaptive bias."""
 
 import os
 import sys
@@ -59,11 +15,15 @@ from kudzu.raw import find_plot, read_raw  # noqa: E402
 RAW_NAME = "slew.raw"
 #: The output must move at least this part of the input step to count.
 FOLLOW = 0.5
-#: Time before the first edge over which the quiescent supply current is taken.
+#: Time before the first edge over which the quiescent values are taken.
 QUIESCENT_S = 100e-9
 TIE_MIN_UA = 0.1
 TIED_RISE_MAX_PCT = 20.0
 TIED_IDLE_MAX_PCT = 10.0
+ONSET_FRACTION = 0.9
+SETTLE_TOLERANCE = 0.005
+#: The boost line that works after an input edge of each sign (the loop inverts).
+WORKING_LINE = {1: "vline_n", -1: "vline_p"}
 
 
 def main() -> int:
@@ -85,6 +45,13 @@ def main() -> int:
         if not np.any(signs == sign):
             figures.error(f"the input has no {name} step")
 
+    def label(k: int) -> str:
+        return f"step {k + 1} at {windows[k][1][0] * 1e9:.6g} ns"
+
+    def step_of(wave, before, after) -> float:
+        """Change of a vector's level over one step, from the tails of its windows."""
+        return measure.tail_mean(time, wave, *after) - measure.tail_mean(time, wave, *before)
+
     def slew(vector: str):
         """Smallest over the two signs of the slew rate of one output, V/s."""
         wave = plot.find(vector)
@@ -92,8 +59,8 @@ def main() -> int:
         failed = False
         for k, ((before, (t0, t1)), sign) in enumerate(zip(windows, signs)):
             try:
-                dvid = measure.tail_mean(time, vid, t0, t1) - measure.tail_mean(time, vid, *before)
-                step = measure.tail_mean(time, wave, t0, t1) - measure.tail_mean(time, wave, *before)
+                dvid = step_of(vid, before, (t0, t1))
+                step = step_of(wave, before, (t0, t1))
                 if abs(step) < FOLLOW * abs(dvid):
                     raise ValueError(
                         f"the output moves {step:.6g} V for an input step of "
@@ -102,11 +69,47 @@ def main() -> int:
                 rates[int(sign)].append(measure.slew_rate(time, wave, t0, t1, step))
             except ValueError as exc:
                 failed = True
-                figures.error(f"{vector}, step {k + 1} at {t0 * 1e9:.6g} ns: {exc}")
+                figures.error(f"{vector}, {label(k)}: {exc}")
         if failed or not rates[1] or not rates[-1]:
             return None
         return min(min(rates[1]), min(rates[-1]))
 
+    def settle(vector: str):
+        """Slowest settling of one output over the steps of both signs, s."""
+        wave = plot.find(vector)
+        times = {1: [], -1: []}
+        failed = False
+        for k, ((before, (t0, t1)), sign) in enumerate(zip(windows, signs)):
+            try:
+                ideal = -step_of(vid, before, (t0, t1))
+                final = measure.tail_mean(time, wave, t0, t1)
+                moved = step_of(wave, before, (t0, t1))
+                if moved * ideal <= 0 or abs(moved) < FOLLOW * abs(ideal):
+                    raise ValueError(
+                        f"the output moves {moved:.6g} V for an ideal step of {ideal:.6g} V: "
+                        "it does not follow the input"
+                    )
+                times[int(sign)].append(
+                    measure.settling_time(time, wave, t0, final, ideal, SETTLE_TOLERANCE, t_end=t1)
+                )
+            except ValueError as exc:
+                failed = True
+                figures.error(f"{vector}, {label(k)}, settling: {exc}")
+        if failed or not times[1] or not times[-1]:
+            return None
+        return max(times[1] + times[-1])
+
+    def quiescent_mean(wave) -> float:
+        """Mean of a vector over the time before the first step."""
+        start = first - QUIESCENT_S
+        if start < time[0]:
+            raise ValueError(
+                f"the record holds only {(first - time[0]) * 1e9:.6g} ns before "
+                f"the first edge, {QUIESCENT_S * 1e9:.6g} ns are needed"
+            )
+        return measure.window_mean(time, wave, start, first)
+
+    # Measure the slew rates of both loops
     sr = {}
     for vector, name in (("vod_boost", "sr_vus"), ("vod_tied", "sr_static_vus")):
         try:
@@ -119,29 +122,31 @@ def main() -> int:
     if len(sr) == 2:
         figures.report("ratio", sr["sr_vus"] / sr["sr_static_vus"])
 
+    # Check the currents in the two ties
     during = time >= first
-    try:
-        tie_ua = float(np.max(np.abs(plot.find("i_tie")[during]))) * 1e6
-        if figures.report("tie_ua", tie_ua) and tie_ua < TIE_MIN_UA:
-            figures.error(
-                f"tie_ua = {tie_ua:.6g} is below {TIE_MIN_UA}: the tie carries no "
-                "current, so it does not reach a real node"
-            )
-    except ValueError as exc:
-        figures.error(f"i_tie: {exc}")
+    ties = {}
+    for vector, name in (("i_tie_p", "tie_p_ua"), ("i_tie_n", "tie_n_ua")):
+        try:
+            value = float(np.max(np.abs(plot.find(vector)[during]))) * 1e6
+            if figures.report(name, value):
+                ties[vector] = value
+                if value < TIE_MIN_UA:
+                    figures.error(
+                        f"tie_ua: {name} = {value:.6g} is below {TIE_MIN_UA}: the tie "
+                        f"{vector} carries no current, so it does not reach a real node"
+                    )
+        except ValueError as exc:
+            figures.error(f"{vector}: {exc}")
+    if len(ties) == 2:
+        figures.report("tie_ua", min(ties.values()))
 
+    # Check the tied loop's supply current against its idle
     try:
         i_tied = plot.find("i_tied")
-        start = first - QUIESCENT_S
-        if start < time[0]:
-            raise ValueError(
-                f"the record holds only {(first - time[0]) * 1e9:.6g} ns before "
-                f"the first edge, {QUIESCENT_S * 1e9:.6g} ns are needed"
-            )
 
         def idle_mean(wave, whose: str) -> float:
             """Mean supply current before the first step, which must be drawn."""
-            mean = measure.window_mean(time, wave, start, first)
+            mean = quiescent_mean(wave)
             if mean <= 0:
                 raise ValueError(
                     f"{whose} quiescent supply current is {mean:.6g} A: not drawn "
@@ -165,6 +170,69 @@ def main() -> int:
             )
     except ValueError as exc:
         figures.error(f"i_tied: {exc}")
+
+    # Time the onset of the working loop's supply current
+    try:
+        i_boost = plot.find("i_boost")
+        onsets = []
+        for k, (before, (t0, t1)) in enumerate(windows):
+            try:
+                base = measure.tail_mean(time, i_boost, *before)
+                onsets.append(measure.onset_time(time, i_boost, t0, base, ONSET_FRACTION, t_end=t1))
+            except ValueError as exc:
+                figures.error(f"onset_ns: i_boost, {label(k)}: {exc}")
+        if len(onsets) == len(windows):
+            figures.report("onset_ns", max(onsets) * 1e9)
+    except ValueError as exc:
+        figures.error(f"i_boost: {exc}")
+
+    # Measure the output common mode during the steps
+    try:
+        vcm = plot.find("vcm_boost")
+        idle = quiescent_mean(vcm)
+        figures.report("step_cm_mv", float(np.max(np.abs(vcm[during] - idle))) * 1e3)
+    except ValueError as exc:
+        figures.error(f"vcm_boost: {exc}")
+
+    # Compare the rises of the working and opposite lines
+    try:
+        lines = {name: plot.find(name) for name in ("vline_p", "vline_n")}
+        working, opposite = [], []
+        for k, (step, (before, (t0, t1))) in enumerate(zip(found, windows)):
+            rise = {
+                name: measure.window_max(time, wave, t0, t1) - measure.tail_mean(time, wave, *before)
+                for name, wave in lines.items()
+            }
+            works = WORKING_LINE[step.sign]
+            other = WORKING_LINE[-step.sign]
+            if rise[works] < rise[other]:
+                figures.error(
+                    f"{label(k)}: the working line {works} rises {rise[works] * 1e3:.6g} mV, "
+                    f"less than the opposite line {other} ({rise[other] * 1e3:.6g} mV): "
+                    "the lines or signs are mislabelled"
+                )
+            working.append(rise[works])
+            opposite.append(rise[other])
+        figures.report("opposite_mv", max(opposite) * 1e3)
+        figures.report("line_rise_mv", min(working) * 1e3)
+    except ValueError as exc:
+        figures.error(f"boost lines: {exc}")
+
+    # Time the settling of both loops
+    settled = {}
+    for vector, name in (("vod_boost", "settle_boost_ns"), ("vod_tied", "settle_tied_ns")):
+        try:
+            value = settle(vector)
+        except ValueError as exc:
+            figures.error(f"{vector}: {exc}")
+            value = None
+        if value is not None and figures.report(name, value * 1e9):
+            settled[name] = value
+    if len(settled) == 2:
+        if settled["settle_tied_ns"] > 0:
+            figures.report("settle_ratio", settled["settle_boost_ns"] / settled["settle_tied_ns"])
+        else:
+            figures.error("settle_ratio: the tied loop settles in no time, so the ratio is undefined")
 
     return figures.finish()
 

@@ -59,6 +59,21 @@ def binary_without(cases, name, vector):
     return text.encode() + table.astype("<f8").tobytes()
 
 
+def column(names, vector):
+    """Index of a vector in a plot's names, written bare, as v(name) or as i(name)."""
+    for form in (vector, f"v({vector})", f"i({vector})"):
+        if form in names:
+            return names.index(form)
+    raise KeyError(vector)
+
+
+SLEW_FIGURES = [
+    "sr_vus", "sr_static_vus", "ratio", "tie_p_ua", "tie_n_ua", "tie_ua",
+    "tied_rise_pct", "tied_idle_pct", "onset_ns", "step_cm_mv", "opposite_mv",
+    "line_rise_mv", "settle_boost_ns", "settle_tied_ns", "settle_ratio",
+]
+
+
 def settle_exact(sr):
     """Settling to 0.5 % of a 0.8 V step: ramp over 0.72 V, then tau = 0.08 V / SR."""
     return (0.72 / sr + 0.08 / sr * math.log(0.1 / 0.005)) * 1e9
@@ -124,19 +139,93 @@ def test_post_loop_prints_the_known_margins(run_post, cases):
 def test_post_slew_prints_the_known_rates(run_post):
     run = run_post("slew", {"slew.raw": "slew.raw"})
     assert run.returncode == 0, run.stderr
-    assert list(run.figures) == [
-        "sr_vus", "sr_static_vus", "ratio", "tie_ua", "tied_rise_pct", "tied_idle_pct"
-    ]
+    assert list(run.figures) == SLEW_FIGURES
     # boosted: 12 V/us after the rising edge, 10 after the falling one
     assert run.figures["sr_vus"] == pytest.approx(10, rel=1e-3)
     # tied: 2.5 V/us after the rising edge, 3 after the falling one
     assert run.figures["sr_static_vus"] == pytest.approx(2.5, rel=1e-3)
     assert run.figures["ratio"] == pytest.approx(4, rel=2e-3)
+    assert run.figures["tie_p_ua"] == pytest.approx(2, rel=1e-3)
+    assert run.figures["tie_n_ua"] == pytest.approx(3, rel=1e-3)
     assert run.figures["tie_ua"] == pytest.approx(2, rel=1e-3)
     # quiescent 100 uA, largest bump 110 uA
     assert run.figures["tied_rise_pct"] == pytest.approx(10, abs=0.01)
     # both loops idle at 100 uA
     assert run.figures["tied_idle_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_post_slew_prints_the_known_onset(run_post):
+    """130 uA to 400 uA over 1210-1240 ns: 90 % at 1237 ns, 36.5 ns after the edge.
+
+    After the first edge the ramp runs from 100 uA over 210-220 ns, 18.5 ns.
+    The quiescent 100 uA as the baseline would give 36.17 ns, zero 35.06 ns.
+    """
+    run = run_post("slew", {"slew.raw": "slew.raw"})
+    assert run.figures["onset_ns"] == pytest.approx(36.5, abs=0.05)
+
+
+def test_post_slew_takes_the_slowest_onset(run_post, cases):
+    """The first ramp stretched to 210-250 ns: 90 % at 246 ns, 45.5 ns after the edge."""
+    def stretch(table, names):
+        t = table[:, 0]
+        ramp = np.interp(t, [0, 210e-9, 250e-9, 300e-9, 1e-3], [100e-6, 100e-6, 400e-6, 130e-6, 130e-6])
+        first = t < 1.0e-6
+        table[first, column(names, "i_boost")] = ramp[first]
+
+    run = run_post("slew", {"slew.raw": binary_with(cases, "slew.raw", stretch)})
+    assert run.returncode == 0, run.stderr
+    assert run.figures["onset_ns"] == pytest.approx(45.5, abs=0.05)
+
+
+def test_post_slew_fails_when_the_supply_current_does_not_rise(run_post, cases):
+    def flatten(table, names):
+        later = table[:, 0] > 1.0e-6
+        table[later, column(names, "i_boost")] = 130e-6
+
+    run = run_post("slew", {"slew.raw": binary_with(cases, "slew.raw", flatten)})
+    assert run.returncode == 1
+    assert "onset_ns" not in run.figures
+    assert run.figures["sr_vus"] == pytest.approx(10, rel=1e-3)
+    assert "onset_ns: i_boost, step 2" in run.stderr and "does not rise" in run.stderr
+    assert "step 1" not in run.stderr
+
+
+@pytest.mark.parametrize(
+    "case, excursion",
+    [
+        ("slew.raw", 25),  # dips 25 mV, rises 10 mV
+        ("slew_idle.raw", 15),  # dips 5 mV, rises 15 mV
+    ],
+)
+def test_post_slew_prints_the_common_mode_excursion(run_post, case, excursion):
+    """vcm_boost starts at 0.65 V and idles at 0.6 V from 50 ns, before the 100 ns the mean takes."""
+    run = run_post("slew", {"slew.raw": case})
+    assert run.figures["step_cm_mv"] == pytest.approx(excursion, abs=0.01)
+
+
+@pytest.mark.parametrize(
+    "case, opposite, working",
+    [
+        ("slew.raw", 20, 150),  # vline_p rises 20 mV after the rising edge only
+        ("slew_idle.raw", 30, 120),  # vline_n rises 30 mV after the falling edge only
+    ],
+)
+def test_post_slew_prints_the_line_rises(run_post, case, opposite, working):
+    run = run_post("slew", {"slew.raw": case})
+    assert run.figures["opposite_mv"] == pytest.approx(opposite, abs=0.01)
+    assert run.figures["line_rise_mv"] == pytest.approx(working, abs=0.01)
+    assert "mislabelled" not in run.stderr
+
+
+def test_post_slew_prints_the_known_settling(run_post):
+    run = run_post("slew", {"slew.raw": "slew.raw"})
+    # boosted: 79.97 ns after the rising edge, 95.97 ns after the falling one
+    boost = settle_exact(10e6)
+    # tied: 383.86 ns after the rising edge, 319.89 ns after the falling one
+    tied = settle_exact(2.5e6)
+    assert run.figures["settle_boost_ns"] == pytest.approx(boost, abs=0.3)
+    assert run.figures["settle_tied_ns"] == pytest.approx(tied, abs=0.3)
+    assert run.figures["settle_ratio"] == pytest.approx(boost / tied, rel=2e-3)
 
 
 def test_post_settle_prints_the_known_times(run_post):
@@ -163,22 +252,86 @@ def test_ascii_files_give_the_same_figures(run_post, cases, script):
 def test_post_slew_fails_on_an_idle_tie_after_printing(run_post):
     run = run_post("slew", {"slew.raw": "slew_notie.raw"})
     assert run.returncode == 1
+    assert list(run.figures) == SLEW_FIGURES
     assert run.figures["sr_vus"] == pytest.approx(10, rel=1e-3)
     assert run.figures["ratio"] == pytest.approx(4, rel=2e-3)
+    assert run.figures["tie_p_ua"] == pytest.approx(2, rel=1e-3)
+    assert run.figures["tie_n_ua"] == 0
     assert run.figures["tie_ua"] == 0
     assert run.figures["tied_rise_pct"] == pytest.approx(50, abs=0.01)
     assert "tie_ua" in run.stderr and "tied_rise_pct" in run.stderr
+    assert "i_tie_n" in run.stderr and "i_tie_p" not in run.stderr
+
+
+def test_post_slew_fails_on_an_idle_positive_tie(run_post, cases):
+    def idle(table, names):
+        table[:, column(names, "i_tie_p")] = 0.0
+
+    run = run_post("slew", {"slew.raw": binary_with(cases, "slew.raw", idle)})
+    assert run.returncode == 1
+    assert run.figures["tie_p_ua"] == 0
+    assert run.figures["tie_n_ua"] == pytest.approx(3, rel=1e-3)
+    assert run.figures["tie_ua"] == 0
+    assert "i_tie_p" in run.stderr and "i_tie_n" not in run.stderr
+    assert run.stderr.count("post_slew:") == 1
 
 
 def test_post_slew_fails_when_the_tied_loop_idles_high(run_post):
     run = run_post("slew", {"slew.raw": "slew_idle.raw"})
     assert run.returncode == 1
-    # the rates still come out, and the tie carries current
+    # the rates still come out, and the ties carry current
     assert run.figures["ratio"] == pytest.approx(4, rel=2e-3)
     assert run.figures["tie_ua"] == pytest.approx(2, rel=1e-3)
     # 150 uA against 100 uA
     assert run.figures["tied_idle_pct"] == pytest.approx(50, abs=0.01)
     assert "tied_idle_pct" in run.stderr and "tie_ua" not in run.stderr
+
+
+@pytest.mark.parametrize("fault", ["swapped", "flat"])
+def test_post_slew_fails_on_mislabelled_lines(run_post, cases, fault):
+    """Swapped: at step 2 the working line (the old vline_n) is flat and vline_p rises 150 mV.
+
+    Flat: vline_n stays at 0.3 V, so at step 1 it rises less than vline_p (20 mV).
+    """
+    def spoil(table, names):
+        p, n = column(names, "vline_p"), column(names, "vline_n")
+        if fault == "swapped":
+            table[:, [p, n]] = table[:, [n, p]]
+        else:
+            table[:, n] = 0.3
+
+    run = run_post("slew", {"slew.raw": binary_with(cases, "slew.raw", spoil)})
+    assert run.returncode == 1
+    assert "mislabelled" in run.stderr
+    if fault == "swapped":
+        assert run.figures["opposite_mv"] == pytest.approx(200, abs=0.01)
+        assert run.figures["line_rise_mv"] == pytest.approx(0, abs=0.01)
+        assert "step 1" in run.stderr and "step 2" in run.stderr
+    else:
+        assert run.figures["opposite_mv"] == pytest.approx(20, abs=0.01)
+        assert run.figures["line_rise_mv"] == pytest.approx(0, abs=0.01)
+        assert "step 1" in run.stderr and "step 2" not in run.stderr
+    assert run.stderr.count("post_slew:") == (2 if fault == "swapped" else 1)
+
+
+@pytest.mark.parametrize(
+    "vector, figures",
+    [
+        ("vcm_boost", ["step_cm_mv"]),
+        ("vline_p", ["opposite_mv", "line_rise_mv"]),
+        ("vline_n", ["opposite_mv", "line_rise_mv"]),
+        ("i_tie_p", ["tie_p_ua", "tie_ua"]),
+        ("i_tie_n", ["tie_n_ua", "tie_ua"]),
+        ("i_boost", ["tied_idle_pct", "onset_ns"]),
+    ],
+)
+def test_post_slew_fails_without_a_vector(run_post, cases, vector, figures):
+    plot = read_raw(cases / "slew.raw")
+    data = binary_without(cases, "slew.raw", plot.names[column(plot.names, vector)])
+    run = run_post("slew", {"slew.raw": data})
+    assert run.returncode == 1
+    assert vector in run.stderr
+    assert list(run.figures) == [name for name in SLEW_FIGURES if name not in figures]
 
 
 def test_post_loop_fails_on_a_missing_crossing(run_post):

@@ -111,8 +111,12 @@ def test_look_up_is_case_insensitive_and_find_adds_v_or_i(cases):
 
 def test_let_vectors_keep_their_names(cases):
     plot = read_raw(cases / "slew.raw")
-    assert plot.names == ["time", "vid", "v(vod_boost)", "vod_tied", "i(i_tie)", "i(i_tied)", "i(i_boost)"]
-    for name in ["vid", "vod_boost", "vod_tied", "i_tie", "i_tied", "i_boost"]:
+    assert plot.names == [
+        "time", "vid", "v(vod_boost)", "vod_tied", "v(vcm_boost)", "v(vline_p)", "v(vline_n)",
+        "i(i_tie_p)", "i(i_tie_n)", "i(i_tied)", "i(i_boost)",
+    ]
+    for name in ["vid", "vod_boost", "vod_tied", "vcm_boost", "vline_p", "vline_n",
+                 "i_tie_p", "i_tie_n", "i_tied", "i_boost"]:
         assert plot.find(name).shape == plot["time"].shape
 
 

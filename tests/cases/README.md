@@ -1,7 +1,7 @@
 # Test inputs
 
 Every `.raw` file named below is generated: the test session runs `make_cases.py --out` into a temporary folder, so no raw file is committed. `make_cases.py` runs ngspice on the deck
-of the same stem (`.sp`, with `slew_body.inc` for the two slew decks) in a
+of the same stem (`.sp`, with `slew_body.inc` for the three slew decks) in a
 temporary folder and copies the raw files back. The decks hold only ideal
 elements (sources, resistors, capacitors, controlled and behavioural
 sources), so the known answers below follow from their parameters alone.
@@ -26,8 +26,9 @@ forward path with the sense input held at AC ground, and with it driven by
 | `batch.raw` | `batch.sp` (`ngspice -b -r`) | binary; AC, operating point and transient plots, padded `No. Points` | as above |
 | `loop.raw` | `loop.sp` | AC: `frequency`, `tdm`, `hcm`, `ycm_vcm`, `ycm_both` | `tdm` = 1000 / (1 + jf/10 kHz): crossover 10 kHz * sqrt(1000^2 - 1), PM 90 + atan(1/sqrt(1000^2 - 1)) deg; common-mode loop whose rest is unstable: T = 500 / ((jf/10 kHz - 1)(1 + jf/5 MHz)), T(0) = -500, one right-half-plane pole, principal-angle PM = atan(f_c/10 kHz) - atan(f_c/5 MHz) = 51.68 deg at f_c = 3.931 MHz; `hcm` = H with H (1 - k) = T/(1 + T) |
 | `loop_nocross.raw` | `loop_nocross.sp` | as `loop.raw`, but `tdm` = 0.5 / (1 + jf/10 kHz) and a common-mode loop whose rest is stable: T = 100 / ((1 + jf/100 kHz)(1 + jf/5 MHz)) | `tdm` never crosses 1; common-mode PM 180 - atan(f_c/100 kHz) - atan(f_c/5 MHz) = 39.59 deg at f_c = 6.248 MHz |
-| `slew.raw` | `slew.sp` | transient: `vid`, `vod_boost`, `vod_tied`, `i_tie`, `i_tied` | boosted slew 12 V/us after the rising input edge and 10 V/us after the falling one; tied 2.5 and 3 V/us; tie current peaks at 2 uA; the tied supply current rises from 100 uA to 110 uA (10 %) |
-| `slew_notie.raw` | `slew_notie.sp` | as `slew.raw` | no current in the tie; the tied supply current rises 50 % |
+| `slew.raw` | `slew.sp` | transient: `vid`, `vod_boost`, `vod_tied`, `vcm_boost`, `vline_p`, `vline_n`, `i_tie_p`, `i_tie_n`, `i_tied`, `i_boost` | boosted slew 12 V/us after the rising input edge and 10 V/us after the falling one, settling in 79.97 ns and 95.97 ns; tied slew 2.5 and 3 V/us, settling in 383.86 ns and 319.89 ns; tie currents peak at 2 uA (`i_tie_p`) and 3 uA (`i_tie_n`); the tied supply current rises from 100 uA to 110 uA (10 %); the working supply current idles at 100 uA and ramps to 400 uA over 210-220 ns, then from 130 uA to 400 uA over 1210-1240 ns, reaching 90 % of its rise 18.5 ns and 36.5 ns after the edges; `vcm_boost` starts at 0.65 V, idles at 0.6 V from 50 ns, dips 25 mV after the rising edge and rises 10 mV after the falling one; the lines idle at 0.3 V (`vline_n` at 0.35 V after the first step), `vline_n` rises 200 mV after the rising edge, `vline_p` 150 mV after the falling one, and the opposite line `vline_p` 20 mV after the rising edge only |
+| `slew_notie.raw` | `slew_notie.sp` | as `slew.raw` | as `slew.raw`, but no current in `i_tie_n`, and the tied supply current rises 50 % |
+| `slew_idle.raw` | `slew_idle.sp` | as `slew.raw` | as `slew.raw`, but the tied loop idles at 150 uA against the working loop's 100 uA and its supply current bumps by 10 uA; `vcm_boost` dips 5 mV and rises 15 mV; `vline_n` rises 120 mV after the rising edge, `vline_p` 180 mV after the falling one, and the opposite line `vline_n` 30 mV after the falling edge only |
 | `settle.raw` | `settle.sp` | transient: `vid`, `vod` | settling to 0.5 % in 0.72/5 us + 16 ns ln 20 = 191.93 ns after the rising input edge, and 288 ns + 32 ns ln 20 = 383.86 ns after the falling one |
 
 Damaged files (truncated, garbled headers, NaN values) are not stored: the
