@@ -155,7 +155,7 @@ file or a missing vector.
 | openloop | gain_db, stage1_db, stage2_db, gbw_mhz |
 | loop | rsense_mohm, dm_ugb_mhz, dm_pm_deg, cm_dc_gain, cm_ugb_mhz, cm_pm_deg |
 | offset | vos_mv (at the pins), vod_mv |
-| slew | sr_vus, sr_static_vus, ratio, tie_ua, tied_rise_pct, tied_idle_pct |
+| slew | sr_vus, sr_static_vus, ratio, tie_p_ua, tie_n_ua, tie_ua, tied_rise_pct, tied_idle_pct, onset_ns, step_cm_mv, opposite_mv, line_rise_mv, settle_boost_ns, settle_tied_ns, settle_ratio |
 | overload | peak_ma, idle_ma, vocm_high_mv, vocm_low_mv, vocm_burst_mv, recover_ns |
 | quiescent | off_ua, idd_ua, power_mw |
 | noise | en_nv (input-referred, OTA alone) |
@@ -169,3 +169,60 @@ ratio is T = H (1 - k) / (1 - H (1 - k)). In the application a positive
 common-mode loop through the feedback network and the input tail makes the
 rest of the loop unstable at DC, so T is negative real at DC (`cm_dc_gain`)
 and the margin is read from the principal phase at the crossover.
+
+### Slew figures
+
+The `slew` deck drives two closed loops from one stepped source. The working
+loop runs with its adaptive bias on. In the reference loop both mirror inputs
+(`adapt_p`, `adapt_n`) are tied off, each through its own 0 V source.
+`benches/post_slew.py` reads these vectors from `slew.raw`:
+
+| vector | meaning |
+|---|---|
+| `vid` | differential input of the source, V, with steps of either sign |
+| `vod_boost`, `vod_tied` | differential output of the working loop and of the reference loop, V |
+| `vcm_boost` | output common mode of the working loop, V |
+| `vline_p`, `vline_n` | boost lines of the working loop, V |
+| `i_tie_p`, `i_tie_n` | current in each 0 V tie source of the reference loop, A |
+| `i_tied`, `i_boost` | supply current of the reference loop and of the working loop, A, positive when drawn |
+
+Each input edge is taken at its 50 % crossing. A step's window runs from its
+edge to where the input leaves its level for the next edge, or to the end of
+the record. The window before it runs from the previous edge (or the start)
+to where the input leaves its level for this edge. A level is the mean over
+the last 5 % of a window. The steps last from where the input leaves its
+level for the first edge to the end of the record, and a quiescent value is
+the mean over the 100 ns before that.
+
+The loop inverts, so `vline_n` is the working line after a rising input edge
+and `vline_p` after a falling one. The other line is the opposite line. A
+line's rise at a step is its largest value in the step's window less its
+level before the step.
+
+| figure | rule | fails when |
+|---|---|---|
+| sr_vus | slew rate of `vod_boost` (largest slope over any 5 % of the step), the smaller of the two signs, V/us | |
+| sr_static_vus | the same for `vod_tied`, V/us | |
+| ratio | sr_vus / sr_static_vus | |
+| tie_p_ua, tie_n_ua | largest \|`i_tie_p`\| and \|`i_tie_n`\| during the steps, uA | either is below 0.1 uA, because that tie does not reach a real node |
+| tie_ua | the smaller of tie_p_ua and tie_n_ua | |
+| tied_rise_pct | largest rise of `i_tied` during the steps over its quiescent value, % | above 20 % |
+| tied_idle_pct | quiescent `i_tied` over quiescent `i_boost`, less 1, % | above 10 %, as when a tie turns the mirror on |
+| onset_ns | time from the edge until `i_boost` first reaches its level before the step plus 90 % of its largest rise in the window, the largest over the steps, ns | the supply current does not rise at a step |
+| step_cm_mv | largest \|`vcm_boost` - m\| during the steps, where m is the quiescent `vcm_boost`, mV | |
+| opposite_mv | largest rise of the opposite line over the steps, mV | the working line rises less than the opposite one at a step (lines or signs mislabelled) |
+| line_rise_mv | smallest rise of the working line over the steps, mV | |
+| settle_boost_ns, settle_tied_ns | slowest 0.5 % settling of `vod_boost` and of `vod_tied` over the steps of both signs, ns | |
+| settle_ratio | settle_boost_ns / settle_tied_ns | |
+
+Settling follows the rule of the `settle` bench. The final value is the
+output's level over the step's window and the ideal step is minus the input
+step. The settling time runs from the edge until the output enters the band
+of 0.5 % of the input step around the final value for the last time, and the
+output must stay in the band for at least the last 10 % of the window.
+
+The script also fails if the file or a vector is missing, if the input lacks
+a step of either sign, or if an output does not follow the input. An output
+follows when it moves at least half the input step (in the opposite
+direction, for settling) and reaches 95 % of its step. The script prints
+every figure it could before it exits with 1.
