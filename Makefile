@@ -3,8 +3,9 @@
 CONFIG := signoff/ota.toml
 BENCHES := function openloop loop offset slew overload quiescent noise settle startup clamp
 CORNER ?=
+PYTHON_EXE ?= python3
 
-.PHONY: signoff test results crossings $(BENCHES)
+.PHONY: signoff test results crossings layout layout-image $(BENCHES)
 
 # Run every bench at every corner and judge the figures
 signoff:
@@ -29,3 +30,11 @@ crossings:
 	for bench in function loop startup clamp; do \
 		signoff sim crossings/ota.toml $$bench >> build/crossings.log 2>&1 || exit 1; \
 	done; cat build/crossings.log
+
+# Draw the OTA into build/gds/ota.gds
+layout:
+	$(PYTHON_EXE) layout/ota.py
+
+# Render the drawn OTA into doc/ota_layout.png
+layout-image: layout
+	$(PYTHON_EXE) layout/image.py build/gds/ota.gds doc/ota_layout.png

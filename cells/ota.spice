@@ -25,12 +25,4 @@ xcmfb sense vcm vcmfb vbn vbp vdd vss ota_cmfb
 xreplica inp inn adapt_in vbp vbn vdd vss ota_replica
 xclamp adapt_in vboost iclamp vbp vbn vdd vss ota_clamp
 
-* estimated wire loads
-xwinp inp vss cparasitic c=30f
-xwinn inn vss cparasitic c=30f
-xwo1p o1p vss cparasitic c=20f
-xwo1n o1n vss cparasitic c=20f
-xwsense sense vss cparasitic c=10f
-xwadapt adapt_in vss cparasitic c=20f
-xwboost vboost vss cparasitic c=20f
 .ends ota
