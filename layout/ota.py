@@ -151,40 +151,38 @@ ROWS = {
     ],
 }
 
-# Passives: Miller capacitor and nulling resistor, sense resistor and bypass
-CC = 25          # cmim side (um)
-RZ = (1, 24)     # rppd w, l (um)
-RSENSE = (0.5, 560, 13)  # rhigh w, total l (um), bends
-CSENSE = 12      # cmim side (um)
+# Passives
+CC = 25                  # Miller cmim side (um)
+RZ = (1, 24)             # nulling rppd w, l (um)
+RSENSE = (0.5, 560, 13)  # sense rhigh w, total l (um), bends
+CSENSE = 12              # bypass cmim side (um)
 
-# Floorplan
-CHANNEL = 22     # width kept for each column's spines (um)
+# Floorplan (um)
+CHANNEL = 22     # width kept for each column's spines
 BLOCK_GAP = 3
 ROW_GAP = 0.8
 
-# Layers and rules (um)
+# Layers and drawing rules (um)
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
     "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-    "EXTBlock": (111, 0), "nSD": (7, 0),
 }
-LABEL = {"Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
-TRACK = 0.3      # Metal2 track and Metal3 spine width
-PITCH = 0.6      # track pitch in a row
-SLOT = 0.8       # spine pitch
-UNIT_GAP = 0.6   # between active areas of a row
+LABEL = (30, 25)  # Metal3 text
+TRACK = 0.3       # Metal2 track, Metal3 spine and Metal4 strap width
+PITCH = 0.6       # track pitch in a row
+SLOT = 1.0        # spine pitch
+STRAP = 1.2       # strap pitch
+UNIT_GAP = 0.6    # between active areas of a row
 CONTACT, CONTACT_SPACE, POLY_ENCLOSURE = 0.16, 0.18, 0.07
 VIA = 0.19
 
 layout = db.Layout()
 layout.dbu = 0.001
-library = db.Library.library_by_name("SG13_dev")
 pcells = {}
 
 
 def pcell(name, **params):
-    """One variant of a kit PCell, made once."""
     key = (name, tuple(sorted(params.items())))
     if key not in pcells:
         pcells[key] = layout.create_cell(name, "SG13_dev", params)
@@ -195,247 +193,228 @@ def um(value):
     return f"{value:.4g}u"
 
 
-def shapes_of(cell, layer):
+def boxes(cell, layer):
     region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
     return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda box: box.left)
 
 
 class Canvas:
-    """A column of blocks with its own spine channel, possibly mirrored about x = origin."""
+    """Blocks that share one spine channel left of x = 0, drawn mirrored about the origin if asked.
 
-    def __init__(self, top, x, y, mirror=False):
-        self.top, self.x, self.y, self.sign = top, x, y, -1 if mirror else 1
-        self.wires, self.slots = [], {}
+    Every net is a Metal3 spine in the channel. Terminals reach it along Metal2 tracks,
+    and spines of other canvases join it through Metal4 straps.
+    """
+
+    def __init__(self, top, x, mirror=False, names=None):
+        self.top, self.x, self.sign = top, x, -1 if mirror else 1
+        self.names = names or {}
+        self.wires, self.ends, self.slots = [], [], {}
 
     def point(self, x, y):
-        return self.x + self.sign * x, self.y + y
+        return self.x + self.sign * x, y
 
     def box(self, layer, x1, y1, x2, y2):
         (a, b), (c, d) = self.point(x1, y1), self.point(x2, y2)
         self.top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(min(a, c), min(b, d), max(a, c), max(b, d)))
 
+    def via(self, layer, x, y):
+        self.box(layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
     def place(self, cell, x, y):
         mirror = db.DTrans.M90 if self.sign < 0 else db.DTrans.R0
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(mirror, *self.point(x, y))))
 
-    def via(self, layer, x, y, size=VIA):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
     def wire(self, net, y, hooks, metal1=True):
-        """A Metal2 track at y from each hook (x, y of its Metal1 stub) to the net's spine."""
+        """A Metal2 track at y from each hook (x, y where its Metal1 stub starts) to the net's spine."""
         self.wires.append((net, y, hooks, metal1))
 
-    def spine_x(self, net):
-        return -1.0 - SLOT * self.slots[net]
-
-    def spans(self, extra=()):
+    def spans(self):
         spans = {}
-        for net, y, *_ in list(self.wires) + list(extra):
+        for net, y, *_ in self.wires + self.ends:
             low, high = spans.get(net, (y, y))
             spans[net] = (min(low, y), max(high, y))
         return spans
 
-    def allocate(self, extra):
-        # Share spine slots between nets whose spans do not overlap
-        ends = []
-        for net, (low, high) in sorted(self.spans(extra).items(), key=lambda item: item[1]):
-            slot = next((i for i, end in enumerate(ends) if end < low - 1.5), len(ends))
-            ends[slot:slot + 1] = [high]
-            self.slots[net] = slot
-        assert SLOT * len(ends) + 1 < CHANNEL, f"spine channel needs {SLOT * len(ends) + 1:.1f} um"
+    def spine(self, net):
+        return -1.0 - SLOT * self.slots[net]
 
-    def finish(self, extra=()):
+    def allocate(self):
+        # Share a slot between nets whose spans lie apart
+        last = []
+        for net, (low, high) in sorted(self.spans().items(), key=lambda item: item[1]):
+            slot = next((i for i, end in enumerate(last) if end < low - 1.5), len(last))
+            last[slot:slot + 1] = [high]
+            self.slots[net] = slot
+        assert SLOT * len(last) + 1 < CHANNEL, f"the spines need {SLOT * len(last) + 1:.1f} um"
+        print(f"  {len(last)} spine slots for {len(self.slots)} nets")
+
+    def finish(self):
         half = TRACK / 2
         for net, y, hooks, metal1 in self.wires:
-            xs = [x for x, _ in hooks] + [self.spine_x(net)]
+            xs = [x for x, _ in hooks] + [self.spine(net)]
             self.box("Metal2", min(xs) - 0.16, y - half, max(xs) + 0.16, y + half)
-            self.via("Via2", self.spine_x(net), y)
+            self.via("Via2", self.spine(net), y)
             for x, start in hooks if metal1 else ():
                 self.box("Metal1", x - 0.08, min(start, y), x + 0.08, max(start, y))
                 self.box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
                 self.via("Via1", x, y)
-        for net, (low, high) in self.spans(extra).items():
-            x = self.spine_x(net)
-            self.box("Metal3", x - half, min(low - 0.2, (low + high) / 2 - 0.3), x + half, max(high + 0.2, (low + high) / 2 + 0.3))
+        for net, (low, high) in self.spans().items():
+            middle = (low + high) / 2
+            self.box("Metal3", self.spine(net) - half, min(low - 0.2, middle - 0.3), self.spine(net) + half, max(high + 0.2, middle + 0.3))
 
-    def label(self, net, text, layer="Metal3"):
+    def nets(self):
+        return {self.names.get(net, net): net for net in self.spans()}
+
+    def label(self, net, text):
         low, high = self.spans()[net]
-        x, y = self.point(self.spine_x(net), (low + high) / 2)
-        self.top.shapes(layout.layer(*LABEL[layer])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+        x, y = self.point(self.spine(net), (low + high) / 2)
+        self.top.shapes(layout.layer(*LABEL)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
-def mos(kind, w, l, fingers):
-    """A MOS PCell and its source and drain strips, gates and height."""
-    cell = pcell("pmos" if kind == "p" else "nmos", w=um(w), l=um(l), ng=str(fingers))
-    strips = [((box.left + box.right) / 2, (box.bottom + box.top) / 2) for box in shapes_of(cell, "Metal1")]
-    gates = shapes_of(cell, "GatPoly")
-    active = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Activ"]))).bbox().to_dtype(layout.dbu)
-    return cell, strips, gates, active
-
-
-def gate_strap(canvas, gates, x):
-    """Poly strap below the fingers, with contacts and a Metal1 bar; returns the bar's centre."""
+def gate_strap(canvas, gates, x, y):
+    """Poly strap under the fingers with contacts and a Metal1 bar; returns the bar's centre."""
     left, right = x + gates[0].left, x + gates[-1].right
     middle = (left + right) / 2
     left, right = min(left, middle - 0.15), max(right, middle + 0.15)
     for gate in gates:
-        canvas.box("GatPoly", x + gate.left, -0.62, x + gate.right, gate.bottom + 0.01)
-    canvas.box("GatPoly", left, -0.62, right, -0.32)
-    count = int((right - left - 2 * POLY_ENCLOSURE + CONTACT_SPACE + 1e-6) // (CONTACT + CONTACT_SPACE))
-    start = middle - (count * (CONTACT + CONTACT_SPACE) - CONTACT_SPACE) / 2
+        canvas.box("GatPoly", x + gate.left, y - 0.62, x + gate.right, y + gate.bottom + 0.01)
+    canvas.box("GatPoly", left, y - 0.62, right, y - 0.32)
+    step = CONTACT + CONTACT_SPACE
+    count = int((right - left - 2 * POLY_ENCLOSURE + CONTACT_SPACE + 1e-6) // step)
+    start = middle - (count * step - CONTACT_SPACE) / 2
     for i in range(count):
-        x1 = start + i * (CONTACT + CONTACT_SPACE)
-        canvas.box("Cont", x1, -0.55, x1 + CONTACT, -0.39)
-    canvas.box("Metal1", start - 0.05, -0.60, start + count * (CONTACT + CONTACT_SPACE) - CONTACT_SPACE + 0.05, -0.34)
+        canvas.box("Cont", start + i * step, y - 0.55, start + i * step + CONTACT, y - 0.39)
+    canvas.box("Metal1", start - 0.05, y - 0.60, start + count * step - CONTACT_SPACE + 0.05, y - 0.34)
     return middle
 
 
 def row(canvas, block, y, text, nets):
-    """Draw one row of units at y; returns the row's top."""
+    """One row of units from y up: body tie, gate tracks, devices, source and drain tracks."""
     units = []
     for word in text.split():
         name, _, count = word.partition("*")
         kind, w, l, fingers, terminals = DEVICES[block][name]
-        drain, gate, source, body = (nets(n) for n in terminals.split())
-        units.append((kind, w / fingers, l, int(count or 1), drain, gate, source, body))
-    kinds = {unit[0] for unit in units}
-    wells = {unit[7] for unit in units}
-    assert len(kinds) == 1 and len(wells) == 1, f"{block}: mixed row {text}"
-    kind, well = kinds.pop(), wells.pop()
-
-    # Place the units and collect their terminals
-    drawn, x, height = [], 0.0, 0.0
-    for unit_kind, finger, l, count, drain, gate, source, body in units:
-        cell, strips, gates, active = mos(unit_kind, finger * count, l, count)
-        drawn.append((x, cell, strips, gates, drain, gate, source))
-        height = max(height, max(g.top for g in gates))
-        x += active.right + UNIT_GAP
-    width = x - UNIT_GAP
+        count = int(count or 1)
+        cell = pcell("pmos" if kind == "p" else "nmos", w=um(w / fingers * count), l=um(l), ng=str(count))
+        units.append((kind, cell, *(nets(net) for net in terminals.split())))
+    kinds = {(kind, body) for kind, *_, body in units}
+    assert len(kinds) == 1, f"{block}: one kind and one body in a row, not {kinds}"
+    kind, well = kinds.pop()
 
     # Order the gate tracks below and the source and drain tracks above
-    gate_nets = list(dict.fromkeys(unit[5] for unit in drawn))
-    side_nets = list(dict.fromkeys(n for unit in drawn for n in (unit[6], unit[4])))
-    gate_y = {net: -1.1 - PITCH * i for i, net in enumerate(gate_nets)}
-    side_y = {net: height + 0.7 + PITCH * i for i, net in enumerate(side_nets)}
-    tap_y = -1.1 - PITCH * len(gate_nets) - 0.4
-    base = tap_y - 0.6
-    shift = y - base
+    gate_nets = list(dict.fromkeys(unit[3] for unit in units))
+    side_nets = list(dict.fromkeys(net for unit in units for net in (unit[4], unit[2])))
+    tap = y + 0.6
+    base = tap + 0.4 + 1.1 + PITCH * len(gate_nets)
+    height = max(gate.top for unit in units for gate in boxes(unit[1], "GatPoly"))
 
-    def shifted(xy):
-        return xy[0], xy[1] + shift
-
-    gate_hooks, side_hooks = {}, {}
-    for x, cell, strips, gates, drain, gate, source in drawn:
-        canvas.place(cell, x, shift)
-        middle = gate_strap(RowView(canvas, shift), gates, x)
-        gate_hooks.setdefault(gate, []).append(shifted((middle, -0.47)))
-        for i, (strip_x, strip_y) in enumerate(strips):
-            side_hooks.setdefault(drain if i % 2 else source, []).append(shifted((x + strip_x, strip_y)))
-    for net, hooks in gate_hooks.items():
-        canvas.wire(net, gate_y[net] + shift, hooks)
-    for net, hooks in side_hooks.items():
-        canvas.wire(net, side_y[net] + shift, hooks)
+    # Place the units, strap their gates and hook every terminal to its track
+    x, hooks = 0.0, {}
+    for _, cell, drain, gate, source, _ in units:
+        canvas.place(cell, x, base)
+        middle = gate_strap(canvas, boxes(cell, "GatPoly"), x, base)
+        hooks.setdefault((gate, "gate"), []).append((middle, base - 0.47))
+        for i, strip in enumerate(boxes(cell, "Metal1")):
+            net = drain if i % 2 else source
+            hooks.setdefault((net, "side"), []).append((x + strip.center().x, base + strip.center().y))
+        x += boxes(cell, "Activ")[-1].right + UNIT_GAP
+    width = x - UNIT_GAP
+    for (net, where), points in hooks.items():
+        if where == "gate":
+            canvas.wire(net, base - 1.1 - PITCH * gate_nets.index(net), points)
+        else:
+            canvas.wire(net, base + height + 0.7 + PITCH * side_nets.index(net), points)
 
     # Tie the body along the row
-    tap_length = max(width, 2.0)
+    length = max(width, 2.0)
     if kind == "n":
-        canvas.place(pcell("ptap1", w=um(tap_length), l=um(0.78)), 0, tap_y - 0.39 + shift)
+        canvas.place(pcell("ptap1", w=um(length), l=um(0.78)), 0, tap - 0.39)
     else:
-        canvas.place(pcell("ntap1", w=um(tap_length), l=um(1.0)), 0, tap_y - 0.5 + shift)
-        canvas.box("NWell", -0.4, tap_y - 0.8 + shift, max(width, tap_length) + 0.4, height + 0.22 + shift)
-        canvas.box("pSD", -0.18, -0.3 + shift, width + 0.18, height - 0.18 + 0.3 + shift)
-    canvas.wire(well if kind == "p" else nets("vss"), tap_y + shift, [(0.6, tap_y + shift)])
-    top = side_y[side_nets[-1]] + 0.15 + shift
-    return top, width
-
-
-class RowView:
-    """A canvas seen from a row, shifted up by the row's base."""
-
-    def __init__(self, canvas, shift):
-        self.canvas, self.shift = canvas, shift
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.canvas.box(layer, x1, y1 + self.shift, x2, y2 + self.shift)
+        canvas.place(pcell("ntap1", w=um(length), l=um(1.0)), 0, tap - 0.5)
+        canvas.box("NWell", -0.4, tap - 0.8, length + 0.4, base + height + 0.22)
+        canvas.box("pSD", -0.18, base - 0.3, width + 0.18, base + height + 0.12)
+    canvas.wire(well, tap, [(0.6, tap)])
+    return base + height + 0.85 + PITCH * (len(side_nets) - 1), width
 
 
 def rows(canvas, block, y, nets):
-    """Stack a block's rows from y; returns the block's top and width."""
-    width, previous = 0.0, None
+    """Stack a block's rows from y; returns the block's top."""
+    placed, previous = {}, None
     for text in ROWS[block]:
         first = DEVICES[block][text.split()[0].split("*")[0]]
         kind = (first[0], nets(first[4].split()[3]))
-        # Keep wells of different nets and the wells' neighbours further apart
+        # Keep wells of different nets, and wells from n-channel rows, further apart
         if previous and previous != kind:
             y += 1.5
-        top, row_width = row(canvas, block, y, text, nets)
-        previous, width, y = kind, max(width, row_width), top + ROW_GAP
-    return y - ROW_GAP, width
+        top, width = row(canvas, block, y, text, nets)
+        previous, y = kind, top + ROW_GAP
+        for word in text.split():
+            name, _, count = word.partition("*")
+            placed[name] = placed.get(name, 0) + int(count or 1)
+    drawn = {name: device[3] for name, device in DEVICES[block].items()}
+    assert placed == drawn, f"{block}: rows place {placed}, the table asks for {drawn}"
+    print(f"  {block}: top at {y - ROW_GAP:.1f} um")
+    return y - ROW_GAP
 
 
-def local(block, ports):
-    def name(net):
-        return ports.get(net, net if net in GLOBAL else f"{block}.{net}")
-    return name
-
-
-GLOBAL = set(PORTS + PROBES + "vbn vbp vbc iclamp vboost".split())
+def naming(block, ports=None):
+    shared = set(PORTS + PROBES + "vbn vbp vbc iclamp vboost".split())
+    ports = ports or {}
+    return lambda net: ports.get(net, net if net in shared else f"{block}.{net}")
 
 
 def bias(canvas, y):
-    return rows(canvas, "bias", y, local("bias", {}))
+    return rows(canvas, "bias", y, naming("bias"))
 
 
 def input_stage(canvas, y):
-    return rows(canvas, "input", y, local("input", {}))
+    return rows(canvas, "input", y, naming("input"))
 
 
 def cmfb(canvas, y):
-    return rows(canvas, "cmfb", y, local("cmfb", {}))
+    return rows(canvas, "cmfb", y, naming("cmfb"))
 
 
 def replica(canvas, y):
-    return rows(canvas, "replica", y, local("replica", {}))
+    return rows(canvas, "replica", y, naming("replica"))
 
 
 def clamp(canvas, y):
-    return rows(canvas, "clamp", y, local("clamp", {}))
+    return rows(canvas, "clamp", y, naming("clamp"))
 
 
 def capacitor(canvas, side, x, y, top_net, bottom_net):
-    """A MIM square with its plates brought out to the left as Metal2."""
+    """A MIM square with both plates brought out on its channel side."""
     canvas.place(pcell("cmim", w=um(side), l=um(side)), x, y)
-    stack = pcell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2)
     canvas.box("Metal5", x - 3.0, y, x, y + 1.6)
-    canvas.place(stack, x - 2.2, y + 0.8)
+    canvas.place(pcell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2), x - 2.2, y + 0.8)
     canvas.wire(bottom_net, y + 0.8, [(x - 2.2, y + 0.8)], metal1=False)
-    stack = pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
     canvas.box("TopMetal1", x - 3.4, y + side - 2.5, x + 2.0, y + side - 0.5)
-    canvas.place(stack, x - 2.4, y + side - 1.5)
+    canvas.place(pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2), x - 2.4, y + side - 1.5)
     canvas.wire(top_net, y + side - 1.5, [(x - 2.4, y + side - 1.5)], metal1=False)
 
 
 def output(canvas, y):
     """One output stage with its Miller capacitor and nulling resistor; returns its top."""
-    nets = local("output", {"o1": "o1", "out": "out"})
-    top, width = rows(canvas, "output", y, nets)
-    y = top + 3
+    nets = naming("output", {"o1": "o1", "out": "out"})
+    y = rows(canvas, "output", y, nets) + BLOCK_GAP
     canvas.place(pcell("rppd", w=um(RZ[0]), l=um(RZ[1])), 1.0, y + 2.0)
     middle = 1.0 + RZ[0] / 2
-    canvas.wire("o1", y + 2.0 - 0.28, [(middle, y + 2.0 - 0.28)])
-    canvas.wire(nets("nz"), y + 2.0 + RZ[1] + 0.28, [(middle, y + 2.0 + RZ[1] + 0.28)])
+    canvas.wire("o1", y + 1.72, [(middle, y + 1.72)])
+    canvas.wire(nets("nz"), y + RZ[1] + 2.28, [(middle, y + RZ[1] + 2.28)])
     capacitor(canvas, CC, 6.5, y, "out", nets("nz"))
-    return y + max(CC, RZ[1] + 3), max(width, 6.5 + CC + 0.6)
+    return y + max(CC, RZ[1] + 3)
 
 
 def cmsense(canvas, y):
     """One half of the output common-mode sense: rhigh from the output to sense, with its bypass."""
     w, length, bends = RSENSE
+    # Give the PCell the stripe that makes its centre line the schematic's length
     stripe = (length - bends * (2 * w + 0.18)) / (bends + 1)
     resistor = pcell("rhigh", w=um(w), l=um(round(stripe, 3)), b=str(bends))
     canvas.place(resistor, 1.0, y + 3.0)
-    pads = shapes_of(resistor, "Metal1")
-    left, right = [((p.left + p.right) / 2 + 1.0, (p.bottom + p.top) / 2 + y + 3.0) for p in (pads[0], pads[-1])]
+    pads = boxes(resistor, "Metal1")
+    left, right = [(1.0 + pad.center().x, y + 3.0 + pad.center().y) for pad in (pads[0], pads[-1])]
     canvas.wire("out", y + 1.5, [left])
     canvas.wire("sense", y + 0.5, [right])
     body = resistor.dbbox()
@@ -446,48 +425,53 @@ def cmsense(canvas, y):
 def main():
     top = layout.create_cell("ota")
     print("drawing the centre column")
-    centre = Canvas(top, 0, 0)
-    y, width = 0.0, 0.0
-    for block in (bias, cmfb, input_stage, replica, clamp):
-        y, block_width = block(centre, y)
-        print(f"  {block.__name__}: top at {y:.1f} um, {block_width:.1f} um wide")
-        width, y = max(width, block_width), y + BLOCK_GAP
+    centre = Canvas(top, 0)
+    y = 0.0
+    for block in (input_stage, replica, clamp):
+        y = block(centre, y) + BLOCK_GAP
+    width = top.dbbox().right
 
-    # Mirror the output stages and sense halves about the centre column's axis
+    # Mirror the output stages and the sense halves about the centre column's axis
     print("drawing the output stages and the sense network")
     axis = (width - CHANNEL) / 2
     right = width + 2 + CHANNEL
+    left = 2 * axis - right
     sides = []
     for mirror, o1, out in ((True, "o1p", "outp"), (False, "o1n", "outn")):
-        side = Canvas(top, 2 * axis - right if mirror else right, 0, mirror)
-        side_top, _ = output(side, 0)
-        cmsense(side, side_top + 4)
-        sides.append((side, {"o1": o1, "out": out}))
+        side = Canvas(top, left if mirror else right, mirror, {"o1": o1, "out": out})
+        sides.append((side, cmsense(side, output(side, 0) + BLOCK_GAP)))
 
-    # Join each side's spines to the centre's with Metal4 straps
-    straps = [(side, names, net, 3.0 + 0.9 * i)
-              for i, (side, names, net) in enumerate((side, names, net) for side, names in sides
-                                                     for net in "o1 vbp vbc vboost vdd vss sense".split())]
-    for side, names in sides:
-        side.allocate([(net, y) for s, _, net, y in straps if s is side])
-    centre_ends = [(names.get(net, net), y) for _, names, net, y in straps]
-    centre.allocate(centre_ends)
-    for side, names, net, y in straps:
-        x1 = centre.point(centre.spine_x(names.get(net, net)), y)[0]
-        x2 = side.point(side.spine_x(net), y)[0]
-        top.shapes(layout.layer(*LAYERS["Metal4"])).insert(db.DBox(min(x1, x2) - 0.16, y - 0.15, max(x1, x2) + 0.16, y + 0.15))
-        for x in (x1, x2):
-            top.shapes(layout.layer(*LAYERS["Via3"])).insert(db.DBox(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
-    centre.finish(centre_ends)
-    for side, names in sides:
-        side.finish([(net, y) for s, _, net, y in straps if s is side])
+    print("drawing the bias and the common-mode feedback above them")
+    upper = [Canvas(top, left, True), Canvas(top, right)]
+    bias(upper[0], sides[0][1] + BLOCK_GAP)
+    cmfb(upper[1], sides[1][1] + BLOCK_GAP)
 
-    # Label the ports and probed nets on their spines
+    # Join every shared net that two canvases use with a Metal4 strap to the centre's spine
+    others = [side for side, _ in sides] + upper
+    everywhere = [centre.nets()] + [canvas.nets() for canvas in others]
+    for i, canvas in enumerate(others):
+        y = min(y for _, y, *_ in canvas.wires) + (i % 2) * STRAP / 2
+        for net, mine in canvas.nets().items():
+            if "." not in net and sum(net in nets for nets in everywhere) > 1:
+                canvas.ends.append((mine, y))
+                centre.ends.append((net, y))
+                y += STRAP
+    for canvas in [centre] + others:
+        canvas.allocate()
+    for canvas in others:
+        for mine, y in canvas.ends:
+            net = canvas.names.get(mine, mine)
+            x1, x2 = sorted((centre.point(centre.spine(net), y)[0], canvas.point(canvas.spine(mine), y)[0]))
+            top.shapes(layout.layer(*LAYERS["Metal4"])).insert(db.DBox(x1 - 0.16, y - TRACK / 2, x2 + 0.16, y + TRACK / 2))
+            for x in (x1, x2):
+                top.shapes(layout.layer(*LAYERS["Via3"])).insert(db.DBox(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
+    for canvas in [centre] + others:
+        canvas.finish()
+
+    # Label the ports and the probed nets on their spines
     for net in PORTS + PROBES:
-        if net in ("outp", "outn"):
-            sides[net == "outn"][0].label("out", net)
-        else:
-            centre.label(net, net)
+        canvas = next(canvas for canvas in [centre] + others if net in canvas.nets())
+        canvas.label(canvas.nets()[net], net)
 
     top.flatten(True)
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
