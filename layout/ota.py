@@ -190,7 +190,7 @@ def pcell(name, **params):
 
 
 def um(value):
-    return f"{value:.4g}u"
+    return f"{value:.6g}u"
 
 
 def boxes(cell, layer):
@@ -334,7 +334,7 @@ def row(canvas, block, y, text, nets):
         canvas.box("NWell", -0.4, tap - 0.8, length + 0.4, base + height + 0.22)
         canvas.box("pSD", -0.18, base - 0.3, width + 0.18, base + height + 0.12)
     canvas.wire(well, tap, [(0.6, tap)])
-    return base + height + 0.85 + PITCH * (len(side_nets) - 1), width
+    return base + height + 0.85 + PITCH * (len(side_nets) - 1)
 
 
 def rows(canvas, block, y, nets):
@@ -346,7 +346,7 @@ def rows(canvas, block, y, nets):
         # Keep wells of different nets, and wells from n-channel rows, further apart
         if previous and previous != kind:
             y += 1.5
-        top, width = row(canvas, block, y, text, nets)
+        top = row(canvas, block, y, text, nets)
         previous, y = kind, top + ROW_GAP
         for word in text.split():
             name, _, count = word.partition("*")
@@ -398,10 +398,11 @@ def output(canvas, y):
     """One output stage with its Miller capacitor and nulling resistor; returns its top."""
     nets = naming("output", {"o1": "o1", "out": "out"})
     y = rows(canvas, "output", y, nets) + BLOCK_GAP
-    canvas.place(pcell("rppd", w=um(RZ[0]), l=um(RZ[1])), 1.0, y + 2.0)
-    middle = 1.0 + RZ[0] / 2
-    canvas.wire("o1", y + 1.72, [(middle, y + 1.72)])
-    canvas.wire(nets("nz"), y + RZ[1] + 2.28, [(middle, y + RZ[1] + 2.28)])
+    resistor = pcell("rppd", w=um(RZ[0]), l=um(RZ[1]))
+    canvas.place(resistor, 1.0, y + 2.0)
+    low, high = [(1.0 + pad.center().x, y + 2.0 + pad.center().y) for pad in sorted(boxes(resistor, "Metal1"), key=lambda pad: pad.bottom)]
+    canvas.wire("o1", low[1], [low])
+    canvas.wire(nets("nz"), high[1], [high])
     capacitor(canvas, CC, 6.5, y, "out", nets("nz"))
     return y + max(CC, RZ[1] + 3)
 
@@ -411,7 +412,7 @@ def cmsense(canvas, y):
     w, length, bends = RSENSE
     # Give the PCell the stripe that makes its centre line the schematic's length
     stripe = (length - bends * (2 * w + 0.18)) / (bends + 1)
-    resistor = pcell("rhigh", w=um(w), l=um(round(stripe, 3)), b=str(bends))
+    resistor = pcell("rhigh", w=um(w), l=um(round(stripe / 0.005) * 0.005), b=str(bends))
     canvas.place(resistor, 1.0, y + 3.0)
     pads = boxes(resistor, "Metal1")
     left, right = [(1.0 + pad.center().x, y + 3.0 + pad.center().y) for pad in (pads[0], pads[-1])]

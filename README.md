@@ -11,8 +11,11 @@ from 1.08 V to 1.32 V between -40 C and 85 C, takes a 10 uA reference at
 `ibias` and is powered down by `en`.
 
 The circuit exists as schematics (hand-written SPICE, one block a file under
-`cells/`). The layout and the behavioural model are not built yet, so every
-figure below is from the schematic with estimated wire loads.
+`cells/`) and as a layout drawn by a script (see Layout below). The behavioural
+model is not built yet. Every figure in the results tables is from the
+schematic with the estimated wire loads that it carried before the layout was
+drawn. The schematic has since lost them, because the extracted layout now
+supplies the wiring.
 
 ## Block diagram
 
@@ -115,10 +118,75 @@ The design failures met so far, with their causes and fixes, are in
 `doc/design_notes.rst`, and the review of the plan with the run that covers
 each finding is in `doc/design_review.rst`.
 
+## Layout
+
+`layout/ota.py` draws the whole OTA flat as cell `ota` into
+`build/gds/ota.gds`, from the kit's PCells (`nmos`, `pmos`, `rhigh`, `rppd`,
+`cmim`, `ptap1`, `ntap1`, `via_stack`) and explicit metal. The drawn block
+measures 167.7 x 182.2 um.
+
+![Layout of the OTA](doc/ota_layout.png)
+
+The input stage, the replica and the clamp are stacked in a centre column. The
+two output stages, each with its Miller capacitor, nulling resistor and half of
+the sense network, are mirrored about the centre column's axis. The bias
+generator sits above the left output stage and the common-mode feedback above
+the right one.
+
+Each block is a stack of rows, and each row holds devices of one kind on one
+body net. A row carries its substrate tie (`ptap1`) or well tie (`ntap1`)
+along its whole length, the gate tracks below the devices and the source and
+drain tracks above them, all in Metal2. Every net runs as a vertical Metal3
+spine in a channel beside its column. Metal4 straps join the spines of the
+side columns to those of the centre column.
+
+| group | arrangement |
+|---|---|
+| input pair (`xpairp`, `xpairn`) | 10/0.5 fingers as ABBA over BAAB, dummies at both ends, own n-well tied to `cs` |
+| first-stage loads (`xcmp`, `xcmn`, `xfixp`, `xfixn`) | one common-centroid row with dummies |
+| CMFB pair, replica pair | ABBA, the CMFB pair with dummies |
+| boost copies, clamp copies, output boost mirror | interdigitated units |
+| output stages, sense resistors and capacitors | mirrored about one vertical axis |
+
+The ports and the nets `adapt_in`, `sense`, `o1p`, `o1n` and `vcmfb` are
+labelled on their spines as Metal3 text (30/25), so that benches reach the
+inner nets of the extracted netlist as `xdut.sense` and so on.
+
+Results of `make layout` followed by `signoff run signoff/ota_layout.toml`:
+
+| check | result |
+|---|---|
+| DRC, kit's KLayout deck | 0 errors |
+| LVS | matched |
+| function_drawn, gain at 1 MHz (-0.2 to 0.2 dB) | -0.035 dB (tt), -0.030 dB (ss_cold), -0.042 dB (ff_hot) |
+
+The extracted wiring adds about 48 fF to `o1p` and `o1n`, 32 fF to `inp` and
+`inn`, 29 fF to `adapt_in` and 67 fF to `vboost`, against the 20 to 30 fF
+that the schematic used to estimate.
+
+Each sense resistor is drawn with 13 bends, and the PCell's stripe length is
+chosen so that the centre line is the schematic's 560 um, which is what LVS
+compares. The kit's model counts each bend as shorter than its centre line, so
+the extracted resistor simulates 1.2 % below the schematic's (1.792 against
+1.814 MOhm at tt in a one-resistor ngspice run).
+
+### Resizing
+
+The device table `DEVICES` near the top of `layout/ota.py` holds every
+device's kind, width, length, number of fingers drawn and nets, block by block.
+`ROWS` places each block's devices, one word a finger (`name*k` draws k
+fingers as one device). To resize a device, edit its line in `DEVICES` and, if
+its finger count changes, its words in `ROWS`. The script stops when a block's
+rows place a different number of fingers than the table asks for. Rows, blocks
+and spine channels are placed from their contents, so a larger device moves
+whatever lies above it. The passives are sized by `CC`, `RZ`, `RSENSE` and
+`CSENSE`.
+
 ## Running it
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11
-with numpy, scipy, pytest and matplotlib, and the `signoff` command. `signoff`
+with numpy, scipy, pytest and matplotlib, the `signoff` command, and for
+`make layout` a Python with KLayout's `klayout` module, named by `PYTHON_EXE`. `signoff`
 is the project's sign-off tool: it runs the benches at every corner, compares
 the locked specification and prints a verdict on its last line. Only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
@@ -129,15 +197,19 @@ On a fresh machine, from the repository's root:
 ```
 make signoff      # signoff run on the OTA at the five corners
 make test         # the pytest suite of the measurement code
+make layout       # draw build/gds/ota.gds
+signoff run signoff/ota_layout.toml   # DRC, LVS and the extracted function row
 ```
+
+`make layout-image` renders the drawn OTA into `doc/ota_layout.png`.
 
 `make results` prints the worst figure of every row from the last run
 (`scripts/results.py`, which reads `build/signoff/ota/spec/values.csv`).
 `make BENCH` runs one bench at every corner (`make loop CORNER=tt` at one),
 and `make crossings` runs the short benches at the crossings of the ranges
 that CI does not cover (results in `doc/crossings.rst`). `.ci/run` installs
-what it uses, runs `make test`, runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending`.
+what it uses, runs `make test`, draws the layout, runs `signoff run` on every
+configuration in `signoff/` and prints `signoff/pending`.
 
 ## Benches
 
