@@ -10,20 +10,22 @@ import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
 
 OUTPUT = "build/gds/ota.gds"
 PORTS = "inp inn outp outn vcm ibias en vdd vss".split()
-PROBES = "adapt_in sense o1p o1n vcmfb".split()
+PROBES = "adapt_p adapt_n vboost_p vboost_n sense o1p o1n vcmfb".split()
+SHARED = set(PORTS + PROBES + "vbn vbp vbc iclamp".split())
 
 # Devices of each block: kind, w and l (um), fingers drawn, nets "drain gate source body".
-# A device drawn as n fingers is n units of w/n, placed by the rows below.
+# A device drawn as n fingers is n units of w/n, placed by the rows below. A name with {s}
+# stands for one device of each sign of a mirrored block, its nets filled in from SIGNS.
 DEVICES = {
     "bias": {
         "invp": ("p", 1, 0.13, 1, "enb en vdd vdd"),
         "invn": ("n", 0.5, 0.13, 1, "enb en vss vss"),
         "swref": ("n", 4, 0.13, 1, "vbn en ibias vss"),
         "park": ("p", 1, 0.13, 1, "ibias en vdd vdd"),
-        "ref": ("n", 2, 1, 2, "vbn vbn vss vss"),
+        "ref": ("n", 8, 4, 2, "vbn vbn vss vss"),
         "vbnoff": ("n", 1, 0.13, 1, "vbn enb vss vss"),
-        "np": ("n", 2, 1, 2, "vbp vbn vss vss"),
-        "pd": ("p", 4, 1, 1, "vbp vbp vdd vdd"),
+        "np": ("n", 8, 4, 2, "vbp vbn vss vss"),
+        "pd": ("p", 8, 2, 2, "vbp vbp vdd vdd"),
         "vbpoff": ("p", 1, 0.13, 1, "vbp en vdd vdd"),
         "icl": ("p", 4, 1, 1, "iclamp vbp vdd vdd"),
         "pbc": ("p", 4, 1, 1, "vbc vbp vdd vdd"),
@@ -41,94 +43,104 @@ DEVICES = {
         "cmp": ("n", 4, 2, 2, "o1p vcmfb vss vss"),
         "cmn": ("n", 4, 2, 2, "o1n vcmfb vss vss"),
         "ndummy": ("n", 4, 2, 2, "vss vss vss vss"),
-        "btn": ("n", 6, 1, 3, "bt vboost vss vss"),
-        "btd": ("p", 8, 1, 1, "bt bt vdd vdd"),
-        "btc": ("p", 24, 1, 3, "cs bt vdd vdd"),
-        "bsp": ("n", 6, 1, 3, "o1p vboost vss vss"),
-        "bsn": ("n", 6, 1, 3, "o1n vboost vss vss"),
+        "btnp": ("n", 0.72, 0.3, 1, "bt vboost_p vss vss"),
+        "btnn": ("n", 0.72, 0.3, 1, "bt vboost_n vss vss"),
+        "btd": ("p", 8, 1, 2, "bt bt vdd vdd"),
+        "btc": ("p", 8, 1, 2, "cs bt vdd vdd"),
+        "bspp": ("n", 0.25, 0.3, 1, "o1p vboost_p vss vss"),
+        "bspn": ("n", 0.25, 0.3, 1, "o1p vboost_n vss vss"),
+        "bsnp": ("n", 0.25, 0.3, 1, "o1n vboost_p vss vss"),
+        "bsnn": ("n", 0.25, 0.3, 1, "o1n vboost_n vss vss"),
     },
     "output": {
         "cs": ("n", 20, 1, 2, "nc o1 vss vss"),
         "cas": ("n", 20, 0.5, 2, "out vbc nc vss"),
         "src": ("p", 80, 2, 8, "out vbp vdd vdd"),
-        "bon": ("n", 6, 1, 3, "bo vboost vss vss"),
-        "bod": ("p", 4, 1, 1, "bo bo vdd vdd"),
-        "boc": ("p", 40, 1, 10, "out bo vdd vdd"),
+        "pn": ("n", 4.8, 0.3, 4, "bo vpush vss vss"),
+        "pd": ("p", 6, 0.3, 4, "bo bo vdd vdd"),
+        "pc": ("p", 30, 0.3, 20, "out bo vdd vdd"),
+        "o1s": ("n", 1.2, 0.3, 1, "o1 vpush vss vss"),
+        "o1p": ("p", 1.5, 0.3, 1, "o1x bo vdd vdd"),
+        "sk": ("n", 24, 0.3, 16, "out vsink vss vss"),
     },
     "cmfb": {
-        "tail": ("n", 9.6, 2, 2, "ct vbn vss vss"),
+        "tail": ("n", 5.8, 2, 2, "ct vbn vss vss"),
         "sen": ("n", 4, 2, 2, "vcmfb sense ct vss"),
         "ref": ("n", 4, 2, 2, "dr vcm ct vss"),
         "ndummy": ("n", 4, 2, 2, "vss vss vss vss"),
         "ldr": ("p", 4, 1, 2, "dr dr vdd vdd"),
         "ldm": ("p", 4, 1, 2, "vcmfb dr vdd vdd"),
-        "stand": ("p", 4, 1, 1, "vcmfb vbp vdd vdd"),
-        "diode": ("n", 3.6, 2, 1, "vcmfb vcmfb vss vss"),
+        "stand": ("p", 2, 1, 1, "vcmfb vbp vdd vdd"),
+        "diode": ("n", 2, 2, 1, "vcmfb vcmfb vss vss"),
     },
     "replica": {
-        "tail": ("p", 3.2, 1, 1, "common vbp vdd vdd"),
-        "pair_a": ("p", 10, 0.13, 2, "side_a inp common vdd"),
-        "pair_b": ("p", 10, 0.13, 2, "side_b inn common vdd"),
-        "diode_a": ("n", 2, 1, 1, "side_a side_a vss vss"),
-        "diode_b": ("n", 2, 1, 1, "side_b side_b vss vss"),
-        "sink_a": ("n", 2, 1, 1, "sub_a side_a vss vss"),
-        "sink_b": ("n", 2, 1, 1, "sub_b side_b vss vss"),
-        "fold_a": ("n", 1, 1, 1, "fcas_a side_a vss vss"),
-        "fold_b": ("n", 1, 1, 1, "fcas_b side_b vss vss"),
-        "fcascode_a": ("n", 1, 0.5, 1, "fold_a cascode fcas_a vss"),
-        "fcascode_b": ("n", 1, 0.5, 1, "fold_b cascode fcas_b vss"),
-        "pdiode_a": ("p", 1, 1, 1, "fold_a fold_a vdd vdd"),
-        "pdiode_b": ("p", 1, 1, 1, "fold_b fold_b vdd vdd"),
-        "feed_a": ("p", 2, 1, 1, "sub_b fold_a vdd vdd"),
-        "feed_b": ("p", 2, 1, 1, "sub_a fold_b vdd vdd"),
-        "dead_a": ("p", 1, 1, 1, "sub_a vbp vdd vdd"),
-        "dead_b": ("p", 1, 1, 1, "sub_b vbp vdd vdd"),
-        "cascode_a": ("n", 2, 0.5, 1, "adapt_in cascode sub_a vss"),
-        "cascode_b": ("n", 2, 0.5, 1, "adapt_in cascode sub_b vss"),
+        "tail_{s}": ("p", 6, 1, 1, "common_{s} vbp vdd vdd"),
+        "pair_side_{s}": ("p", 10, 0.13, 2, "side_{s} {side_gate} source_side_{s} vdd"),
+        "pair_sub_{s}": ("p", 10, 0.13, 2, "sub_{s} {sub_gate} source_sub_{s} vdd"),
+        "diode_{s}": ("n", 2, 1, 2, "side_{s} side_{s} vss vss"),
+        "sink_{s}": ("n", 2, 1, 2, "sub_{s} side_{s} vss vss"),
+        "dead_{s}": ("p", 2.1, 1, 1, "sub_{s} vbp vdd vdd"),
+        "cascode_{s}": ("n", 2, 0.5, 1, "adapt_{s} cascode sub_{s} vss"),
         "cbias": ("p", 0.4, 1, 1, "cascode vbp vdd vdd"),
         "cupper": ("n", 0.5, 0.5, 1, "cascode cascode cmid vss"),
         "clower": ("n", 2, 1, 1, "cmid cmid vss vss"),
     },
     "clamp": {
-        "in": ("p", 1.2, 0.3, 2, "adapt_in adapt_in vdd vdd"),
-        "copy": ("p", 5.4, 0.3, 9, "drain adapt_in vdd vdd"),
-        "series": ("n", 10, 0.5, 2, "drain iclamp vboost vss"),
-        "diode1": ("n", 2, 1, 1, "vboost vboost vss vss"),
-        "diode2": ("n", 2, 1, 1, "vboost vboost vss vss"),
-        "keep1": ("p", 0.15, 10, 1, "keep vbp vdd vdd"),
-        "keep2": ("p", 0.15, 10, 1, "vboost vbp keep vdd"),
-        "prebias1": ("n", 0.15, 10, 1, "adapt_in vbn prebias1 vss"),
-        "prebias2": ("n", 0.15, 10, 1, "prebias1 vbn prebias2 vss"),
-        "prebias3": ("n", 0.15, 10, 1, "prebias2 vbn prebias3 vss"),
-        "prebias4": ("n", 0.15, 10, 1, "prebias3 vbn prebias4 vss"),
-        "prebias5": ("n", 0.15, 10, 1, "prebias4 vbn vss vss"),
+        "in_{s}": ("p", 1.2, 0.3, 2, "adapt_{s} adapt_{s} vdd vdd"),
+        "copy_{s}": ("p", 10.8, 0.3, 18, "drain_{s} adapt_{s} vdd vdd"),
+        "series_{s}": ("n", 20, 0.5, 4, "drain_{s} iclamp vboost_{s} vss"),
+        "diode_{s}": ("n", 2.4, 0.3, 2, "vboost_{s} vboost_{s} vss vss"),
+        "keep1_{s}": ("p", 0.15, 10, 1, "keep_{s} vbp vdd vdd"),
+        "keep2_{s}": ("p", 0.15, 10, 1, "vboost_{s} vbp keep_{s} vdd"),
+        "prebias1_{s}": ("n", 0.15, 10, 1, "adapt_{s} vbn prebias1_{s} vss"),
+        "prebias2_{s}": ("n", 0.15, 10, 1, "prebias1_{s} vbn prebias2_{s} vss"),
+        "prebias3_{s}": ("n", 0.15, 10, 1, "prebias2_{s} vbn prebias3_{s} vss"),
+        "prebias4_{s}": ("n", 0.15, 10, 1, "prebias3_{s} vbn prebias4_{s} vss"),
+        "prebias5_{s}": ("n", 0.15, 10, 1, "prebias4_{s} vbn prebias5_{s} vss"),
+        "prebias6_{s}": ("n", 0.15, 10, 1, "prebias5_{s} vbn prebias6_{s} vss"),
+        "prebias7_{s}": ("n", 0.15, 10, 1, "prebias6_{s} vbn prebias7_{s} vss"),
+        "prebias8_{s}": ("n", 0.15, 10, 1, "prebias7_{s} vbn prebias8_{s} vss"),
+        "prebias9_{s}": ("n", 0.15, 10, 1, "prebias8_{s} vbn prebias9_{s} vss"),
+        "prebias10_{s}": ("n", 0.15, 10, 1, "prebias9_{s} vbn vss vss"),
         "rseries": ("n", 5, 0.5, 1, "vdd iclamp rsource vss"),
-        "rdiode": ("n", 2, 1, 1, "rsource rsource vss vss"),
-        "cascode": ("n", 4, 1, 1, "iclamp iclamp compare vss"),
-        "compare1": ("n", 2, 1, 1, "compare rsource vss vss"),
-        "compare2": ("n", 2, 1, 1, "compare rsource vss vss"),
+        "rdiode": ("n", 0.6, 0.3, 1, "rsource rsource vss vss"),
+        "cascode": ("n", 4, 1, 2, "iclamp iclamp compare vss"),
+        "compare1": ("n", 0.6, 0.3, 1, "compare rsource vss vss"),
+        "compare2": ("n", 0.6, 0.3, 1, "compare rsource vss vss"),
     },
 }
 
-# Rows of each block, bottom to top: one unit a word, "name*k" for k fingers in one device
+# Signs of the mirrored blocks, left of the axis first
+SIGNS = {
+    "replica": [
+        {"s": "n", "side_gate": "inp", "sub_gate": "inn", "out": "outp"},
+        {"s": "p", "side_gate": "inn", "sub_gate": "inp", "out": "outn"},
+    ],
+    "clamp": [{"s": "n"}, {"s": "p"}],
+}
+
+# Rows of each block, bottom to top: one unit a word, "name*k" for k fingers in one device,
+# "a+b" for devices in series along one active area. In a mirrored block the words left of
+# "|" are drawn for the first sign, and mirrored about the words right of it for the second.
 ROWS = {
     "bias": [
         "invn vbnoff vbcoff swref",
         "np ref ref np bcbot bctop",
-        "invp park vbpoff icl pd pbc",
+        "invp park vbpoff icl pd pd pbc",
     ],
     "input": [
-        "bsp bsn btn bsn bsp btn bsp bsn btn",
+        "bspp bsnp btnp btnn bsnn bspn",
         "ndummy cmp cmn fixp fixn fixn fixp cmn cmp ndummy",
         "pdummy pairp pairn pairn pairp pdummy",
         "pdummy pairn pairp pairp pairn pdummy",
         "tail*6",
-        "btc btc btd btc",
+        "btc btd btd btc",
     ],
     "output": [
-        "cs*2 cas*2 bon*3",
+        "cs*2 cas*2",
+        "sk*4 pn sk*4 pn o1s pn sk*4 pn sk*4",
         "src*8",
-        "boc boc boc boc boc bod boc boc boc boc boc",
+        "pc*3 pd pc*4 pd pc*3 o1p pc*3 pd pc*4 pd pc*3",
     ],
     "cmfb": [
         "tail diode tail",
@@ -136,18 +148,21 @@ ROWS = {
         "ldr ldm ldm ldr stand",
     ],
     "replica": [
-        "fold_a sink_a diode_a diode_b sink_b fold_b",
-        "fcascode_a cascode_a cupper clower cascode_b fcascode_b",
-        "feed_a pdiode_a dead_a dead_b pdiode_b feed_b cbias",
-        "pair_a pair_b pair_b pair_a tail",
+        "pair_side_{s} pair_sub_{s} pair_sub_{s} pair_side_{s} |",
+        "dead_{s} tail_{s} | cbias",
+        "sink_{s} diode_{s} diode_{s} sink_{s} | clower",
+        "cascode_{s} | cupper",
     ],
     "clamp": [
-        "prebias1 prebias2 prebias3",
-        "prebias4 prebias5",
-        "series rseries series",
-        "compare1 rdiode compare2 diode1 diode2 cascode",
-        "keep1 keep2",
-        "copy copy copy copy in copy in copy copy copy copy",
+        "diode_{s}*2 | compare1 rdiode compare2",
+        "series_{s}*4 | cascode rseries cascode",
+        "prebias1_{s}+prebias2_{s} |",
+        "prebias3_{s}+prebias4_{s} |",
+        "prebias5_{s}+prebias6_{s} |",
+        "prebias7_{s}+prebias8_{s} |",
+        "prebias9_{s}+prebias10_{s} |",
+        "keep2_{s}+keep1_{s} |",
+        "copy_{s}*4 in_{s} copy_{s}*10 in_{s} copy_{s}*4 |",
     ],
 }
 
@@ -156,9 +171,12 @@ CC = 25                  # Miller cmim side (um)
 RZ = (1, 24)             # nulling rppd w, l (um)
 RSENSE = (0.5, 560, 13)  # sense rhigh w, total l (um), bends
 CSENSE = 12              # bypass cmim side (um)
+DEGEN = (0.5, 20)        # replica source rppd w, l (um)
+RATE = 5                 # replica release cmim side (um)
 
 # Floorplan (um)
-CHANNEL = 22     # width kept for each column's spines
+CHANNEL = 22         # width kept for a side column's spines
+CENTRE_CHANNEL = 30  # and for the centre column's
 BLOCK_GAP = 3
 ROW_GAP = 0.8
 
@@ -201,13 +219,14 @@ def boxes(cell, layer):
 class Canvas:
     """Blocks that share one spine channel left of x = 0, drawn mirrored about the origin if asked.
 
-    Every net is a Metal3 spine in the channel. Terminals reach it along Metal2 tracks,
-    and spines of other canvases join it through Metal4 straps.
+    Every net that leaves its row is a Metal3 spine in the channel. Terminals reach it along
+    Metal2 tracks, and spines of other canvases join it through Metal4 straps.
     """
 
-    def __init__(self, top, x, mirror=False, names=None):
+    def __init__(self, top, x, mirror=False, names=None, channel=CHANNEL):
         self.top, self.x, self.sign = top, x, -1 if mirror else 1
         self.names = names or {}
+        self.channel = channel
         self.wires, self.ends, self.slots = [], [], {}
 
     def point(self, x, y):
@@ -220,19 +239,27 @@ class Canvas:
     def via(self, layer, x, y):
         self.box(layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
-    def place(self, cell, x, y):
-        mirror = db.DTrans.M90 if self.sign < 0 else db.DTrans.R0
+    def place(self, cell, x, y, flip=False):
+        mirror = db.DTrans.M90 if (self.sign < 0) != flip else db.DTrans.R0
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(mirror, *self.point(x, y))))
 
     def wire(self, net, y, hooks, metal1=True):
         """A Metal2 track at y from each hook (x, y where its Metal1 stub starts) to the net's spine."""
         self.wires.append((net, y, hooks, metal1))
 
+    def local(self):
+        # A block's own net met in one track only needs no spine
+        tracks = {}
+        for net, *_ in self.wires:
+            tracks[net] = tracks.get(net, 0) + 1
+        return {net for net, count in tracks.items() if count == 1 and "." in net}
+
     def spans(self):
-        spans = {}
+        spans, local = {}, self.local()
         for net, y, *_ in self.wires + self.ends:
-            low, high = spans.get(net, (y, y))
-            spans[net] = (min(low, y), max(high, y))
+            if net not in local:
+                low, high = spans.get(net, (y, y))
+                spans[net] = (min(low, y), max(high, y))
         return spans
 
     def spine(self, net):
@@ -245,15 +272,20 @@ class Canvas:
             slot = next((i for i, end in enumerate(last) if end < low - 1.5), len(last))
             last[slot:slot + 1] = [high]
             self.slots[net] = slot
-        assert SLOT * len(last) + 1 < CHANNEL, f"the spines need {SLOT * len(last) + 1:.1f} um"
-        print(f"  {len(last)} spine slots for {len(self.slots)} nets")
+        assert SLOT * len(last) + 1 < self.channel, f"the spines need {SLOT * len(last) + 1:.1f} um"
+        print(f"  {len(last)} spine slots for {len(self.slots)} nets, {len(self.local())} nets within a row")
 
     def finish(self):
-        half = TRACK / 2
+        half, local = TRACK / 2, self.local()
         for net, y, hooks, metal1 in self.wires:
-            xs = [x for x, _ in hooks] + [self.spine(net)]
+            xs = [x for x, _ in hooks]
+            if net in local:
+                middle = (min(xs) + max(xs)) / 2
+                xs += [middle - 0.15, middle + 0.15]
+            else:
+                xs.append(self.spine(net))
+                self.via("Via2", self.spine(net), y)
             self.box("Metal2", min(xs) - 0.16, y - half, max(xs) + 0.16, y + half)
-            self.via("Via2", self.spine(net), y)
             for x, start in hooks if metal1 else ():
                 self.box("Metal1", x - 0.08, min(start, y), x + 0.08, max(start, y))
                 self.box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
@@ -271,13 +303,63 @@ class Canvas:
         self.top.shapes(layout.layer(*LABEL)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
-def gate_strap(canvas, gates, x, y):
-    """Poly strap under the fingers with contacts and a Metal1 bar; returns the bar's centre."""
-    left, right = x + gates[0].left, x + gates[-1].right
+def table(block):
+    """The block's devices, one entry for each sign of a name with {s}."""
+    devices = {}
+    for name, (kind, w, l, fingers, terminals) in DEVICES[block].items():
+        for sign in SIGNS[block] if "{s}" in name else [{}]:
+            devices[name.format(**sign)] = (kind, w, l, fingers, terminals.format(**sign))
+    return devices
+
+
+def words(block, text):
+    """The words of a row left to right, each with whether its unit is drawn mirrored."""
+    if "|" not in text:
+        return [(word, False) for word in text.split()]
+    half, _, centre = text.partition("|")
+    first, second = SIGNS[block]
+    return ([(word.format(**first), False) for word in half.split()]
+            + [(word, False) for word in centre.split()]
+            + [(word.format(**second), True) for word in reversed(half.split())])
+
+
+def unit(devices, word, flip):
+    """One drawn device: kind, cell, the net of each source and drain strip, gate, body, flip, fingers placed."""
+    if "+" in word:
+        names = word.split("+")
+        parts = [devices[name] for name in names]
+        chain = [part[4].split() for part in parts]
+        assert all(part[:4] == parts[0][:4] and part[3] == 1 for part in parts), f"{word}: unequal units"
+        assert all(upper[2] == lower[0] for upper, lower in zip(chain, chain[1:])), f"{word}: not a series chain"
+        assert len({(terminals[1], terminals[3]) for terminals in chain}) == 1, f"{word}: gates or bodies differ"
+        kind, w, l = parts[0][:3]
+        cell = pcell("pmos" if kind == "p" else "nmos", w=um(w * len(names)), l=um(l), ng=str(len(names)))
+        strips = [chain[0][0]] + [None] * (len(names) - 1) + [chain[-1][2]]
+        return kind, cell, strips, chain[0][1], chain[0][3], flip, {name: 1 for name in names}
+    name, _, count = word.partition("*")
+    count = int(count or 1)
+    kind, w, l, fingers, terminals = devices[name]
+    drain, gate, source, body = terminals.split()
+    cell = pcell("pmos" if kind == "p" else "nmos", w=um(w / fingers * count), l=um(l), ng=str(count))
+    strips = [drain if i % 2 else source for i in range(count + 1)]
+    return kind, cell, strips, gate, body, flip, {name: count}
+
+
+def extent(cell):
+    return max(box.right for box in boxes(cell, "Activ"))
+
+
+def row_width(units):
+    return sum(extent(cell) for _, cell, *_ in units) + UNIT_GAP * (len(units) - 1)
+
+
+def gate_strap(canvas, gates, y):
+    """Poly strap under the fingers (left, right, bottom) with contacts and a Metal1 bar; returns the bar's centre."""
+    left, right = gates[0][0], gates[-1][1]
     middle = (left + right) / 2
     left, right = min(left, middle - 0.15), max(right, middle + 0.15)
-    for gate in gates:
-        canvas.box("GatPoly", x + gate.left, y - 0.62, x + gate.right, y + gate.bottom + 0.01)
+    for gate_left, gate_right, bottom in gates:
+        canvas.box("GatPoly", gate_left, y - 0.62, gate_right, y + bottom + 0.01)
     canvas.box("GatPoly", left, y - 0.62, right, y - 0.32)
     step = CONTACT + CONTACT_SPACE
     count = int((right - left - 2 * POLY_ENCLOSURE + CONTACT_SPACE + 1e-6) // step)
@@ -288,37 +370,44 @@ def gate_strap(canvas, gates, x, y):
     return middle
 
 
-def row(canvas, block, y, text, nets):
+def row(canvas, units, y, nets, axis=None):
     """One row of units from y up: body tie, gate tracks, devices, source and drain tracks."""
-    units = []
-    for word in text.split():
-        name, _, count = word.partition("*")
-        kind, w, l, fingers, terminals = DEVICES[block][name]
-        count = int(count or 1)
-        cell = pcell("pmos" if kind == "p" else "nmos", w=um(w / fingers * count), l=um(l), ng=str(count))
-        units.append((kind, cell, *(nets(net) for net in terminals.split())))
-    kinds = {(kind, body) for kind, *_, body in units}
-    assert len(kinds) == 1, f"{block}: one kind and one body in a row, not {kinds}"
+    kinds = {(kind, nets(body)) for kind, _, _, _, body, *_ in units}
+    assert len(kinds) == 1, f"one kind and one body in a row, not {kinds}"
     kind, well = kinds.pop()
+    width = row_width(units)
+    start = 0.0 if axis is None else axis - width / 2
+    assert start >= 0, f"a row of {width:.1f} um does not fit beside its axis"
 
     # Order the gate tracks below and the source and drain tracks above
-    gate_nets = list(dict.fromkeys(unit[3] for unit in units))
-    side_nets = list(dict.fromkeys(net for unit in units for net in (unit[4], unit[2])))
+    gate_nets = list(dict.fromkeys(nets(unit[3]) for unit in units))
+    side_nets = list(dict.fromkeys(nets(net) for unit in units for net in unit[2] if net))
     tap = y + 0.6
     base = tap + 0.4 + 1.1 + PITCH * len(gate_nets)
     height = max(gate.top for unit in units for gate in boxes(unit[1], "GatPoly"))
 
     # Place the units, strap their gates and hook every terminal to its track
-    x, hooks = 0.0, {}
-    for _, cell, drain, gate, source, _ in units:
-        canvas.place(cell, x, base)
-        middle = gate_strap(canvas, boxes(cell, "GatPoly"), x, base)
-        hooks.setdefault((gate, "gate"), []).append((middle, base - 0.47))
-        for i, strip in enumerate(boxes(cell, "Metal1")):
-            net = drain if i % 2 else source
-            hooks.setdefault((net, "side"), []).append((x + strip.center().x, base + strip.center().y))
-        x += boxes(cell, "Activ")[-1].right + UNIT_GAP
-    width = x - UNIT_GAP
+    x, hooks = start, {}
+    for _, cell, strips, gate, _, flip, _ in units:
+        size = extent(cell)
+
+        def at(cell_x):
+            return x + size - cell_x if flip else x + cell_x
+
+        canvas.place(cell, x + size if flip else x, base, flip)
+        gates = sorted((at(box.right), at(box.left), box.bottom) for box in boxes(cell, "GatPoly"))
+        middle = gate_strap(canvas, gates, base)
+        hooks.setdefault((nets(gate), "gate"), []).append((middle, base - 0.47))
+        metal = boxes(cell, "Metal1")
+        assert len(metal) == len(strips), f"{len(metal)} strips drawn for {len(strips)} terminals"
+        for net, strip in zip(strips, metal):
+            centre = (at(strip.center().x), base + strip.center().y)
+            if net:
+                hooks.setdefault((nets(net), "side"), []).append(centre)
+            else:
+                # Lengthen a bare node inside a series chain to the least Metal1 area
+                canvas.box("Metal1", centre[0] - 0.08, centre[1] - 0.13, centre[0] + 0.08, centre[1] + 0.57)
+        x += size + UNIT_GAP
     for (net, where), points in hooks.items():
         if where == "gate":
             canvas.wire(net, base - 1.1 - PITCH * gate_nets.index(net), points)
@@ -328,75 +417,112 @@ def row(canvas, block, y, text, nets):
     # Tie the body along the row
     length = max(width, 2.0)
     if kind == "n":
-        canvas.place(pcell("ptap1", w=um(length), l=um(0.78)), 0, tap - 0.39)
+        canvas.place(pcell("ptap1", w=um(length), l=um(0.78)), start, tap - 0.39)
     else:
-        canvas.place(pcell("ntap1", w=um(length), l=um(1.0)), 0, tap - 0.5)
-        canvas.box("NWell", -0.4, tap - 0.8, length + 0.4, base + height + 0.22)
-        canvas.box("pSD", -0.18, base - 0.3, width + 0.18, base + height + 0.12)
-    canvas.wire(well, tap, [(0.6, tap)])
+        canvas.place(pcell("ntap1", w=um(length), l=um(1.0)), start, tap - 0.5)
+        canvas.box("NWell", start - 0.4, tap - 0.8, start + length + 0.4, base + height + 0.22)
+        canvas.box("pSD", start - 0.18, base - 0.3, start + width + 0.18, base + height + 0.12)
+    canvas.wire(well, tap, [(start + 0.6, tap)])
     return base + height + 0.85 + PITCH * (len(side_nets) - 1)
 
 
-def rows(canvas, block, y, nets):
+def block_units(block):
+    devices = table(block)
+    return [[unit(devices, word, flip) for word, flip in words(block, text)] for text in ROWS[block]]
+
+
+def rows(canvas, block, y, nets, axis=None):
     """Stack a block's rows from y; returns the block's top."""
     placed, previous = {}, None
-    for text in ROWS[block]:
-        first = DEVICES[block][text.split()[0].split("*")[0]]
-        kind = (first[0], nets(first[4].split()[3]))
+    for units in block_units(block):
+        kind = (units[0][0], nets(units[0][4]))
         # Keep wells of different nets, and wells from n-channel rows, further apart
         if previous and previous != kind:
             y += 1.5
-        top = row(canvas, block, y, text, nets)
+        top = row(canvas, units, y, nets, axis)
         previous, y = kind, top + ROW_GAP
-        for word in text.split():
-            name, _, count = word.partition("*")
-            placed[name] = placed.get(name, 0) + int(count or 1)
-    drawn = {name: device[3] for name, device in DEVICES[block].items()}
+        for *_, counts in units:
+            for name, count in counts.items():
+                placed[name] = placed.get(name, 0) + count
+    drawn = {name: device[3] for name, device in table(block).items()}
     assert placed == drawn, f"{block}: rows place {placed}, the table asks for {drawn}"
     print(f"  {block}: top at {y - ROW_GAP:.1f} um")
     return y - ROW_GAP
 
 
 def naming(block, ports=None):
-    shared = set(PORTS + PROBES + "vbn vbp vbc iclamp vboost".split())
     ports = ports or {}
-    return lambda net: ports.get(net, net if net in shared else f"{block}.{net}")
+    return lambda net: ports.get(net, net if net in SHARED else f"{block}.{net}")
+
+
+def capacitor(canvas, side, x, y, top_net, bottom_net, lanes=None):
+    """A MIM square with both plates brought out on its channel side, along the two lanes (above y)."""
+    bottom, top = lanes or (0.8, side - 1.5)
+    canvas.place(pcell("cmim", w=um(side), l=um(side)), x, y)
+    canvas.box("Metal5", x - 3.0, y + bottom - 0.8, x, y + bottom + 0.8)
+    canvas.place(pcell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2), x - 2.2, y + bottom)
+    canvas.wire(bottom_net, y + bottom, [(x - 2.2, y + bottom)], metal1=False)
+    canvas.box("TopMetal1", x - 3.4, y + top - 1.0, x + 2.0, y + top + 1.0)
+    canvas.place(pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2), x - 2.4, y + top)
+    canvas.wire(top_net, y + top, [(x - 2.4, y + top)], metal1=False)
 
 
 def bias(canvas, y):
     return rows(canvas, "bias", y, naming("bias"))
 
 
-def input_stage(canvas, y):
-    return rows(canvas, "input", y, naming("input"))
-
-
 def cmfb(canvas, y):
     return rows(canvas, "cmfb", y, naming("cmfb"))
 
 
-def replica(canvas, y):
-    return rows(canvas, "replica", y, naming("replica"))
+def input_stage(canvas, y, axis):
+    return rows(canvas, "input", y, naming("input"), axis)
 
 
-def clamp(canvas, y):
-    return rows(canvas, "clamp", y, naming("clamp"))
+def clamp(canvas, y, axis):
+    return rows(canvas, "clamp", y, naming("clamp"), axis)
 
 
-def capacitor(canvas, side, x, y, top_net, bottom_net):
-    """A MIM square with both plates brought out on its channel side."""
-    canvas.place(pcell("cmim", w=um(side), l=um(side)), x, y)
-    canvas.box("Metal5", x - 3.0, y, x, y + 1.6)
-    canvas.place(pcell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2), x - 2.2, y + 0.8)
-    canvas.wire(bottom_net, y + 0.8, [(x - 2.2, y + 0.8)], metal1=False)
-    canvas.box("TopMetal1", x - 3.4, y + side - 2.5, x + 2.0, y + side - 0.5)
-    canvas.place(pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2), x - 2.4, y + side - 1.5)
-    canvas.wire(top_net, y + side - 1.5, [(x - 2.4, y + side - 1.5)], metal1=False)
+def degeneration(canvas, y, axis, nets):
+    """The replica pairs' source resistors, mirrored about the axis; returns the top."""
+    first, second = SIGNS["replica"]
+    order = [(first, "side"), (first, "sub"), (second, "sub"), (second, "side")]
+    resistor = pcell("rppd", w=um(DEGEN[0]), l=um(DEGEN[1]))
+    pads = sorted(boxes(resistor, "Metal1"), key=lambda pad: pad.bottom)
+    base, pitch = y + 2.2, 2.5
+    commons, sources = {}, {}
+    for i, (sign, role) in enumerate(order):
+        x = axis + (i - 1.5) * pitch - DEGEN[0] / 2
+        canvas.place(resistor, x, base)
+        low, high = [(x + pad.center().x, base + pad.center().y) for pad in pads]
+        commons.setdefault(nets(f"common_{sign['s']}"), []).append(low)
+        sources.setdefault(nets(f"source_{role}_{sign['s']}"), []).append(high)
+    for i, (net, hooks) in enumerate(commons.items()):
+        canvas.wire(net, y + 0.5 + PITCH * i, hooks)
+    above = base + DEGEN[1] + 1.0
+    for i, (net, hooks) in enumerate(sources.items()):
+        canvas.wire(net, above + PITCH * i, hooks)
+    return above + PITCH * (len(sources) - 1)
+
+
+def replica(canvas, y, axis, blocked):
+    """Both replica pairs with their subtractors, the left one for the negative error."""
+    nets = naming("replica")
+    y = rows(canvas, "replica", y, nets, axis) + 1.0
+    y = degeneration(canvas, y, axis, nets) + 1.5
+
+    # Mirror the release capacitors; the right one's lanes pass beside the left one's pads
+    first, second = SIGNS["replica"]
+    capacitor(canvas, RATE, axis - 3.0 - RATE, y + 0.6, first["out"], nets(f"side_{first['s']}"))
+    capacitor(canvas, RATE, axis + 3.0, y + 0.6, second["out"], nets(f"side_{second['s']}"), lanes=(2.0, 4.6))
+    blocked.append((y, y + RATE + 1.8))
+    print(f"  replica: top at {y + RATE + 1.8:.1f} um")
+    return y + RATE + 1.8
 
 
 def output(canvas, y):
     """One output stage with its Miller capacitor and nulling resistor; returns its top."""
-    nets = naming("output", {"o1": "o1", "out": "out"})
+    nets = naming("output", {net: net for net in canvas.names})
     y = rows(canvas, "output", y, nets) + BLOCK_GAP
     resistor = pcell("rppd", w=um(RZ[0]), l=um(RZ[1]))
     canvas.place(resistor, 1.0, y + 2.0)
@@ -426,20 +552,27 @@ def cmsense(canvas, y):
 def main():
     top = layout.create_cell("ota")
     print("drawing the centre column")
-    centre = Canvas(top, 0)
-    y = 0.0
-    for block in (input_stage, replica, clamp):
-        y = block(centre, y) + BLOCK_GAP
+    centre = Canvas(top, 0, channel=CENTRE_CHANNEL)
+    widest = max(row_width(units) for block in ("input", "replica", "clamp") for units in block_units(block))
+    axis = max(widest, 2 * (3.0 + RATE + 3.4)) / 2
+    blocked = []
+    y = input_stage(centre, 0.0, axis) + BLOCK_GAP
+    y = replica(centre, y, axis, blocked) + BLOCK_GAP
+    clamp(centre, y, axis)
     width = top.dbbox().right
 
     # Mirror the output stages and the sense halves about the centre column's axis
     print("drawing the output stages and the sense network")
-    axis = (width - CHANNEL) / 2
+    middle = (width - CENTRE_CHANNEL) / 2
     right = width + 2 + CHANNEL
-    left = 2 * axis - right
+    left = 2 * middle - right
     sides = []
-    for mirror, o1, out in ((True, "o1p", "outp"), (False, "o1n", "outn")):
-        side = Canvas(top, left if mirror else right, mirror, {"o1": o1, "out": out})
+    for mirror, o1, o1x, out, push, sink in (
+        (True, "o1p", "o1n", "outp", "vboost_p", "vboost_n"),
+        (False, "o1n", "o1p", "outn", "vboost_n", "vboost_p"),
+    ):
+        names = {"o1": o1, "o1x": o1x, "out": out, "vpush": push, "vsink": sink}
+        side = Canvas(top, left if mirror else right, mirror, names)
         sides.append((side, cmsense(side, output(side, 0) + BLOCK_GAP)))
 
     print("drawing the bias and the common-mode feedback above them")
@@ -447,13 +580,16 @@ def main():
     bias(upper[0], sides[0][1] + BLOCK_GAP)
     cmfb(upper[1], sides[1][1] + BLOCK_GAP)
 
-    # Join every shared net that two canvases use with a Metal4 strap to the centre's spine
+    # Join every shared net that two canvases use with a Metal4 strap to the centre's spine,
+    # keeping the straps off the via stacks of the centre column's capacitors
     others = [side for side, _ in sides] + upper
     everywhere = [centre.nets()] + [canvas.nets() for canvas in others]
     for i, canvas in enumerate(others):
         y = min(y for _, y, *_ in canvas.wires) + (i % 2) * STRAP / 2
         for net, mine in canvas.nets().items():
             if "." not in net and sum(net in nets for nets in everywhere) > 1:
+                while any(low - 0.6 < y < high + 0.6 for low, high in blocked):
+                    y += STRAP
                 canvas.ends.append((mine, y))
                 centre.ends.append((net, y))
                 y += STRAP
