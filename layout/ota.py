@@ -1,4 +1,5 @@
 # Drawn OTA
+import itertools
 import os
 import sys
 
@@ -12,6 +13,7 @@ OUTPUT = "build/gds/ota.gds"
 PORTS = "inp inn outp outn vcm ibias en vdd vss".split()
 PROBES = "adapt_p adapt_n vboost_p vboost_n sense o1p o1n vcmfb".split()
 SHARED = set(PORTS + PROBES + "vbn vbp vbc iclamp".split())
+PARTNERS = [("inp", "inn"), ("o1p", "o1n"), ("adapt_p", "adapt_n"), ("vboost_p", "vboost_n")]
 
 # Devices of each block: kind, w and l (um), fingers drawn, nets "drain gate source body".
 # A device drawn as n fingers is n units of w/n, placed by the rows below. A name with {s}
@@ -239,13 +241,31 @@ class Canvas:
     def via(self, layer, x, y):
         self.box(layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
-    def place(self, cell, x, y, flip=False):
-        mirror = db.DTrans.M90 if (self.sign < 0) != flip else db.DTrans.R0
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(mirror, *self.point(x, y))))
+    def place(self, cell, x, y, flip=False, turn=False):
+        """Place a cell with its origin at x, y, mirrored left to right if flip, turned by 90 degrees if turn."""
+        if turn:
+            trans = db.DTrans(db.DTrans.M45 if flip else db.DTrans.R90)
+        else:
+            trans = db.DTrans(db.DTrans.M90 if flip else db.DTrans.R0)
+        if self.sign < 0:
+            trans = db.DTrans(db.DTrans.M90) * trans
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(*self.point(x, y))) * trans))
 
     def wire(self, net, y, hooks, metal1=True):
         """A Metal2 track at y from each hook (x, y where its Metal1 stub starts) to the net's spine."""
         self.wires.append((net, y, hooks, metal1))
+
+    def partners(self, a, b):
+        return (self.names.get(a, a), self.names.get(b, b)) in PARTNERS + [pair[::-1] for pair in PARTNERS]
+
+    def apart(self, nets):
+        """Track order with a free track between partner nets."""
+        order = []
+        for net in nets:
+            if order and self.partners(order[-1], net):
+                order.append(None)
+            order.append(net)
+        return order
 
     def local(self):
         # A block's own net met in one track only needs no spine
@@ -266,14 +286,18 @@ class Canvas:
         return -1.0 - SLOT * self.slots[net]
 
     def allocate(self):
-        # Share a slot between nets whose spans lie apart
-        last = []
-        for net, (low, high) in sorted(self.spans().items(), key=lambda item: item[1]):
-            slot = next((i for i, end in enumerate(last) if end < low - 1.5), len(last))
-            last[slot:slot + 1] = [high]
+        # Share a slot between nets whose spans lie apart, and keep partners out of neighbouring slots
+        ends, spans = [], self.spans()
+        for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+            near = {self.slots[other] + step for other in self.slots for step in (-1, 1)
+                    if self.partners(net, other) and spans[other][1] > low - 1.5}
+            free = [i for i, end in enumerate(ends) if end < low - 1.5 and i not in near]
+            slot = free[0] if free else next(i for i in itertools.count(len(ends)) if i not in near)
+            ends += [float("-inf")] * (slot + 1 - len(ends))
+            ends[slot] = high
             self.slots[net] = slot
-        assert SLOT * len(last) + 1 < self.channel, f"the spines need {SLOT * len(last) + 1:.1f} um"
-        print(f"  {len(last)} spine slots for {len(self.slots)} nets, {len(self.local())} nets within a row")
+        assert SLOT * len(ends) + 1 < self.channel, f"the spines need {SLOT * len(ends) + 1:.1f} um"
+        print(f"  {len(ends)} spine slots for {len(self.slots)} nets, {len(self.local())} nets within a row")
 
     def finish(self):
         half, local = TRACK / 2, self.local()
@@ -380,8 +404,8 @@ def row(canvas, units, y, nets, axis=None):
     assert start >= 0, f"a row of {width:.1f} um does not fit beside its axis"
 
     # Order the gate tracks below and the source and drain tracks above
-    gate_nets = list(dict.fromkeys(nets(unit[3]) for unit in units))
-    side_nets = list(dict.fromkeys(nets(net) for unit in units for net in unit[2] if net))
+    gate_nets = canvas.apart(dict.fromkeys(nets(unit[3]) for unit in units))
+    side_nets = canvas.apart(dict.fromkeys(nets(net) for unit in units for net in unit[2] if net))
     tap = y + 0.6
     base = tap + 0.4 + 1.1 + PITCH * len(gate_nets)
     height = max(gate.top for unit in units for gate in boxes(unit[1], "GatPoly"))
@@ -484,25 +508,35 @@ def clamp(canvas, y, axis):
 
 
 def degeneration(canvas, y, axis, nets):
-    """The replica pairs' source resistors, mirrored about the axis; returns the top."""
-    first, second = SIGNS["replica"]
-    order = [(first, "side"), (first, "sub"), (second, "sub"), (second, "side")]
+    """The replica pairs' source resistors, lying two a side and mirrored about the axis; returns the top."""
     resistor = pcell("rppd", w=um(DEGEN[0]), l=um(DEGEN[1]))
-    pads = sorted(boxes(resistor, "Metal1"), key=lambda pad: pad.bottom)
-    base, pitch = y + 2.2, 2.5
-    commons, sources = {}, {}
-    for i, (sign, role) in enumerate(order):
-        x = axis + (i - 1.5) * pitch - DEGEN[0] / 2
-        canvas.place(resistor, x, base)
-        low, high = [(x + pad.center().x, base + pad.center().y) for pad in pads]
-        commons.setdefault(nets(f"common_{sign['s']}"), []).append(low)
-        sources.setdefault(nets(f"source_{role}_{sign['s']}"), []).append(high)
-    for i, (net, hooks) in enumerate(commons.items()):
+    inner, outer = [pad.center() for pad in sorted(boxes(resistor, "Metal1"), key=lambda pad: pad.bottom)]
+    lower, pitch = y + 0.6 + PITCH * 4, 2.0
+    below, above = {}, {}
+    for flip, sign in zip((False, True), SIGNS["replica"]):
+        x = axis + (1.0 + 0.61) * (1 if flip else -1)
+
+        def pad(centre, base):
+            return (x + (centre.y if flip else -centre.y), base + centre.x)
+
+        # Join the common ends at the axis and take the sources out at the far ends
+        for base in (lower, lower + pitch):
+            canvas.place(resistor, x, base, flip, turn=True)
+        (xa, ya), (_, yb) = pad(inner, lower), pad(inner, lower + pitch)
+        canvas.box("Metal1", xa - 0.15, ya, xa + 0.15, yb)
+        below.setdefault(nets(f"common_{sign['s']}"), []).append((xa, ya))
+        below.setdefault(nets(f"source_side_{sign['s']}"), []).append(pad(outer, lower))
+        above.setdefault(nets(f"source_sub_{sign['s']}"), []).append(pad(outer, lower + pitch))
+    for i, (net, hooks) in enumerate(below.items()):
         canvas.wire(net, y + 0.5 + PITCH * i, hooks)
-    above = base + DEGEN[1] + 1.0
-    for i, (net, hooks) in enumerate(sources.items()):
-        canvas.wire(net, above + PITCH * i, hooks)
-    return above + PITCH * (len(sources) - 1)
+    top = lower + pitch + 0.7 + 0.8
+    for i, (net, hooks) in enumerate(above.items()):
+        canvas.wire(net, top + PITCH * i, hooks)
+    return top + PITCH * (len(above) - 1)
+
+
+def degeneration_width():
+    return 2 * (1.0 + 0.61 + DEGEN[1] + 0.61)
 
 
 def replica(canvas, y, axis, blocked):
@@ -554,7 +588,7 @@ def main():
     print("drawing the centre column")
     centre = Canvas(top, 0, channel=CENTRE_CHANNEL)
     widest = max(row_width(units) for block in ("input", "replica", "clamp") for units in block_units(block))
-    axis = max(widest, 2 * (3.0 + RATE + 3.4)) / 2
+    axis = max(widest, degeneration_width(), 2 * (3.0 + RATE + 3.4)) / 2
     blocked = []
     y = input_stage(centre, 0.0, axis) + BLOCK_GAP
     y = replica(centre, y, axis, blocked) + BLOCK_GAP
@@ -581,18 +615,19 @@ def main():
     cmfb(upper[1], sides[1][1] + BLOCK_GAP)
 
     # Join every shared net that two canvases use with a Metal4 strap to the centre's spine,
-    # keeping the straps off the via stacks of the centre column's capacitors
+    # keeping the straps off the via stacks of the centre column's capacitors and partners apart
     others = [side for side, _ in sides] + upper
     everywhere = [centre.nets()] + [canvas.nets() for canvas in others]
+    firsts, seconds = [a for a, _ in PARTNERS], [b for _, b in PARTNERS]
     for i, canvas in enumerate(others):
         y = min(y for _, y, *_ in canvas.wires) + (i % 2) * STRAP / 2
-        for net, mine in canvas.nets().items():
-            if "." not in net and sum(net in nets for nets in everywhere) > 1:
-                while any(low - 0.6 < y < high + 0.6 for low, high in blocked):
-                    y += STRAP
-                canvas.ends.append((mine, y))
-                centre.ends.append((net, y))
+        shared = [(net, mine) for net, mine in canvas.nets().items() if "." not in net and sum(net in nets for nets in everywhere) > 1]
+        for net, mine in sorted(shared, key=lambda item: (item[0] in seconds) - (item[0] in firsts)):
+            while any(low - 0.6 < y < high + 0.6 for low, high in blocked):
                 y += STRAP
+            canvas.ends.append((mine, y))
+            centre.ends.append((net, y))
+            y += STRAP
     for canvas in [centre] + others:
         canvas.allocate()
     for canvas in others:
