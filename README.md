@@ -123,46 +123,87 @@ each finding is in `doc/design_review.rst`.
 `layout/ota.py` draws the whole OTA flat as cell `ota` into
 `build/gds/ota.gds`, from the kit's PCells (`nmos`, `pmos`, `rhigh`, `rppd`,
 `cmim`, `ptap1`, `ntap1`, `via_stack`) and explicit metal. The drawn block
-measures 167.7 x 182.2 um.
+measures 186.6 x 222.0 um.
 
 ![Layout of the OTA](doc/ota_layout.png)
 
-The input stage, the replica and the clamp are stacked in a centre column. The
-two output stages, each with its Miller capacitor, nulling resistor and half of
-the sense network, are mirrored about the centre column's axis. The bias
-generator sits above the left output stage and the common-mode feedback above
-the right one.
+The input stage, the two replica pairs and the two clamping mirrors are
+stacked in a centre column. The two output stages, each with its Miller
+capacitor, nulling resistor and half of the sense network, are mirrored about
+the centre column's axis. The bias generator sits above the left output stage
+(`outp`) and the common-mode feedback above the right one (`outn`).
+
+The replica and the clamp are drawn about the axis of the centre column's
+devices. The half for the negative error (`xpair_na` and `xpair_nb` with their
+subtractor, and `xmirror_n`) lies on the left, the half for the positive error
+lies on the right as its mirror image, finger by finger, and the shared devices
+(the cascode bias and the clamp replica) sit on the axis. Only the devices are
+mirrored. Every track still leaves the column on the left, so the wiring of
+the two halves is not.
 
 Each block is a stack of rows, and each row holds devices of one kind on one
 body net. A row carries its substrate tie (`ptap1`) or well tie (`ntap1`)
 along its whole length, the gate tracks below the devices and the source and
-drain tracks above them, all in Metal2. Every net runs as a vertical Metal3
-spine in a channel beside its column. Metal4 straps join the spines of the
-side columns to those of the centre column.
+drain tracks above them, all in Metal2. Devices in series with one gate (the
+pre-bias and keep-alive stacks) share one active area, so their inner nodes
+need no wiring. A net that leaves its row runs as a vertical Metal3 spine in a
+channel beside its column, and Metal4 straps join the spines of the side
+columns to those of the centre column. The partner nets `inp` and `inn`, `o1p`
+and `o1n`, `adapt_p` and `adapt_n`, and `vboost_p` and `vboost_n` are kept a
+free track, spine slot or strap apart to limit their coupling.
 
 | group | arrangement |
 |---|---|
 | input pair (`xpairp`, `xpairn`) | 10/0.5 fingers as ABBA over BAAB, dummies at both ends, own n-well tied to `cs` |
 | first-stage loads (`xcmp`, `xcmn`, `xfixp`, `xfixn`) | one common-centroid row with dummies |
-| CMFB pair, replica pair | ABBA, the CMFB pair with dummies |
-| boost copies, clamp copies, output boost mirror | interdigitated units |
+| CMFB pair (`xsen`, `xref`) | ABBA with dummies |
+| replica pairs | each device as two 5/0.13 fingers, ABBA for each pair, the two pairs mirror images |
+| replica source resistors (`xdegen_*`) | lying in pairs with their common ends at the axis, mirror images |
+| side diodes and their copies (`xdiode_n`, `xsink_n`, `xdiode_p`, `xsink_p`) | ABBA in 1/1 units |
+| mirror input diode and copy (`xin`, `xcopy`) | 2 input fingers among 18 copy fingers on a common centroid, each mirror |
+| line diodes (`xdiode`) and clamp replica (`xrdiode`, `xcompare1`, `xcompare2`) | one row, the replica diode and its 2:1 copy on the axis between the two line diodes |
+| series devices (`xseries`) and their replica (`xrseries`) | one row, the replica on the axis |
+| tail boost copies and load sinks (`xbtnp`, `xbtnn`, `xbs*`) | one row, the `vboost_n` copies mirroring the `vboost_p` copies, the `o1p` and `o1n` sinks on a common centroid |
+| tail boost mirror (`xbtd`, `xbtc`) | ABBA |
+| push mirror (`xpd`, `xpc`, `xo1p`) | 25 fingers of 1.5/0.3, the diode and share fingers on the copy's centroid |
+| line copies of an output stage (`xpn`, `xo1s`, `xsk`) | one row on a common centroid |
 | output stages, sense resistors and capacitors | mirrored about one vertical axis |
 
-The ports and the nets `adapt_in`, `sense`, `o1p`, `o1n` and `vcmfb` are
-labelled on their spines as Metal3 text (30/25), so that benches reach the
-inner nets of the extracted netlist as `xdut.sense` and so on.
+The copies of the boost lines sit in the blocks that use them, so each line
+diode is matched to the clamp replica's quarter diode in its own row, and the
+copies within each block are interdigitated with each other.
 
-Results of `make layout` followed by `signoff run signoff/ota_layout.toml`:
+The ports and the nets `adapt_p`, `adapt_n`, `vboost_p`, `vboost_n`, `sense`,
+`o1p`, `o1n` and `vcmfb` are labelled on their spines as Metal3 text (30/25),
+so that benches reach the inner nets of the extracted netlist as `xdut.sense`
+and so on.
+
+Results of `make layout` followed by `signoff run signoff/ota_layout.toml` and
+`make rules`:
 
 | check | result |
 |---|---|
 | DRC, kit's KLayout deck | 0 errors |
-| LVS | matched |
-| function_drawn, gain at 1 MHz (-0.2 to 0.2 dB) | -0.035 dB (tt), -0.030 dB (ss_cold), -0.042 dB (ff_hot) |
+| LVS | matched, 122 devices and 9 ports |
+| function_drawn, gain at 1 MHz (-0.2 to 0.2 dB) | -0.040 dB (tt), -0.034 dB (ss_cold), -0.050 dB (ff_hot) |
+| LU.b, farthest N+ point from a substrate tie (20 um allowed) | 7.8 um |
+| wide-metal spacing | no violation |
 
-The extracted wiring adds about 48 fF to `o1p` and `o1n`, 32 fF to `inp` and
-`inn`, 29 fF to `adapt_in` and 67 fF to `vboost`, against the 20 to 30 fF
-that the schematic used to estimate.
+The extracted wiring of the inner nets is listed below as the sum of every
+extracted capacitor on the net, coupling to other nets included. The schematic
+estimated 20 to 30 fF for each of them before the layout was drawn.
+
+| net | wiring |
+|---|---|
+| `o1p`, `o1n` | 73 fF, 73 fF |
+| `inp`, `inn` | 30 fF, 32 fF |
+| `adapt_p`, `adapt_n` | 48 fF, 41 fF |
+| `vboost_p`, `vboost_n` | 92 fF, 79 fF |
+
+The first-stage outputs reach both output stages, because each drives the
+other side's first-stage share (`xo1p`), and each boost line reaches the input
+stage and both output stages. The p and n nets differ because every track of
+the centre column leaves on its left.
 
 Each sense resistor is drawn with 13 bends, and the PCell's stripe length is
 chosen so that the centre line is the schematic's 560 um, which is what LVS
@@ -174,13 +215,17 @@ the extracted resistor simulates 1.2 % below the schematic's (1.792 against
 
 The device table `DEVICES` near the top of `layout/ota.py` holds every
 device's kind, width, length, number of fingers drawn and nets, block by block.
-`ROWS` places each block's devices, one word a finger (`name*k` draws k
-fingers as one device). To resize a device, edit its line in `DEVICES` and, if
-its finger count changes, its words in `ROWS`. The script stops when a block's
-rows place a different number of fingers than the table asks for. Rows, blocks
-and spine channels are placed from their contents, so a larger device moves
-whatever lies above it. The passives are sized by `CC`, `RZ`, `RSENSE` and
-`CSENSE`.
+A name with `{s}` stands for one device of each sign in the replica and the
+clamp, its nets filled in from `SIGNS`. `ROWS` places each block's devices,
+one word a finger. `name*k` draws k fingers as one device, `a+b` draws devices
+in series along one active area, and in the replica and the clamp the words
+left of `|` are drawn for the negative sign and mirrored for the positive one
+about the words right of it. To resize a device, edit its line in `DEVICES`
+and, if its finger count changes, its words in `ROWS`. The script stops when a
+block's rows place a different number of fingers than the table asks for.
+Rows, blocks and spine channels are placed from their contents, so a larger
+device moves whatever lies above it. The passives are sized by `CC`, `RZ`,
+`RSENSE`, `CSENSE`, `DEGEN` and `RATE`.
 
 ## Running it
 
