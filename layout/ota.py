@@ -156,15 +156,15 @@ ROWS = {
         "cascode_{s} | cupper",
     ],
     "clamp": [
-        "diode_{s}*2 | compare1 rdiode compare2",
-        "series_{s}*4 | cascode rseries cascode",
         "prebias1_{s}+prebias2_{s} |",
+        "copy_{s}*4 in_{s} copy_{s}*10 in_{s} copy_{s}*4 |",
+        "keep2_{s}+keep1_{s} |",
+        "series_{s}*4 | cascode rseries cascode",
+        "diode_{s}*2 | compare1 rdiode compare2",
         "prebias3_{s}+prebias4_{s} |",
         "prebias5_{s}+prebias6_{s} |",
         "prebias7_{s}+prebias8_{s} |",
         "prebias9_{s}+prebias10_{s} |",
-        "keep2_{s}+keep1_{s} |",
-        "copy_{s}*4 in_{s} copy_{s}*10 in_{s} copy_{s}*4 |",
     ],
 }
 
@@ -542,7 +542,6 @@ def degeneration_width():
 def replica(canvas, y, axis, blocked):
     """Both replica pairs with their subtractors, the left one for the negative error."""
     nets = naming("replica")
-    y = rows(canvas, "replica", y, nets, axis) + 1.0
     y = degeneration(canvas, y, axis, nets) + 1.5
 
     # Mirror the release capacitors; the right one's lanes pass beside the left one's pads
@@ -550,8 +549,9 @@ def replica(canvas, y, axis, blocked):
     capacitor(canvas, RATE, axis - 3.0 - RATE, y + 0.6, first["out"], nets(f"side_{first['s']}"))
     capacitor(canvas, RATE, axis + 3.0, y + 0.6, second["out"], nets(f"side_{second['s']}"), lanes=(2.0, 4.6))
     blocked.append((y, y + RATE + 1.8))
-    print(f"  replica: top at {y + RATE + 1.8:.1f} um")
-    return y + RATE + 1.8
+
+    # Put the rectifying cascodes on top, next to the mirror inputs
+    return rows(canvas, "replica", y + RATE + 2.8, nets, axis)
 
 
 def output(canvas, y):
