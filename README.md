@@ -123,7 +123,7 @@ each finding is in `doc/design_review.rst`.
 `layout/ota.py` draws the whole OTA flat as cell `ota` into
 `build/gds/ota.gds`, from the kit's PCells (`nmos`, `pmos`, `rhigh`, `rppd`,
 `cmim`, `ptap1`, `ntap1`, `via_stack`) and explicit metal. The drawn block
-measures 186.6 x 222.0 um.
+measures 186.6 x 223.5 um.
 
 ![Layout of the OTA](doc/ota_layout.png)
 
@@ -139,7 +139,8 @@ subtractor, and `xmirror_n`) lies on the left, the half for the positive error
 lies on the right as its mirror image, finger by finger, and the shared devices
 (the cascode bias and the clamp replica) sit on the axis. Only the devices are
 mirrored. Every track still leaves the column on the left, so the wiring of
-the two halves is not.
+the two halves is not. The replica's rectifying cascodes form its top row,
+right under the clamp's input rows, to keep `adapt_p` and `adapt_n` short.
 
 Each block is a stack of rows, and each row holds devices of one kind on one
 body net. A row carries its substrate tie (`ptap1`) or well tie (`ntap1`)
@@ -196,9 +197,9 @@ estimated 20 to 30 fF for each of them before the layout was drawn.
 | net | wiring |
 |---|---|
 | `o1p`, `o1n` | 73 fF, 73 fF |
-| `inp`, `inn` | 30 fF, 32 fF |
-| `adapt_p`, `adapt_n` | 48 fF, 41 fF |
-| `vboost_p`, `vboost_n` | 92 fF, 79 fF |
+| `inp`, `inn` | 32 fF, 35 fF |
+| `adapt_p`, `adapt_n` | 34 fF, 31 fF |
+| `vboost_p`, `vboost_n` | 90 fF, 78 fF |
 
 The first-stage outputs reach both output stages, because each drives the
 other side's first-stage share (`xo1p`), and each boost line reaches the input
