@@ -3,10 +3,11 @@
 CONFIG := signoff/ota.toml
 BENCHES := function openloop loop offset slew overload quiescent noise settle startup clamp
 CORNER ?=
+PYTHON_EXE ?= python3
 GDS ?= build/gds/ota.gds
 CELL ?= ota
 
-.PHONY: signoff test results rules crossings $(BENCHES)
+.PHONY: signoff test results rules crossings layout layout-image $(BENCHES)
 
 # Run every bench at every corner and judge the figures
 signoff:
@@ -35,3 +36,11 @@ crossings:
 	for bench in function loop startup clamp; do \
 		signoff sim crossings/ota.toml $$bench >> build/crossings.log 2>&1 || exit 1; \
 	done; cat build/crossings.log
+
+# Draw the OTA into build/gds/ota.gds
+layout:
+	$(PYTHON_EXE) layout/ota.py
+
+# Render the drawn OTA into doc/ota_layout.png
+layout-image: layout
+	$(PYTHON_EXE) layout/image.py build/gds/ota.gds doc/ota_layout.png

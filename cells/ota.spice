@@ -25,14 +25,4 @@ xcmfb sense vcm vcmfb vbn vbp vdd vss ota_cmfb
 xreplica inp inn adapt_p adapt_n outp outn vbp vbn vdd vss ota_replica
 xclamp adapt_p adapt_n vboost_p vboost_n iclamp vbp vbn vdd vss ota_clamp
 
-* estimated wire loads
-xwinp inp vss cparasitic c=30f
-xwinn inn vss cparasitic c=30f
-xwo1p o1p vss cparasitic c=20f
-xwo1n o1n vss cparasitic c=20f
-xwsense sense vss cparasitic c=10f
-xwadaptp adapt_p vss cparasitic c=20f
-xwadaptn adapt_n vss cparasitic c=20f
-xwboostp vboost_p vss cparasitic c=30f
-xwboostn vboost_n vss cparasitic c=30f
 .ends ota
