@@ -20,7 +20,7 @@ xpd vbp vbp vdd vdd sg13_lv_pmos w=8u l=2u $ 16 um2, W/L of the PMOS unit at the
 xvbpoff vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u $ switch only
 
 * clamp reference
-xicl iclamp vbp vdd vdd sg13_lv_pmos w=4u l=1u $ one PMOS unit, 10 uA into the clamp replica
+xicl iclamp vbp vdd vdd sg13_lv_pmos w=8u l=2u $ copy of the vbp diode at its own length, so iclamp stays at 10 uA over the corners
 
 * wide-swing cascode bias for the output stages
 * The lower device has the current density of the output common-source device, so

@@ -10,7 +10,7 @@ xin adapt adapt vdd vdd sg13_lv_pmos w=1.2u l=0.3u ng=2 $ short and narrow, adap
 xcopy drain adapt vdd vdd sg13_lv_pmos w=10.8u l=0.3u ng=18 $ gain 9, the knee near 2.2 uA
 
 * Series device and line diode
-xseries drain vclamp vboost vss sg13_lv_nmos w=20u l=0.5u ng=4 $ four replica series devices, clamps at 20 uA
+xseries drain vclamp vboost vss sg13_lv_nmos w=25u l=0.5u ng=5 $ five replica series devices, clamps at 25 uA
 xdiode vboost vboost vss vss sg13_lv_nmos w=2.4u l=0.3u ng=2 $ line unit, W/L 8, four replica diodes
 
 * Keep-alive from vbp

@@ -29,7 +29,7 @@ DEVICES = {
         "np": ("n", 8, 4, 2, "vbp vbn vss vss"),
         "pd": ("p", 8, 2, 2, "vbp vbp vdd vdd"),
         "vbpoff": ("p", 1, 0.13, 1, "vbp en vdd vdd"),
-        "icl": ("p", 4, 1, 1, "iclamp vbp vdd vdd"),
+        "icl": ("p", 8, 2, 2, "iclamp vbp vdd vdd"),
         "pbc": ("p", 4, 1, 1, "vbc vbp vdd vdd"),
         "bctop": ("n", 0.45, 0.5, 1, "vbc vbc nbc vss"),
         "bcbot": ("n", 2, 1, 1, "nbc vbc vss vss"),
@@ -90,7 +90,7 @@ DEVICES = {
     "clamp": {
         "in_{s}": ("p", 1.2, 0.3, 2, "adapt_{s} adapt_{s} vdd vdd"),
         "copy_{s}": ("p", 10.8, 0.3, 18, "drain_{s} adapt_{s} vdd vdd"),
-        "series_{s}": ("n", 20, 0.5, 4, "drain_{s} iclamp vboost_{s} vss"),
+        "series_{s}": ("n", 25, 0.5, 5, "drain_{s} iclamp vboost_{s} vss"),
         "diode_{s}": ("n", 2.4, 0.3, 2, "vboost_{s} vboost_{s} vss vss"),
         "keep1_{s}": ("p", 0.15, 10, 1, "keep_{s} vbp vdd vdd"),
         "keep2_{s}": ("p", 0.15, 10, 1, "vboost_{s} vbp keep_{s} vdd"),
@@ -128,7 +128,7 @@ ROWS = {
     "bias": [
         "invn vbnoff vbcoff swref",
         "np ref ref np bcbot bctop",
-        "invp park vbpoff icl pd pd pbc",
+        "invp park vbpoff icl pd pd icl pbc",
     ],
     "input": [
         "bspp bsnp btnp btnn bsnn bspn",
@@ -159,7 +159,7 @@ ROWS = {
         "prebias1_{s}+prebias2_{s} |",
         "copy_{s}*4 in_{s} copy_{s}*10 in_{s} copy_{s}*4 |",
         "keep2_{s}+keep1_{s} |",
-        "series_{s}*4 | cascode rseries cascode",
+        "series_{s}*5 | cascode rseries cascode",
         "diode_{s}*2 | compare1 rdiode compare2",
         "prebias3_{s}+prebias4_{s} |",
         "prebias5_{s}+prebias6_{s} |",
