@@ -1,7 +1,7 @@
 # Sign-off, tests and benches of the OTA
 
 CONFIG := signoff/ota.toml
-BENCHES := function openloop loop offset slew overload quiescent noise settle startup clamp
+BENCHES := function openloop loop offset slew overload quiescent noise settle startup clamp held
 CORNER ?=
 PYTHON_EXE ?= python3
 GDS ?= build/gds/ota.gds

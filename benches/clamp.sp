@@ -1,4 +1,7 @@
-ota clamp: transfer, step, held boost of the scaling-and-clamping mirrors
+ota clamp: transfer and step of the scaling-and-clamping mirrors and the replica
+.include $ROOT/cells/ota_bias.spice
+.include $ROOT/cells/ota_clamp.spice
+.include $ROOT/cells/ota_replica.spice
 * mirrors alone, fed by the bias block, with a unit copy and the line load
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -20,24 +23,6 @@ vrepn vdd adapt_rep_n 0.3
 vdiff diff 0 0
 einp inp 0 vol='0.35 + v(diff)/2'
 einn inn 0 vol='0.35 - v(diff)/2'
-
-* whole OTA in closed loop, current pulled from both mirror inputs from 2 us
-xdut inpd innd outp outn vcm2 ibias2 en vdd2 vss ota
-vdd2 vdd2 0 {vdd}
-ib2 vdd2 ibias2 10u
-vcm2 vcm2 0 0.6
-ipullp xdut.adapt_p 0 dc 0 pwl(0 0 2u 0 2.01u 10u)
-ipulln xdut.adapt_n 0 dc 0 pwl(0 0 2u 0 2.01u 10u)
-
-* 20 mV differential steps, quiet at 1.2 us and held at 3.2 us
-vsp sp 0 pwl(0 0.1 1.2u 0.1 1.201u 0.11 1.7u 0.11 1.701u 0.1 3.2u 0.1 3.201u 0.11 3.7u 0.11 3.701u 0.1)
-vsn sn 0 pwl(0 0.1 1.2u 0.1 1.201u 0.09 1.7u 0.09 1.701u 0.1 3.2u 0.1 3.201u 0.09 3.7u 0.09 3.701u 0.1)
-xrsp sp innd vss rppd w=1u l=75u
-xrsn sn inpd vss rppd w=1u l=75u
-xrfp outp innd vss rppd w=1u l=75u
-xrfn outn inpd vss rppd w=1u l=75u
-cloadp outp 0 2p
-cloadn outn 0 2p
 
 .options method=gear reltol=1e-4
 .control
@@ -76,10 +61,9 @@ echo "adapt_wrong_na = $&adapt_wrong_na"
 echo "adapt_dead_na = $&adapt_dead_na"
 echo "adapt_asym_pct = $&adapt_asym_pct"
 
-* step of the mirror, and the whole OTA's supply with both mirrors held on
-tran 0.1n 4.5u 0 0.1n
+* step of the mirror
+tran 0.1n 2u 0 0.1n
 let iu = -i(vunit)
-let idd2 = -i(vdd2)
 meas tran idle avg iu from=0.5u to=0.99u
 meas tran full avg iu from=1.5u to=1.99u
 let lo = idle + 0.1*(full - idle)
@@ -87,37 +71,6 @@ let hi = idle + 0.9*(full - idle)
 meas tran t10 when iu=lo rise=1 from=1u
 meas tran t90 when iu=hi rise=1 from=1u
 let rise_ns = (t90 - t10)*1e9
-meas tran quiet avg idd2 from=1.9u to=1.99u
-meas tran boosted avg idd2 from=2.8u to=3.15u
-let boost_supply_ua = (boosted - quiet)*1e6
 echo "rise_ns = $&rise_ns"
-echo "boost_supply_ua = $&boost_supply_ua"
-
-* output common mode and CMFB gate with the boost held on
-let vocm = (v(outp) + v(outn))/2
-meas tran held_cm avg vocm from=2.8u to=3.15u
-meas tran held_gate avg v(xdut.vcmfb) from=2.8u to=3.15u
-meas tran quiet_gate avg v(xdut.vcmfb) from=1.9u to=1.99u
-let held_vocm_mv = held_cm*1e3
-let held_vcmfb_mv = held_gate*1e3
-let quiet_vcmfb_mv = quiet_gate*1e3
-echo "held_vocm_mv = $&held_vocm_mv"
-echo "held_vcmfb_mv = $&held_vcmfb_mv"
-echo "quiet_vcmfb_mv = $&quiet_vcmfb_mv"
-
-* overshoot of a 20 mV step, quiet and held
-let vod = v(outp) - v(outn)
-meas tran q0 avg vod from=1.1u to=1.2u
-meas tran q1 avg vod from=1.6u to=1.7u
-meas tran qpk min vod from=1.2u to=1.7u
-meas tran h0 avg vod from=3.1u to=3.2u
-meas tran h1 avg vod from=3.6u to=3.7u
-meas tran hpk min vod from=3.2u to=3.7u
-let quiet_overshoot_pct = 100*(q1 - qpk)/(q0 - q1)
-let held_overshoot_pct = 100*(h1 - hpk)/(h0 - h1)
-let held_step_mv = 1e3*(h0 - h1)
-echo "quiet_overshoot_pct = $&quiet_overshoot_pct"
-echo "held_overshoot_pct = $&held_overshoot_pct"
-echo "held_step_mv = $&held_step_mv"
 .endc
 .end
