@@ -7,10 +7,10 @@ PYTHON_EXE ?= python3
 GDS ?= build/gds/ota.gds
 CELL ?= ota
 
-.PHONY: signoff test results rules crossings layout layout-image $(BENCHES)
+.PHONY: signoff test results rules crossings mismatch layout layout-image $(BENCHES)
 
 # Run every bench at every corner and judge the figures
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 # Run the measurement tests
@@ -30,10 +30,10 @@ $(BENCHES):
 	signoff sim $(CONFIG) $@ $(if $(CORNER),--corner $(CORNER))
 
 # Run the short benches at the crossings of the ranges, outside CI
-crossings:
+crossings: layout
 	mkdir -p build
 	rm -f build/crossings.log
-	for bench in function loop startup clamp; do \
+	for bench in function loop startup clamp held; do \
 		signoff sim crossings/ota.toml $$bench >> build/crossings.log 2>&1 || exit 1; \
 	done; cat build/crossings.log
 
@@ -44,3 +44,13 @@ layout:
 # Render the drawn OTA into doc/ota_layout.png
 layout-image: layout
 	$(PYTHON_EXE) layout/image.py build/gds/ota.gds doc/ota_layout.png
+
+# Run the held boost, the start-up and the burst with 30 mismatch samples at every corner, outside CI
+mismatch: layout
+	mkdir -p build
+	rm -f build/mismatch.log
+	for bench in held startup overload; do \
+		for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+			signoff sim $(CONFIG) $$bench --corner $$corner --samples 30 >> build/mismatch.log 2>&1 || exit 1; \
+		done; \
+	done; grep -h "mismatch:" build/mismatch.log

@@ -2,6 +2,7 @@ ota clamp: transfer and step of the scaling-and-clamping mirrors and the replica
 .include $ROOT/cells/ota_bias.spice
 .include $ROOT/cells/ota_clamp.spice
 .include $ROOT/cells/ota_replica.spice
+.include $ROOT/cells/ota_cmsense.spice
 * mirrors alone, fed by the bias block, with a unit copy and the line load
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -24,9 +25,17 @@ vdiff diff 0 0
 einp inp 0 vol='0.35 + v(diff)/2'
 einn inn 0 vol='0.35 - v(diff)/2'
 
+* sense resistors alone, for their value at this corner
+xsensecopy rtop rtop rmid vss ota_cmsense
+vrtop rtop 0 0.6
+vrmid rmid 0 0.5
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+op
+let rsense_mohm = 2*0.1/abs(i(vrmid))/1e6
+echo "rsense_mohm = $&rsense_mohm"
 
 * transfer of the mirror
 dc iin 0 10u 0.05u

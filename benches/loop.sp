@@ -25,18 +25,9 @@ iproben 0 outn dc 0 ac {iac} 180
 vforce force 0 dc 0 ac {fac}
 cforce force xdut.sense {cforce}
 
-* sense resistors alone, for their value at this corner
-xsensecopy rtop rtop rmid vss ota_cmsense
-vrtop rtop 0 0.6
-vrmid rmid 0 0.5
-
 .param vac=1 iac=0 cmac=0 fac=0 cforce=1e-24
 .control
 set num_threads=1
-op
-let rsense_mohm = 2*0.1/abs(i(vrmid))/1e6
-echo "rsense_mohm = $&rsense_mohm"
-
 * voltage injection
 ac dec 40 1k 1g
 let vx = (v(outp) - v(outn))/2

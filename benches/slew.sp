@@ -36,7 +36,7 @@ cloadnb outnb 0 2p
 .control
 set num_threads=1
 save v(sp) v(sn) v(outpa) v(outna) v(outpb) v(outnb) v(xa.vboost_p) v(xa.vboost_n) i(vtiep) i(vtien) i(vddb) i(vdda)
-tran 0.1n 3.5u 1u 0.1n
+tran 0.2n 3.5u 1u 0.2n
 let vid = v(sp) - v(sn)
 let vod_boost = v(outpa) - v(outna)
 let vod_tied = v(outpb) - v(outnb)

@@ -36,12 +36,12 @@ xprebias10 prebias9 vbn vss vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack device 1
 xmirror_p adapt_p vboost_p iclamp vbp vbn vdd vss ota_clamp_mirror
 xmirror_n adapt_n vboost_n iclamp vbp vbn vdd vss ota_clamp_mirror
 
-* Clamp replica at a quarter scale
+* Clamp replica at a fifth of a series device
 * The replica's drain sits at vdd, as the series device's drain does in clamp.
 * Its current is compared with iclamp by a cascoded 2:1 copy whose drain is the
-* gate line (the iclamp pin), so each line clamps at four times iclamp / 2.
-xrseries vdd iclamp rsource vss sg13_lv_nmos w=5u l=0.5u ng=1 $ a quarter of a series device, 5 uA
-xrdiode rsource rsource vss vss sg13_lv_nmos w=0.6u l=0.3u ng=1 $ a quarter of a line diode
+* gate line (the iclamp pin), so each line clamps at five times iclamp / 2.
+xrseries vdd iclamp rsource vss sg13_lv_nmos w=5u l=0.5u ng=1 $ a fifth of a series device, 5 uA
+xrdiode rsource rsource vss vss sg13_lv_nmos w=0.6u l=0.3u ng=1 $ a quarter of a line diode, so the line clamps at five times its current
 xcascode iclamp iclamp compare vss sg13_lv_nmos w=4u l=1u ng=1 $ diode-connected, drops the copies to the diode's level
 xcompare1 compare rsource vss vss sg13_lv_nmos w=0.6u l=0.3u ng=1 $ first unit of the 2:1 copy
 xcompare2 compare rsource vss vss sg13_lv_nmos w=0.6u l=0.3u ng=1 $ second unit of the 2:1 copy

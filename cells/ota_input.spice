@@ -19,16 +19,16 @@ xcmp o1p vcmfb vss vss sg13_lv_nmos w=4u l=2u $ 8 um2 for offset, saturated down
 xcmn o1n vcmfb vss vss sg13_lv_nmos w=4u l=2u $ 8 um2 for offset, saturated down to 0.23 V
 
 * tail boost, one copy a sign into a shared PMOS diode
-xbtnp bt vboost_p vss vss sg13_lv_nmos w=0.72u l=0.3u $ 0.3 line unit, 6 uA at the clamp
+xbtnp bt vboost_p vss vss sg13_lv_nmos w=0.72u l=0.3u $ 0.3 line unit, 7.5 uA at the clamp
 xbtnn bt vboost_n vss vss sg13_lv_nmos w=0.72u l=0.3u $ matches xbtnp
 xbtd bt bt vdd vdd sg13_lv_pmos w=8u l=1u $ low source-gate voltage for the tail headroom
-xbtc cs bt vdd vdd sg13_lv_pmos w=8u l=1u $ 1:1 into the tail, gm1 rises 1.2 times for one sign
+xbtc cs bt vdd vdd sg13_lv_pmos w=8u l=1u $ 1:1 into the tail, gm1 rises about 1.25 times for one sign
 
 * boost load sinks, 0.7 of half the tail share
 * The surplus of the delivered tail boost stays upward, inside the range of the
 * common-mode loads, so a short tail boost cannot latch the outputs.
-xbspp o1p vboost_p vss vss sg13_lv_nmos w=0.25u l=0.3u $ 2.1 uA at the clamp
-xbspn o1p vboost_n vss vss sg13_lv_nmos w=0.25u l=0.3u $ 2.1 uA at the clamp
-xbsnp o1n vboost_p vss vss sg13_lv_nmos w=0.25u l=0.3u $ 2.1 uA at the clamp
-xbsnn o1n vboost_n vss vss sg13_lv_nmos w=0.25u l=0.3u $ 2.1 uA at the clamp
+xbspp o1p vboost_p vss vss sg13_lv_nmos w=0.25u l=0.3u $ 2.6 uA at the clamp
+xbspn o1p vboost_n vss vss sg13_lv_nmos w=0.25u l=0.3u $ 2.6 uA at the clamp
+xbsnp o1n vboost_p vss vss sg13_lv_nmos w=0.25u l=0.3u $ 2.6 uA at the clamp
+xbsnn o1n vboost_n vss vss sg13_lv_nmos w=0.25u l=0.3u $ 2.6 uA at the clamp
 .ends ota_input

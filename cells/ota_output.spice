@@ -9,18 +9,18 @@ xcas out vbc nc vss sg13_lv_nmos w=20u l=0.5u ng=2 $ short for a low saturation 
 xsrc out vbp vdd vdd sg13_lv_pmos w=80u l=2u ng=8 $ ten units at L = 2 um, low gds for the DC gain
 
 * push while this output rises
-xpn bo vpush vss vss sg13_lv_nmos w=4.8u l=0.3u ng=4 $ two line units, 40 uA at the clamp
+xpn bo vpush vss vss sg13_lv_nmos w=4.8u l=0.3u ng=4 $ two line units, 50 uA at the clamp
 xpd bo bo vdd vdd sg13_lv_pmos w=6u l=0.3u ng=4 $ PMOS diode of the push mirror
-xpc out bo vdd vdd sg13_lv_pmos w=30u l=0.3u ng=20 $ 1:5, 200 uA at the clamp
+xpc out bo vdd vdd sg13_lv_pmos w=30u l=0.3u ng=20 $ 1:5, 250 uA at the clamp
 
 * first-stage share of the push
 * While this output rises its own first-stage output is pulled down and the
 * other one pushed up, so the Miller capacitors take part of their charge at once.
-xo1s o1 vpush vss vss sg13_lv_nmos w=1.2u l=0.3u ng=1 $ half a line unit, 10 uA at the clamp
-xo1p o1x bo vdd vdd sg13_lv_pmos w=1.5u l=0.3u ng=1 $ a quarter of the push diode, 10 uA at the clamp
+xo1s o1 vpush vss vss sg13_lv_nmos w=1.2u l=0.3u ng=1 $ half a line unit, 12.5 uA at the clamp
+xo1p o1x bo vdd vdd sg13_lv_pmos w=1.5u l=0.3u ng=1 $ a quarter of the push diode, 12.5 uA at the clamp
 
 * sink while the other output rises
-xsk out vsink vss vss sg13_lv_nmos w=24u l=0.3u ng=16 $ ten line units, 200 uA at the clamp, equal to the push
+xsk out vsink vss vss sg13_lv_nmos w=24u l=0.3u ng=16 $ ten line units, 250 uA at the clamp, equal to the push
 
 * Miller compensation with a nulling resistor
 xcc out nz cap_cmim w=25u l=25u $ 0.94 pF, loop crossover above 15 MHz at ss_hot

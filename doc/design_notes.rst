@@ -2,9 +2,11 @@ Design notes
 ============
 
 Each entry records a failure met while the OTA was designed, its cause and the
-fix. Figures come from schematic runs of the bench named in the entry, made with
-the kit's corner libraries and the estimated wire loads of ``cells/ota.spice``.
-The adaptive bias was a stand-in (boost line held near threshold) in the runs
+fix. Figures come from runs of the bench named in the entry, made with the
+kit's corner libraries. Up to the entry on open-loop operating points they are
+schematic runs with the estimated wire loads that ``cells/ota.spice`` carried
+before the layout was drawn; later entries say whether a run was on the
+schematic, on a scratch copy or on the extracted layout. The adaptive bias was a stand-in (boost line held near threshold) in the runs
 of the first six entries, because the replica and the clamp were designed in
 parallel.
 
@@ -181,3 +183,127 @@ answer with an input error. A CMFB pair twice as wide brought it back to
 differential one. The 1:10 mirror was kept. This confirms that the output
 boost is not what limits the slew: the first stage and the boost delay are.
 Both rows stay in ``signoff/pending``.
+
+Steered boost, first attempt: late release and ringing
+------------------------------------------------------
+
+Runs: a scratch copy of the ``slew`` deck at ss_cold on the schematic with
+the first steered circuit (one mirror a sign, push and equal sink at the
+outputs, a small tail boost, the landed single-pair replica split into two
+rectified outputs, rate capacitors into the subtractor nodes). The ratio was
+2.44, with 18.5 % overshoot and 0.5 % settling in 85 to 91 ns against 54 ns
+for the tied loop. Two causes were seen. The replica's folded copy and the
+subtractor node, which swings from near vdd to the cascode's level, delayed
+the boost to about 8 ns after the edge. And the boost stayed at the clamp
+while the pins still showed more than 50 mV of error, because the pins lag
+the outputs through the input pole, so the outputs overshot. The rate
+capacitors on the subtractor nodes made the onset later (2.03 x at 24 fF)
+without curing the overshoot, because they load the node that must swing.
+
+Fix: two replica pairs, each feeding its subtractor directly from one drain
+and mirroring the other, so the folded copy is gone (2.54 x, then 3.27 x with
+10 uA tails, 4.02 x with 15 uA tails, all with 16 to 18 % overshoot).
+
+Steered boost, second attempt: overshoot and the Miller charge
+--------------------------------------------------------------
+
+Runs: the same scratch deck. Settling stayed near 90 ns because the output
+boost moves the outputs faster than the 30 uA first stage can charge the
+Miller capacitors, so the first-stage outputs were dragged (``o1p`` fell to
+0.12 V) and recovered slowly. Three ways of releasing the boost early were
+tried and left out: a first-stage injection of 40 uA from the lines (it
+oscillated with the path's delay, supply at idle 658 uA), an active reset of
+the mirror input that let the subtractor's surplus pull ``adapt`` up (a tied
+input then drove the replica pair backwards, 157 uA in the tie), and a
+charge reservoir on the scaled copy's source (the reservoir's drop weakened
+the mirror, 1.36 x).
+
+Fix: source degeneration of 10.4 kOhm in each replica device keeps the drive
+proportional to the error out to about 150 mV, so the boost tapers as the
+step closes; the rate capacitors (37 fF) moved to the side diodes, which are
+low-impedance nodes, so they no longer delay the onset; and a 10 uA
+first-stage share of each push charges the Miller capacitors. On the
+schematic with the estimated wire loads (``make signoff`` before the layout
+existed) this gave 3.25 x at ss_cold and 5.11 x at ss_hot, overshoot about
+10 %, and settling 0.98 to 1.07 times the tied loop's except 1.54 at ff_hot.
+
+Slew ratio on the drawn layout, third attempt
+---------------------------------------------
+
+Runs: ``slew`` at ss_cold on the extracted netlist (``signoff sim`` with the
+layout key). The ratio fell from 3.25 on the schematic to 2.67, and the boost
+onset grew from 6.8 ns to 11.6 ns. The drawn wiring is larger than the
+estimates: 78 to 90 fF on the boost lines against 30 fF, 73 fF on ``o1p``
+and ``o1n`` against 20 fF, 39 to 44 fF on the subtractor nodes. Scratch edits
+of the extracted netlist showed that no one of them explains the loss:
+quartering the subtractor nodes' wiring gave 2.71 x, 20 uA replica tails
+2.63 x, and a diode clamp on the subtractor node turned the boost on at idle
+(429 uA at ss_cold).
+
+Fix tried: ``iclamp`` is taken from a copy at the vbp diode's own length, so
+the clamp no longer moves with the length mismatch of the copy, and each line
+clamps at 25 uA instead of 20 uA. On the extracted netlist ``make signoff``
+gives 2.84 x at ss_cold and 3.98 x at ss_hot, with a peak of 0.943 mA at
+ff_hot in ``overload`` (1.011 mA in the worst of 30 samples). A stronger
+clamp would take the peak row past its margin at ff_hot, where the clamp is
+1.34 times its ss_cold value. The boost onset (14.0 ns worst) and the boosted
+settling (2.44 times the tied loop's at ff_hot, where the boost rings after
+the step) miss the project's rows for the same reason: the boost arrives late
+and, at the fast corners, strong. All three rows stay in ``signoff/pending``.
+What is left to try is a replica whose subtractor node idles near the
+rectifier's threshold without turning the boost on, and a clamp that follows
+the corner (the later release's clamp-steering loop).
+
+First-stage common-mode conductance
+-----------------------------------
+
+Runs: ``loop`` at every corner on scratch copies of the schematic. To bring
+the positive common-mode loop through the tail below 1 at every corner, the
+fixed loads were made a common-mode diode (their gates at the mid-point of
+two 1.2 MOhm rhigh resistors across ``o1p`` and ``o1n``), a copy of the output
+device. At 1:11 the common-mode loop gain fell to 1.06 at ff_hot (crossover
+0.17 MHz) and the output common mode sat at 714 mV; at 1:22 the gain was 10.6
+at ff_hot and 15.9 to 101 elsewhere, one sign at every corner, but the
+output common mode still sat 40 to 110 mV high at ff_hot. The conductance
+lowers the common-mode feedback's gain exactly as much as the positive
+loop's, because both act through the first stage's common mode.
+
+Fix: the fixed loads went back to 4 uA copies of ``vbn``. The positive loop
+stays above 1 at four corners, and its effect is covered by runs instead:
+the held boost, the burst and the start-up with 30 mismatch samples (own
+rows, and the record in the design review).
+
+Output common mode 642 mV at ff_hot after the overhead trims
+------------------------------------------------------------
+
+Runs: operating point of the closed loop at every corner. With the common-
+mode amplifier's tail cut to 20 uA and its standing current to 5 uA, its
+output diode set a balance that the first stage did not need, and the output
+common mode read 597 to 642 mV. A smaller diode moved it the wrong way.
+
+Fix: the ``vcmfb`` diode is 2.0/2, which centres the output common mode at
+585 to 625 mV over the corners.
+
+Quiescent power of 0.478 mW with the steered boost
+--------------------------------------------------
+
+Run: ``quiescent`` at tt. Two replica tails of 15 uA, the lines' idle current
+(16 uA, multiplied by the push and sink copies) and the landed overheads took
+the supply to 398.7 uA.
+
+Fix: the pre-bias stack of each mirror input is ten devices long instead of
+five, the common-mode amplifier runs at 20 uA plus 5 uA, and the bias
+reference's vbp diode was moved to the output sources' length. The quiescent
+power is now 0.417 mW at tt on the extracted layout, and at most 0.429 mW
+over 30 samples (``make signoff``).
+
+Held-boost runs that could not run on the drawn netlist
+-------------------------------------------------------
+
+Run: ``clamp`` with the layout key in ``signoff/ota.toml``. The deck placed
+the bias, mirror and replica blocks alone beside the whole OTA, and the
+extracted netlist holds only ``ota``.
+
+Fix: the whole-OTA part moved to its own bench, ``held``, which runs on the
+extracted netlist; ``clamp`` includes the block files itself and is simulated
+from the schematic.

@@ -30,7 +30,9 @@ repeated by CI.
      - ``slew`` at ss_cold (signoff): ``tie_ua`` 4.37 uA, ``tied_idle_pct``
        -3.6 %. Tie to ``vss`` instead (scratch, ss_cold): ``tie_ua`` 92 uA,
        ratio 0.72, ``tied_idle_pct`` 157 %, and the post script fails as it
-       must. The extracted-netlist run waits for the layout.
+       must. On the extracted layout, with both mirror inputs tied
+       (``make signoff``, ss_cold): ``tie_p_ua`` 5.49 uA, ``tie_n_ua``
+       5.54 uA, ``tied_idle_pct`` -0.76 %.
    * - DR2
      - Probes in the output lines cannot open the CMFB loop, so ``pm_cm`` is
        never measured.
@@ -57,8 +59,8 @@ repeated by CI.
      - The loop crossover is at or below 15 MHz at ss_hot.
      - high
      - One pair (4 x 10/0.5 a side) and a 30 uA tail.
-     - ``loop`` at ss_hot (signoff): 21.8 MHz. The extracted run waits for
-       the layout.
+     - ``loop`` at ss_hot (signoff): 21.8 MHz. On the extracted layout of
+       the revised circuit (``make signoff``): 19.6 MHz.
    * - DR5
      - The DC gain falls below 60 dB at ss_hot and ff_hot.
      - high
@@ -143,3 +145,182 @@ repeated by CI.
      - ``startup`` (signoff), both outputs started at ``vdd`` and the
        first-stage outputs at 0 V: 592 mV at ss_cold, 591.7 to 614 mV over
        all corners (own row ``startup``, 550 to 650 mV).
+
+Review of the first cut and of the steered boost
+------------------------------------------------
+
+The first whole circuit was reviewed from its netlists and from reruns of its
+benches (F1 to F9), and the revised plan of the boost by one reviewer with no
+part in it (S1 to S5). The circuit built from that revision departed further
+from the plan (two replica pairs, one mirror a sign, a first-stage share of
+the push, a common-mode conductance at the first stage), so a fresh reviewer
+read the changed plan and the specification before it was built, and worked
+cases through it with ideal boosts injected into the landed OTA (R2-1 to
+R2-7). In the last column, runs named ``extracted`` are ``make signoff`` on
+the extracted layout, ``mismatch`` is ``make mismatch`` (30 fixed-seed samples
+at every corner, extracted layout), and ``scratch`` runs were made once
+outside CI on patched copies and are not repeated by CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and its figure
+   * - F1
+     - The boost reached the outputs about 7 ns after the input edge, when
+       the static step was half over (1.46 x at ss_cold).
+     - high
+     - Two replica pairs without the folded copy, 15 uA replica tails, line
+       diodes at 25 uA, push mirrors of short devices; the onset is a row
+       (``boost_onset``, 10 ns).
+     - ``slew`` (extracted): onset 9.1 to 14.0 ns; the row stays pending. On the
+       schematic with the estimated wiring it was 5.1 to 8.3 ns.
+   * - F2
+     - The output boost lifted both outputs, so the falling output stalled
+       while the common-mode loop answered.
+     - high
+     - The boost is steered: a push at the rising output and an equal sink at
+       the falling one, from the line of the error's sign.
+     - ``slew`` (extracted): ``step_cm`` row 76.8 mV worst, against 100 mV.
+   * - F3
+     - ``burst_cm`` was judged at the slow corners only; its worst corner was
+       ff_hot.
+     - medium
+     - The row runs at every corner.
+     - ``overload`` (extracted): 84.9 mV worst, against 100 mV.
+   * - F4
+     - The positive common-mode loop through the feedback network and the
+       tail was above 1 at four corners.
+     - high
+     - A common-mode conductance at the first stage was tried and dropped,
+       because it lowered the common-mode feedback's gain as much as the
+       positive loop's (design notes). The loop is kept, and runs show that
+       no held-boost, burst or start-up state latches.
+     - ``loop`` (extracted): ``cm_dc_gain`` -977 (tt), -144 (ss_cold), -166 (ss_hot), -3233 (ff_cold) and +691 (ff_hot), so the sign still changes. ``mismatch``: output common
+       mode with both mirrors held 519 to 577 mV, start-up 567 to 631 mV, burst
+       excursion at most 94.2 mV, over 30 samples at each of the five corners.
+   * - F5
+     - The bias reference chain (2 to 4 um2 devices) moved every current by
+       4 % per sigma, and 4 of 30 samples exceeded 0.48 mW.
+     - high
+     - ``xref`` and ``xnp`` are 8/4 (32 um2), ``xpd`` 8/2, ``xicl`` 8/2.
+     - ``quiescent`` (extracted, own row ``quiescent_samples``): 0.409 to 0.429 mW
+       over 30 samples at tt. ``overload`` (own row ``peak_samples``):
+       0.898 to 1.011 mA over 30 samples at ff_hot.
+   * - F6
+     - Clamp spread 1.32 and clamp mismatch left no room for a larger boost.
+     - medium
+     - ``iclamp`` from a copy at the vbp diode's length; the peak is budgeted
+       with the spread and mismatch in the README.
+     - ``clamp`` (schematic, blocks alone): clamp of a line unit 20.5 uA at
+       ss_cold and 27.4 uA at ff_hot, a spread of 1.34. ``peak_samples``
+       as above.
+   * - F7
+     - Quiescent power 4 % under its limit, a third of it overheads.
+     - medium
+     - Common-mode amplifier at 20 uA plus 5 uA, pre-bias stacks of ten
+       devices, a current budget table in the README.
+     - ``quiescent`` (extracted): 0.417 mW at tt, 13 % under 0.48 mW.
+   * - F8
+     - The Python files opened with long summaries.
+     - low
+     - The measurement module and the post scripts touched in this revision
+       open with a title; their rules moved to the README's bench sections.
+     - Read once: ``python/kudzu/measure.py``, ``benches/post_slew.py``,
+       ``python/kudzu/rules.py``. The other modules still carry their long
+       docstrings.
+   * - F9
+     - Boosting both output sources cannot reach 3 x inside 1.1 mA, even
+       with an instant boost.
+     - high
+     - Steered boost with an equal sink; a small tail boost.
+     - ``slew`` (extracted): 2.84 x at ss_cold and 3.98 x at ss_hot;
+       ``slew_boost`` stays pending with three recorded attempts.
+       ``overload`` at ff_hot: 0.943 mA.
+   * - S1
+     - A held tail boost of six times raises gm1 about 3.6 times and leaves
+       the loop near 28 deg.
+     - high
+     - The tail boost is 7.5 uA a sign (gm1 about 1.25 times for one sign,
+       about 1.5 times with both held).
+     - ``held`` (extracted, own row ``held_overshoot``): overshoot of a 20 mV
+       step with both mirrors held 3.1 (ff_cold; up to 4.6 over the ff_cold samples of ``mismatch``) % worst over the corners.
+   * - S2
+     - A boost keyed on the pin error outlasts the step: overshoot and
+       opposite-sign boosts.
+     - high
+     - Degenerated replica pairs (the drive tapers with the error), release
+       capacitors from the outputs into the side diodes, a first-stage share
+       of the push.
+     - ``slew`` (extracted): ``opposite_boost`` row 50.8 mV worst against
+       60 mV (met); ``boost_settle`` row 2.44 x worst against 1 (pending).
+   * - S3
+     - Load sinks at half the tail boost latch both outputs when the tail
+       boost falls 15 % short at ss_cold.
+     - high
+     - Sinks at 0.7 of half the tail share, so the surplus is always upward
+       and small.
+     - ``held`` at ss_cold (``mismatch``): 531 to 568 mV over 30 samples, no
+       latch.
+   * - S4
+     - A boost on the rising output alone carries half its current as common
+       mode (130 to 144 mV at ff_hot).
+     - medium
+     - An equal sink at the falling output, from the same line.
+     - ``overload`` (extracted): ``burst_cm`` 84.9 mV; ``slew``:
+       ``step_cm`` 76.8 mV.
+   * - S5
+     - A line idle nearer conduction costs quiescent current.
+     - medium
+     - The idle level stays set by the pre-bias (ten-device stacks); the speed
+       comes from larger replica currents. The README keeps the budget.
+     - ``quiescent`` (extracted): 0.417 mW at tt, lines and pushes at idle
+       6.3 uA (operating point of the schematic at tt).
+   * - R2-1
+     - A rate capacitor on the subtractor node cannot both let the boost
+       reach 3 x and release it early, and it delays the onset.
+     - high
+     - Degenerated replica and the capacitors moved to the low-impedance side
+       diodes.
+     - scratch ``slew`` at ss_cold on the schematic: 2.03 x with 24 fF on the
+       subtractor node, 3.25 x with 37 fF on the side diodes and the
+       degenerated pairs.
+   * - R2-2
+     - ``burst_cm`` failed at every corner with the late release.
+     - medium
+     - As R2-1.
+     - ``overload`` (extracted): 84.9 mV worst.
+   * - R2-3
+     - A sink at the cascode node has too little headroom, and 40 line units
+       on the line make it late.
+     - medium
+     - The sink sits at the output node, ten line units of L = 0.3 um.
+     - ``slew`` (extracted): ``step_cm`` 76.8 mV.
+   * - R2-4
+     - Both lines held double the tail at ff_hot.
+     - medium
+     - The tail share is 7.5 uA a sign, so both held add 15 uA to 30 uA.
+     - ``held`` (extracted): 3.1 (ff_cold; up to 4.6 over the ff_cold samples of ``mismatch``) % overshoot worst; held supply
+       861 uA above quiescent at ff_hot, a state that a real error
+       cannot make, because one sign is active at a time.
+   * - R2-5
+     - Single-ended rate capacitors fire both lines on a common-mode slew.
+     - low
+     - The capacitors draw current out of the side diodes, so a falling common
+       mode (start-up from vdd) reduces both drives.
+     - ``startup`` (extracted): 575.8 mV worst; ``mismatch`` 567 to 631 mV.
+   * - R2-6
+     - The planned 1:22 common-mode conductance leaves the positive loop above
+       1 at ss_cold.
+     - medium
+     - The conductance was dropped (F4).
+     - As F4.
+   * - R2-7
+     - The plan's own figures missed its settling row.
+     - low
+     - The row is judged on the circuit as built.
+     - ``boost_settle`` pending, 2.44 x worst.

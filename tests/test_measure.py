@@ -639,6 +639,16 @@ def test_suffixed_corners_keep_their_names_and_order():
     assert corner_key("tt/s2") < corner_key("tt/s12") < corner_key("ss_cold")
 
 
+def test_sample_labels_rank_as_suffixed_corners():
+    values = {"tt sample 12": 0.43, "tt sample 2": 0.41, "tt sample 3": 0.43}
+    assert worst(values, "max") == ("tt sample 3", 0.43)
+    assert worst(dict(reversed(list(values.items()))), "max") == ("tt sample 3", 0.43)
+    assert worst(values, "min") == ("tt sample 2", 0.41)
+    assert corner_key("tt sample 2") < corner_key("tt sample 12") < corner_key("ss_cold")
+    with pytest.raises(CornerError, match="unknown corner"):
+        worst({"nokit sample 1": 1.0}, "max")
+
+
 def test_worst_raises_on_bad_input():
     with pytest.raises(CornerError):
         worst({}, "min")

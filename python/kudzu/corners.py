@@ -48,7 +48,8 @@ def corner_key(name: str) -> tuple:
     """Sort key of a corner name: its corner's place in CORNERS, then its suffix."""
     if not isinstance(name, str):
         raise CornerError(f"a corner name must be a string, not {name!r}")
-    base, _, suffix = name.partition("/")
+    # Take the suffix after "/" or after a space, as in signoff's "tt sample 3"
+    base, _, suffix = name.replace(" ", "/", 1).partition("/")
     if base not in CORNERS:
         raise CornerError(
             f"unknown corner '{name}': the corners are {', '.join(CORNERS)}"

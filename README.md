@@ -2,20 +2,20 @@
 
 kudzu-tail is a fully differential two-stage Miller OTA hard block for the
 active-RC baseband filter of a low-power receiver, built from the 1.2 V
-`sg13_lv` devices of IHP SG13G2. In schematic runs of `make signoff` it idles at
-0.46 mW with an untrimmed offset of 3.4 mV (3 sigma). When a strong blocker drives a large error across its
-inputs, a replica pair steers current through a scaling-and-clamping nonlinear
-current mirror, which boosts the input tail and both output current sources
-and clamps the boost at a level set by the reference current. The block runs
-from 1.08 V to 1.32 V between -40 C and 85 C, takes a 10 uA reference at
-`ibias` and is powered down by `en`.
+`sg13_lv` devices of IHP SG13G2. On its extracted layout it idles at 0.42 mW
+with an untrimmed offset of 4.2 mV (3 sigma). When a strong blocker drives a
+large error across its inputs, two replica pairs steer current through one
+scaling-and-clamping nonlinear current mirror a sign. The mirror of the
+error's sign pushes current into the output that must rise, sinks as much
+from the other output, helps the first stage and boosts the input tail, and
+clamps the boost at a level set by the reference current. The block runs from
+1.08 V to 1.32 V between -40 C and 85 C, takes a 10 uA reference at `ibias`
+and is powered down by `en`.
 
 The circuit exists as schematics (hand-written SPICE, one block a file under
-`cells/`) and as a layout drawn by a script (see Layout below). The behavioural
-model is not built yet. Every figure in the results tables is from the
-schematic with the estimated wire loads that it carried before the layout was
-drawn. The schematic has since lost them, because the extracted layout now
-supplies the wiring.
+`cells/`) and as a layout drawn by a script (see Layout below), and every
+figure in the results tables comes from the extracted layout unless it says
+otherwise. The behavioural model is not built yet.
 
 ## Block diagram
 
@@ -29,22 +29,38 @@ supplies the wiring.
                  v                              v                                    |  |
   inp --+-->+-----------+   o1p, o1n   +-------------------+  outp ------------------+--|--> outp
         |   | ota_input |------------->| ota_output (x2)   |  outn ---------------------+--> outn
-  inn --+-->+-----^-----+              +---------^---------+
-        |         | tail boost, sinks            | output boost
-        |   +-----+------+  adapt_in   +---------+-----+
-        +-->| ota_replica|------------>|   ota_clamp   |--> vboost
-            +------------+             +---------------+
+  inn --+-->+-----^-----+              +---------^---------+    |
+        |         | tail boost, sinks            | push, sink,  |
+        |         |                              | o1 share     |
+        |   +-----+------+ adapt_p, adapt_n +----+------------+ |
+        +-->| ota_replica|----------------->|   ota_clamp     | |
+            +-----^------+                  +-----------------+ |
+                  |  output rate (outp, outn)   vboost_p, vboost_n
+                  +---------------------------------------------+
 ```
 
 | block | function |
 |---|---|
 | `ota_bias` | reference diode, `vbn`, `vbp`, wide-swing cascode bias `vbc`, the clamp reference `iclamp`, and the switches that put every bias at its rail when `en` is low |
-| `ota_input` | PMOS pair (4 x 10/0.5 a side), 30 uA tail, NMOS loads split into a fixed part and a CMFB part, tail boost and matching load sinks |
-| `ota_output` | cascoded NMOS common source, 100 uA PMOS source with its boost mirror, Cc = 0.94 pF with Rz = 6.2 kOhm (rppd) |
+| `ota_input` | PMOS pair (4 x 10/0.5 a side), 30 uA tail, NMOS loads split into a fixed part and a CMFB part, a tail boost of 7.5 uA a sign and load sinks of 0.7 of its half |
+| `ota_output` | cascoded NMOS common source, 100 uA PMOS source, Cc = 0.94 pF with Rz = 6.2 kOhm (rppd); while its output must rise, a push of up to 250 uA and a 12.5 uA share into each first-stage output; while the other output rises, an equal sink |
 | `ota_cmsense` | two 1.19 MOhm (ff_hot) rhigh resistors with 0.22 pF bypass capacitors |
 | `ota_cmfb` | NMOS pair comparing `sense` with `vcm`, mirror load, difference current into the `vcmfb` diode |
-| `ota_replica` | replica pair with an 8 uA tail, two rectified subtractors with a dead zone, summed into `adapt_in` |
-| `ota_clamp` | the scaling-and-clamping mirror in its complementary weak-inversion form, its replica-biased clamp and keep-alive, driving the `vboost` line |
+| `ota_replica` | two degenerated replica pairs (15 uA tails), each with a rectified subtractor and a dead zone of 0.35 of its tail, one output a sign (`adapt_p`, `adapt_n`), and the release capacitors from the outputs |
+| `ota_clamp` | one scaling-and-clamping mirror a sign in the complementary weak-inversion form, with its keep-alive and input pre-bias, and one shared replica-biased clamp; lines `vboost_p` and `vboost_n` |
+
+The replica pairs sense the error at the pins. While `inp` - `inn` is above
+the dead zone (about 20 mV at -40 C, 30 mV at 85 C), the positive subtractor
+draws current from `adapt_p`, and its mirror raises `vboost_p`. That line
+pushes current into `outp`, sinks an equal current from `outn`, pulls the
+first-stage output `o1p` down and pushes `o1n` up, and adds its share to the
+input tail. The negative sign does the same the other way round. The push and
+the sink are equal, so a boost carries no common mode. Each mirror scales its
+input until the series device of the complementary branch saturates, which
+clamps the line at 25 uA (five times half of `iclamp`). The falling output
+draws current out of the pushing sign's replica through a 37 fF capacitor,
+which releases the boost before the pins, lagging the outputs through the
+input pole, show the error closing.
 
 ## Ports
 
@@ -59,9 +75,11 @@ Subcircuit `ota`, port order `inp inn outp outn vcm ibias en vdd vss`.
 | en | in | CMOS, high = on | low: every bias at its rail, outputs high impedance, supply below 1 uA |
 | vdd, vss | supply | 1.08 V to 1.32 V | one supply, -40 C to 85 C |
 
-The nets `adapt_in` (the mirror's input) and `sense` (the sensed output common
-mode) are named at the top level, so that benches reach them as `xdut.adapt_in`
-and `xdut.sense`.
+The mirror inputs `adapt_p` and `adapt_n`, the boost lines `vboost_p` and
+`vboost_n`, the first-stage outputs `o1p` and `o1n`, the CMFB gate `vcmfb`
+and the sensed common mode `sense` are named at the top level and labelled in
+the layout, so that benches reach them as `xdut.adapt_p` and so on, on the
+schematic and on the extracted netlist.
 
 ## Application
 
@@ -73,50 +91,95 @@ too little headroom at the slow, cold corner with its inputs at 0.6 V.
 ## Results
 
 Every figure comes from `make signoff` (`signoff run signoff/ota.toml`) on the
-schematic, at the corners that each row names (tt 1.2 V 27 C, ss 1.08 V -40 C
-and 85 C with worst-case passives, ff 1.32 V -40 C and 85 C with best-case
-passives). The worst corner is given.
+netlist extracted from the drawn layout, at the corners that each row names
+(tt 1.2 V 27 C, ss 1.08 V -40 C and 85 C with worst-case passives, ff 1.32 V
+-40 C and 85 C with best-case passives). The worst corner is given. The
+`clamp` bench runs the mirror and replica blocks alone, from the schematic.
 
 | row | limit | value | worst corner | source | run |
 |---|---|---|---|---|---|
-| function_tt, closed-loop gain at 1 MHz after wake-up | -0.2 to 0.2 dB | -0.036 dB | tt | schematic | `function` bench |
-| function, the same at every corner | -0.2 to 0.2 dB | -0.048 dB | ss_hot | schematic | `function` bench |
-| dc_gain | 60 dB min | 69.8 dB | ss_hot | schematic | `openloop` bench |
-| ugb, differential loop-gain crossover | 15 MHz min | 21.8 MHz | ss_hot | schematic | `loop` bench |
-| pm_dm | 55 deg min | 67.1 deg | ff_cold | schematic | `loop` bench |
-| pm_cm | 45 deg min | 81.5 deg | ff_cold | schematic | `loop` bench |
-| offset, 3 sigma of 50 samples | 6 mV max | 3.44 mV | tt | schematic | `offset` bench |
-| slew_boost | 3 x min | 1.46 x (not met) | ss_cold | schematic | `slew` bench |
-| peak_current | 1.1 mA max | 1.02 mA | ff_hot | schematic | `overload` bench |
-| quiescent | 0.48 mW max | 0.460 mW | tt | schematic | `quiescent` bench |
+| function_tt, closed-loop gain at 1 MHz after wake-up | -0.2 to 0.2 dB | -0.040 dB | tt | extracted | `function` bench |
+| function, the same at every corner | -0.2 to 0.2 dB | -0.052 dB | ss_hot | extracted | `function` bench |
+| dc_gain | 60 dB min | 68.3 dB | ff_hot | extracted | `openloop` bench |
+| ugb, differential loop-gain crossover | 15 MHz min | 19.6 MHz | ss_hot | extracted | `loop` bench |
+| pm_dm | 55 deg min | 67.7 deg | ff_cold | extracted | `loop` bench |
+| pm_cm | 45 deg min | 69.8 deg | ff_cold | extracted | `loop` bench |
+| offset, mean and 3 sigma of 50 samples | -6 to 6 mV | -4.15 to 3.43 mV | tt | extracted | `offset` bench |
+| slew_boost | 3 x min | 2.84 x (not met) | ss_cold | extracted | `slew` bench |
+| peak_current | 1.1 mA max | 0.943 mA | ff_hot | extracted | `overload` bench |
+| quiescent | 0.48 mW max | 0.417 mW | tt | extracted | `quiescent` bench |
 | model_settle | 15 % max | not built | | | |
-| noise (stretch) | 20 nV/rtHz max | 18.6 nV/rtHz | ss_hot | schematic | `noise` bench |
+| noise (stretch) | 20 nV/rtHz max | 20.4 nV/rtHz (not met) | ff_hot | extracted | `noise` bench |
 | hd3 (stretch) | -50 dBc max | not built | | | |
 
-The noise figure is the OTA alone, referred to its input. A check on one
-rppd and one rhigh resistor in ngspice gave 17.81 nV/rtHz against the 17.86
-nV/rtHz of their thermal noise, so the kit's poly resistors are noisy in
-`.noise` and the sense resistors are counted.
-
-The `ugb` row is read as the crossover of the differential loop gain in the
-closed loop. That is about 1.8 times stricter than the closed-loop -3 dB
-bandwidth, because the feedback factor is one half.
+The slew ratio is 3.98 x at ss_hot, and it was 3.25 x at ss_cold on the
+schematic with the estimated wire loads. The drawn wiring delays the boost by
+about 5 ns, so the boost misses the static loop's fastest 5 % at ss_cold (see
+`doc/design_notes.rst`). The noise figure is the OTA alone, referred to its
+input, with the kit's poly resistors noisy in `.noise`. The `ugb` row is read
+as the crossover of the differential loop gain in the closed loop, about 1.8
+times stricter than the closed-loop -3 dB bandwidth, because the feedback
+factor is one half.
 
 Rows of the project's own, in `signoff/ota.toml`:
 
 | row | limit | value | worst corner | source | run |
 |---|---|---|---|---|---|
-| startup, output common mode after a start with both outputs at vdd | 550 to 650 mV | 614 mV | ff_hot | schematic | `startup` bench |
-| off_current, supply with `en` low | 1 uA max | 0.51 uA | tt | schematic | `quiescent` bench |
-| burst_cm, common-mode excursion during a 5 us overload burst | 100 mV max | 206 mV (not met) | ss_hot | schematic | `overload` bench |
-| boost_held_cm, output common mode with the boost held fully on | 500 to 700 mV | 512 mV | ff_hot | schematic | `clamp` bench |
-| settle_time (stretch), 0.5 % settling of a 0.8 V step | 500 ns max | 69 ns | ss_hot | schematic | `settle` bench |
-| boost_rise (stretch), 10 to 90 % rise of a boost unit | 5 ns max | 3.7 ns | ff_hot | schematic | `clamp` bench |
+| startup, output common mode after a start with both outputs at vdd | 550 to 650 mV | 575.8 mV | ss_cold | extracted | `startup` bench |
+| off_current, supply with `en` low | 1 uA max | 0.95 uA | tt | extracted | `quiescent` bench |
+| burst_cm, common-mode excursion during a 5 us overload burst | 100 mV max | 84.9 mV | ss_cold | extracted | `overload` bench |
+| boost_held_cm, output common mode with both mirrors held at the clamp | 500 to 700 mV | 542.3 mV | ss_hot | extracted | `held` bench |
+| held_overshoot, overshoot of a 20 mV step with both mirrors held | 10 % max | 3.1 % | ff_cold | extracted | `held` bench |
+| boost_onset, input edge to 90 % of the boost | 10 ns max | 14.0 ns (not met) | ss_hot | extracted | `slew` bench |
+| step_cm, common-mode excursion during the 0.8 V steps | 100 mV max | 76.8 mV | ff_cold | extracted | `slew` bench |
+| opposite_boost, rise of the opposite line after a step | 60 mV max | 50.8 mV | ff_hot | extracted | `slew` bench |
+| boost_settle, boosted over tied 0.5 % settling | 1 x max | 2.44 x (not met) | ff_hot | extracted | `slew` bench |
+| quiescent_samples, 30 samples at tt | 0.48 mW max | 0.429 mW | tt | extracted | `quiescent` bench |
+| peak_samples, 30 samples at ff_hot | 1.1 mA max | 1.011 mA | ff_hot | extracted | `overload` bench |
+| held_cm_samples, 30 samples at ff_hot | 500 to 700 mV | 528.7 mV | ff_hot | extracted | `held` bench |
+| startup_samples, 30 samples at ss_cold | 550 to 650 mV | 567.3 mV | ss_cold | extracted | `startup` bench |
+| settle_time (stretch), 0.5 % settling of a 0.8 V step | 500 ns max | 98.1 ns | ff_hot | extracted | `settle` bench |
+| boost_rise (stretch), 10 to 90 % rise of a line unit | 5 ns max | 1.19 ns | ff_hot | schematic, blocks alone | `clamp` bench |
+
+`make mismatch` ran the held boost, the start-up and the burst with 30
+samples at each of the five corners on the extracted layout, outside CI. No
+sample latched: with both mirrors held the output common mode stayed within
+519 to 577 mV, the start-up ended at 567 to 631 mV, and the burst moved the
+common mode by at most 94.2 mV (ss_cold). Peak currents over those samples
+reached 1.043 mA at ff_cold, which the `peak_current` row does not judge.
+
+### Current budget
+
+Branch currents at tt, from an operating point of the schematic in the
+closed loop with no signal (total 355.7 uA, 0.427 mW; the `quiescent` bench on
+the extracted layout gives 0.417 mW):
+
+| branch | current |
+|---|---|
+| reference (`ibias`) | 10.0 uA |
+| bias copies: vbp diode, `iclamp`, `vbc` | 31.5 uA |
+| input tail | 32.2 uA |
+| output sources, two | 210.8 uA |
+| common-mode amplifier: mirror and standing current | 17.2 uA |
+| replica pairs: two tails, two dead-zone sources, cascode bias | 41.9 uA |
+| clamp replica, mirror inputs and keep-alive | 5.7 uA |
+| boost lines at idle: pushes, push diodes, shares, tail boost | 6.4 uA |
+
+At ff_hot the idle supply is 0.379 mA. During a burst one sign is active at a
+time. An operating point of the schematic at ff_hot with 10 uA pulled from
+`adapt_n` shows that sign's branches at the clamp: the push 303 uA, its
+diode 60 uA, the mirror's scaled copy 25 uA, the first-stage share 16 uA and
+the tail share 13 uA, about 0.42 mA in all. The remaining 0.14 mA of the
+0.943 mA peak in `overload` is the current that charges the loads and the
+Miller capacitors at the burst's edges. The line clamp spreads from 20.5 uA
+at ss_cold to 27.4 uA at ff_hot (1.34), and mismatch adds up to 0.068 mA
+to the peak (1.011 mA in the worst of 30 samples), which leaves 8 % of the
+1.1 mA limit.
 
 What is not met or not built is listed in `signoff/pending`, which CI prints.
 The design failures met so far, with their causes and fixes, are in
-`doc/design_notes.rst`, and the review of the plan with the run that covers
-each finding is in `doc/design_review.rst`.
+`doc/design_notes.rst`, and the reviews of the plan and of the circuit with
+the run that covers each finding are in `doc/design_review.rst`.
 
 ## Layout
 
@@ -257,9 +320,12 @@ the space beside wide metal lines on `build/gds/ota.gds` (`scripts/rules.py`),
 printing each figure as `name = number` and failing on any violation.
 `make BENCH` runs one bench at every corner (`make loop CORNER=tt` at one),
 and `make crossings` runs the short benches at the crossings of the ranges
-that CI does not cover (results in `doc/crossings.rst`). `.ci/run` installs
-what it uses, runs `make test`, draws the layout, runs `signoff run` on every
-configuration in `signoff/` and prints `signoff/pending`.
+that CI does not cover (results in `doc/crossings.rst`). `make mismatch` runs
+the held boost, the start-up and the burst with 30 mismatch samples at every
+corner, which CI does only at one corner each (results in
+`doc/design_review.rst`). `.ci/run` installs what it uses, runs `make test`,
+draws the layout, runs `make rules` and `signoff run` on every configuration
+in `signoff/`, and prints `signoff/pending`.
 
 ## Benches
 
@@ -272,14 +338,15 @@ file or a missing vector.
 |---|---|
 | function | gain_db, vocm_mv |
 | openloop | gain_db, stage1_db, stage2_db, gbw_mhz |
-| loop | rsense_mohm, dm_ugb_mhz, dm_pm_deg, cm_dc_gain, cm_ugb_mhz, cm_pm_deg |
+| loop | dm_ugb_mhz, dm_pm_deg, cm_dc_gain, cm_ugb_mhz, cm_pm_deg |
 | offset | vos_mv (at the pins), vod_mv |
 | slew | sr_vus, sr_static_vus, ratio, tie_p_ua, tie_n_ua, tie_ua, tied_rise_pct, tied_idle_pct, onset_ns, step_cm_mv, opposite_mv, line_rise_mv, settle_boost_ns, settle_tied_ns, settle_ratio |
 | overload | peak_ma, idle_ma, vocm_high_mv, vocm_low_mv, vocm_burst_mv, recover_ns |
 | quiescent | off_ua, idd_ua, power_mw |
 | noise | en_nv (input-referred, OTA alone) |
 | settle | settle_ns, settle_pos_ns, settle_neg_ns |
-| clamp | knee_ua, clamp_ua, adapt_pos_ua, adapt_neg_ua, adapt_dead_na, adapt_asym_pct, rise_ns, boost_supply_ua, held_vocm_mv, held_vcmfb_mv, quiet_vcmfb_mv |
+| clamp | rsense_mohm, knee_ua, clamp_ua, adapt_pos_ua, adapt_neg_ua, adapt_wrong_na, adapt_dead_na, adapt_asym_pct, rise_ns (blocks alone, from the schematic) |
+| held | boost_supply_ua, held_vocm_mv, held_vcmfb_mv, quiet_vcmfb_mv, quiet_overshoot_pct, held_overshoot_pct, held_step_mv (both mirrors held at the clamp) |
 | startup | vocm_end_mv, vod_end_mv |
 
 The common-mode loop is measured from `vcm`. With H = v(sense)/v(vcm) and the
