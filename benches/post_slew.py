@@ -52,52 +52,55 @@ def main() -> int:
         """Change of a vector's level over one step, from the tails of its windows."""
         return measure.tail_mean(time, wave, *after) - measure.tail_mean(time, wave, *before)
 
-    def slew(vector: str):
-        """Smallest over the two signs of the slew rate of one output, V/s."""
+    def per_sign(vector: str, what: str, one_step):
+        """One figure of a vector at every step, gathered by the sign of the step.
+
+        Returns None, after gathering an error for each failed step, unless
+        every step gave a figure and both signs are present.
+        """
         wave = plot.find(vector)
-        rates = {1: [], -1: []}
+        found = {1: [], -1: []}
         failed = False
         for k, ((before, (t0, t1)), sign) in enumerate(zip(windows, signs)):
             try:
-                dvid = step_of(vid, before, (t0, t1))
-                step = step_of(wave, before, (t0, t1))
-                if abs(step) < FOLLOW * abs(dvid):
-                    raise ValueError(
-                        f"the output moves {step:.6g} V for an input step of "
-                        f"{dvid:.6g} V: it does not follow the input"
-                    )
-                rates[int(sign)].append(measure.slew_rate(time, wave, t0, t1, step))
+                found[int(sign)].append(one_step(wave, before, t0, t1))
             except ValueError as exc:
                 failed = True
-                figures.error(f"{vector}, {label(k)}: {exc}")
-        if failed or not rates[1] or not rates[-1]:
+                figures.error(f"{vector}, {label(k)}{what}: {exc}")
+        if failed or not found[1] or not found[-1]:
             return None
-        return min(min(rates[1]), min(rates[-1]))
+        return found
+
+    def slew_of_step(wave, before, t0, t1) -> float:
+        dvid = step_of(vid, before, (t0, t1))
+        step = step_of(wave, before, (t0, t1))
+        if abs(step) < FOLLOW * abs(dvid):
+            raise ValueError(
+                f"the output moves {step:.6g} V for an input step of "
+                f"{dvid:.6g} V: it does not follow the input"
+            )
+        return measure.slew_rate(time, wave, t0, t1, step)
+
+    def settling_of_step(wave, before, t0, t1) -> float:
+        ideal = -step_of(vid, before, (t0, t1))
+        final = measure.tail_mean(time, wave, t0, t1)
+        moved = step_of(wave, before, (t0, t1))
+        if moved * ideal <= 0 or abs(moved) < FOLLOW * abs(ideal):
+            raise ValueError(
+                f"the output moves {moved:.6g} V for an ideal step of {ideal:.6g} V: "
+                "it does not follow the input"
+            )
+        return measure.settling_time(time, wave, t0, final, ideal, SETTLE_TOLERANCE, t_end=t1)
+
+    def slew(vector: str):
+        """Smallest over the two signs of the slew rate of one output, V/s."""
+        rates = per_sign(vector, "", slew_of_step)
+        return None if rates is None else min(min(rates[1]), min(rates[-1]))
 
     def settle(vector: str):
         """Slowest settling of one output over the steps of both signs, s."""
-        wave = plot.find(vector)
-        times = {1: [], -1: []}
-        failed = False
-        for k, ((before, (t0, t1)), sign) in enumerate(zip(windows, signs)):
-            try:
-                ideal = -step_of(vid, before, (t0, t1))
-                final = measure.tail_mean(time, wave, t0, t1)
-                moved = step_of(wave, before, (t0, t1))
-                if moved * ideal <= 0 or abs(moved) < FOLLOW * abs(ideal):
-                    raise ValueError(
-                        f"the output moves {moved:.6g} V for an ideal step of {ideal:.6g} V: "
-                        "it does not follow the input"
-                    )
-                times[int(sign)].append(
-                    measure.settling_time(time, wave, t0, final, ideal, SETTLE_TOLERANCE, t_end=t1)
-                )
-            except ValueError as exc:
-                failed = True
-                figures.error(f"{vector}, {label(k)}, settling: {exc}")
-        if failed or not times[1] or not times[-1]:
-            return None
-        return max(times[1] + times[-1])
+        times = per_sign(vector, ", settling", settling_of_step)
+        return None if times is None else max(times[1] + times[-1])
 
     def quiescent_mean(wave) -> float:
         """Mean of a vector over the time before the first step."""
