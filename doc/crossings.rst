@@ -2,9 +2,11 @@ Crossings of the ranges
 =======================
 
 The specification's ranges allow corners that CI does not run. ``make
-crossings`` runs the short benches on the schematic at four of them, from
-``crossings/ota.toml``. The figures below are from that run on the schematic
-with estimated wire loads, and every bench worked at every crossing.
+crossings`` runs the short benches at four of them, from
+``crossings/ota.toml``, on the netlist extracted from the drawn layout (the
+``clamp`` bench runs its blocks alone, from the schematic). The figures below
+are from that run on the circuit with the steered boost, and every bench
+worked at every crossing.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -44,66 +46,77 @@ with estimated wire loads, and every bench worked at every crossing.
      - ss_bcs
      - ff_wcs
    * - function gain_db
-     - -0.031
-     - -0.049
-     - -0.047
-     - -0.028
+     - -0.034
+     - -0.055
+     - -0.051
+     - -0.033
    * - function vocm_mv
-     - 592
-     - 610
-     - 592
-     - 603
+     - 576
+     - 618
+     - 578
+     - 599
    * - loop dm_ugb_mhz
-     - 39.2
-     - 25.1
-     - 22.9
-     - 50.2
+     - 34.6
+     - 21.7
+     - 20.8
+     - 39.8
    * - loop dm_pm_deg
-     - 74.8
-     - 70.6
-     - 71.4
-     - 65.3
+     - 74.5
+     - 68.4
+     - 68.8
+     - 70.5
    * - loop cm_ugb_mhz
-     - 33.0
-     - 9.8
-     - 14.2
-     - 48.1
+     - 17.7
+     - 6.4
+     - 12.3
+     - 23.0
    * - loop cm_pm_deg
-     - 88.1
-     - 82.6
-     - 75.6
-     - 79.9
-   * - loop rsense_mohm
-     - 2.64
-     - 1.19
-     - 1.19
-     - 2.64
+     - 81.7
+     - 77.5
+     - 64.1
+     - 80.1
    * - startup vocm_end_mv
-     - 592
-     - 610
-     - 592
-     - 603
+     - 576
+     - 618
+     - 578
+     - 598
+   * - clamp rsense_mohm
+     - 2.64
+     - 1.19
+     - 1.19
+     - 2.64
    * - clamp knee_ua
-     - 1.95
-     - 2.16
-     - 2.05
-     - 2.21
+     - 2.17
+     - 2.32
+     - 2.39
+     - 2.37
    * - clamp clamp_ua
-     - 5.02
-     - 6.18
-     - 5.40
-     - 6.53
+     - 20.5
+     - 26.0
+     - 23.9
+     - 26.5
    * - clamp rise_ns
-     - 2.43
-     - 3.47
-     - 3.34
-     - 2.72
-   * - clamp boost_supply_ua
-     - 481
-     - 532
-     - 479
-     - 654
+     - 0.87
+     - 1.18
+     - 1.18
+     - 0.96
+   * - held held_vocm_mv
+     - 554
+     - 563
+     - 544
+     - 558
+   * - held held_overshoot_pct
+     - 0.00
+     - 0.01
+     - 0.61
+     - 3.03
+   * - held boost_supply_ua
+     - 550
+     - 733
+     - 648
+     - 833
 
 Every row of the specification that these benches carry holds at the
-crossings, and so do the project's own ``startup`` and ``boost_rise`` rows.
-The slew, overload, offset and noise benches were not run at the crossings.
+crossings, and so do the project's own ``startup``, ``boost_rise``,
+``boost_held_cm`` and ``held_overshoot`` rows. The slew, overload, offset and
+noise benches were not run at the crossings.
