@@ -70,16 +70,7 @@ def main() -> int:
     for k, (step, (before, (t0, t1))) in enumerate(zip(found, windows)):
         label = f"step {k + 1} ({'rising' if step.sign > 0 else 'falling'} input at {t0 * 1e9:.6g} ns)"
         try:
-            dvid = measure.tail_mean(time, vid, t0, t1) - measure.tail_mean(time, vid, *before)
-            ideal = -dvid
-            final = measure.tail_mean(time, vod, t0, t1)
-            moved = final - measure.tail_mean(time, vod, *before)
-            if moved * ideal <= 0 or abs(moved) < FOLLOW * abs(ideal):
-                raise ValueError(
-                    f"the output moves {moved:.6g} V for an ideal step of {ideal:.6g} V: "
-                    "it does not follow the input"
-                )
-            ts = measure.settling_time(time, vod, t0, final, ideal, TOLERANCE, t_end=t1)
+            ts = measure.inverting_settling(time, vid, vod, before, t0, t1, TOLERANCE, FOLLOW)
             settle[step.sign].append(ts)
         except ValueError as exc:
             figures.error(f"{label}: {exc}")

@@ -82,15 +82,7 @@ def main() -> int:
         return measure.slew_rate(time, wave, t0, t1, step)
 
     def settling_of_step(wave, before, t0, t1) -> float:
-        ideal = -step_of(vid, before, (t0, t1))
-        final = measure.tail_mean(time, wave, t0, t1)
-        moved = step_of(wave, before, (t0, t1))
-        if moved * ideal <= 0 or abs(moved) < FOLLOW * abs(ideal):
-            raise ValueError(
-                f"the output moves {moved:.6g} V for an ideal step of {ideal:.6g} V: "
-                "it does not follow the input"
-            )
-        return measure.settling_time(time, wave, t0, final, ideal, SETTLE_TOLERANCE, t_end=t1)
+        return measure.inverting_settling(time, vid, wave, before, t0, t1, SETTLE_TOLERANCE, FOLLOW)
 
     def slew(vector: str):
         """Smallest over the two signs of the slew rate of one output, V/s."""

@@ -706,3 +706,24 @@ def test_read_values_raises(tmp_path, text, message):
 def test_read_values_missing_file_raises(tmp_path):
     with pytest.raises(ValuesFileError, match="no such"):
         read_values(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_inverting_settling_of_a_single_pole_step(sign):
+    from kudzu.measure import inverting_settling
+
+    tau = 10e-9
+    time = np.linspace(0.0, 2e-6, 200001)
+    vin = np.where(time < 1e-6, 0.0, 0.4 * sign)
+    vout = np.where(time < 1e-6, 0.0, -0.4 * sign * (1.0 - np.exp(-(time - 1e-6) / tau)))
+    ts = inverting_settling(time, vin, vout, (0.0, 0.99e-6), 1e-6, 2e-6)
+    assert ts == pytest.approx(tau * np.log(200.0), rel=1e-3)
+
+
+def test_inverting_settling_refuses_an_output_that_moves_the_wrong_way():
+    from kudzu.measure import inverting_settling
+
+    time = np.linspace(0.0, 2e-6, 2001)
+    vin = np.where(time < 1e-6, 0.0, 0.4)
+    with pytest.raises(ValueError, match="does not follow the input"):
+        inverting_settling(time, vin, vin.copy(), (0.0, 0.99e-6), 1e-6, 2e-6)

@@ -14,6 +14,7 @@ __all__ = [
     "cm_loop_gain",
     "slew_rate",
     "settling_time",
+    "inverting_settling",
     "Step",
     "steps",
     "find_steps",
@@ -414,6 +415,27 @@ _LEVEL_DWELL = 0.005
 #: Distance from a level, as part of the input's range, still counted on it.
 _LEVEL_NEAR = 0.05
 
+
+
+def inverting_settling(time, vin, vout, before, t0, t1, tolerance=0.005, follow=0.5) -> float:
+    """Settling time of an inverting unity-gain loop's output over one step, s.
+
+    The input step is the change of vin's tail mean from the window before
+    (``before``, a pair of times) to the step's window [t0, t1]; the ideal
+    output step is its negative, the final value is vout's tail mean in the
+    window, and the settling time is settling_time with that band. Raises
+    ValueError if the output moves the wrong way or less than ``follow`` of
+    the ideal step.
+    """
+    ideal = -(tail_mean(time, vin, t0, t1) - tail_mean(time, vin, *before))
+    final = tail_mean(time, vout, t0, t1)
+    moved = final - tail_mean(time, vout, *before)
+    if moved * ideal <= 0 or abs(moved) < follow * abs(ideal):
+        raise ValueError(
+            f"the output moves {moved:.6g} V for an ideal step of {ideal:.6g} V: "
+            "it does not follow the input"
+        )
+    return settling_time(time, vout, t0, final, ideal, tolerance, t_end=t1)
 
 def _dwell_weights(t: np.ndarray) -> np.ndarray:
     dt = np.diff(t)
