@@ -29,6 +29,7 @@ meas tran quiet avg idd2 from=0.95u to=0.99u
 meas tran boosted avg idd2 from=1.4u to=1.6u
 let boost_supply_ua = (boosted - quiet)*1e6
 echo "boost_supply_ua = $&boost_supply_ua"
+
 * output common mode and CMFB gate with the boost held on
 let vocm = (v(outp) + v(outn))/2
 meas tran held_cm avg vocm from=1.4u to=1.6u
