@@ -1,37 +1,5 @@
 #!/usr/bin/env python3
-"""Loop-gain figures of the closed loop, from $SIGNOFF_DIR/loop.raw.
-
-Reads an AC (complex) plot with the vectors
-
-    frequency   Hz
-    tdm         differential loop gain, a return ratio (positive real at DC)
-    hcm         H = v(sense)/v(vcm) of the common-mode loop
-    ycm_vcm     output common mode, vcm driven, sense held at AC ground
-    ycm_both    output common mode, vcm and sense driven by one unit signal
-
-(each may also be written as ``v(name)``; all are required) and prints
-
-    dm_ugb_mhz  crossover of |tdm| through 1, MHz
-    dm_pm_deg   phase margin of tdm, degrees (tdm must be positive real at DC)
-    cm_dc_gain  Re T_cm at the lowest frequency, with its sign
-    cm_ugb_mhz  crossover of |T_cm| through 1, MHz
-    cm_pm_deg   phase margin of T_cm, degrees
-
-one a line as ``name = number``. The common-mode amplifier's pair has a
-small common-mode gain: with k = ycm_both / ycm_vcm, the return ratio of
-the common-mode loop is
-
-    T_cm = H (1 - k) / (1 - H (1 - k))
-
-When the rest of the common-mode loop is unstable at DC, T_cm is negative
-real there (cm_dc_gain < 0) and the margin is taken from the principal
-value of arg T_cm at the crossover (measure.phase_margin with
-rest_unstable=True); otherwise by the rule of the differential loop.
-
-Exits 1, after printing what it could, with a message on stderr if the file
-or a vector is missing, the frequencies are not positive and increasing, or
-a crossing is not found.
-"""
+"""Loop-gain figures of the closed loop."""
 
 import os
 import sys
@@ -62,6 +30,8 @@ def check_frequency(freq: np.ndarray, path: str) -> None:
 
 def main() -> int:
     figures = Figures("post_loop")
+
+    # Read the AC plot
     try:
         path = run_file(RAW_NAME)
         plot = find_plot(read_raw(path, all_plots=True), VECTORS)
@@ -76,6 +46,7 @@ def main() -> int:
     except ValueError as exc:
         return figures.abort(exc)
 
+    # Measure the differential loop
     try:
         ugb, pm = measure.phase_margin(freq, tdm)
         figures.report("dm_ugb_mhz", ugb / 1e6)
@@ -83,11 +54,13 @@ def main() -> int:
     except ValueError as exc:
         figures.error(f"differential loop: {exc}")
 
+    # Measure the common-mode loop
     try:
         k = measure.cm_gain_ratio(ycm_vcm, ycm_both)
         t_cm = measure.cm_loop_gain(hcm, k)
         dc_gain = float(t_cm[0].real)
         figures.report("cm_dc_gain", dc_gain)
+        # Read the principal phase when the rest of the loop is unstable at DC
         ugb, pm = measure.phase_margin(freq, t_cm, rest_unstable=dc_gain < 0.0)
         figures.report("cm_ugb_mhz", ugb / 1e6)
         figures.report("cm_pm_deg", pm)

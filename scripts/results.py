@@ -37,6 +37,7 @@ def sense_of(spec: dict) -> tuple[str, float | None, float | None]:
 
 
 def main() -> int:
+    # Read the values of the last run
     config = ROOT / (sys.argv[1] if len(sys.argv) > 1 else "signoff/ota.toml")
     values = ROOT / "build" / "signoff" / config.stem / "spec" / "values.csv"
     print(f"reading {config.relative_to(ROOT)} and {values.relative_to(ROOT)}", file=sys.stderr)
@@ -46,6 +47,7 @@ def main() -> int:
         print(f"results: {exc}", file=sys.stderr)
         return 1
 
+    # Print one line a row
     print("| row | limit | worst | where | source |")
     print("|---|---|---|---|---|")
     for spec in spec_rows(config):

@@ -1,15 +1,4 @@
-"""Corner bookkeeping: the worst corner of a figure, and the values table.
-
-The corners are those of the sign-off specification, in a fixed order that
-breaks every tie (never the order of a dict)::
-
-    CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-
-A corner name may carry a suffix after a slash, such as ``tt/s12`` for
-mismatch sample 12 at typical; it is kept as given. Its place in the order
-is that of its corner (``tt``), then of its suffix, compared with numbers
-as numbers (``s2`` before ``s12``).
-"""
+"""Worst corners and the values table."""
 
 from __future__ import annotations
 
@@ -30,9 +19,9 @@ __all__ = [
     "values_of",
 ]
 
+# Keep this order, because it breaks every tie between corners
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
-#: Columns that the sign-off tool writes to values.csv.
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 
@@ -45,7 +34,11 @@ class ValuesFileError(ValueError):
 
 
 def corner_key(name: str) -> tuple:
-    """Sort key of a corner name: its corner's place in CORNERS, then its suffix."""
+    """Sort key of a corner name: its place in CORNERS, then its suffix.
+
+    A suffix follows a slash (``tt/s12``), and its numbers compare as numbers,
+    so ``tt/s2`` comes before ``tt/s12``.
+    """
     if not isinstance(name, str):
         raise CornerError(f"a corner name must be a string, not {name!r}")
     # Take the suffix after "/" or after a space, as in signoff's "tt sample 3"
@@ -63,20 +56,12 @@ def corner_key(name: str) -> tuple:
 
 
 def worst(values: dict, sense: str, lo: float | None = None, hi: float | None = None):
-    """The worst corner of a figure against its limit: returns (corner, value).
+    """The worst (corner, value) of a figure against a "min", "max" or "both" limit.
 
-    - sense "min" (a lower limit): the smallest value is worst.
-    - sense "max" (an upper limit): the largest value is worst.
-    - sense "both" (lo <= value <= hi, both given): the value with the
-      smallest margin  m = min(value - lo, hi - value)  is worst. m is
-      negative outside the limits, so this is the value farthest outside
-      them, or, when all are inside, the one nearest a bound. Margins are
-      in the figure's own unit.
-
-    Equal figures (or margins) are broken by the order of CORNERS, the
-    earlier corner winning. Raises CornerError on an empty dict, an unknown
-    corner, or a figure that is not a finite number.
+    Under "both" the worst value has the smallest margin min(value - lo, hi - value).
+    Equal figures go to the earlier corner in CORNERS.
     """
+    # Check the figures
     if not values:
         raise CornerError("no values to rank")
     checked = {}
@@ -92,6 +77,7 @@ def worst(values: dict, sense: str, lo: float | None = None, hi: float | None = 
             raise CornerError(f"{name}: {number} is not a finite figure")
         checked[name] = number
 
+    # Rank the figures by sense
     if sense == "min":
         badness = {n: -v for n, v in checked.items()}
     elif sense == "max":
@@ -106,6 +92,7 @@ def worst(values: dict, sense: str, lo: float | None = None, hi: float | None = 
     else:
         raise CornerError(f'sense must be "min", "max" or "both", not {sense!r}')
 
+    # Pick the worst corner
     ordered = sorted(checked, key=corner_key)
     name = max(ordered, key=lambda n: badness[n])  # max keeps the first of equals
     return name, checked[name]
@@ -123,16 +110,11 @@ class Row:
 
 
 def read_values(path: str | os.PathLike) -> list[Row]:
-    """Read the values.csv that the sign-off tool writes.
-
-    Columns: row, where, value, unit, netlist (more columns are allowed and
-    ignored). ``where`` is kept as given (``tt``, ``tt/s12``). Returns the
-    rows in file order. Raises ValuesFileError on a missing file, a missing
-    column, a short line, or a value that is not a finite number.
-    """
+    """The rows of the sign-off tool's values.csv, in file order; other columns are ignored."""
     path = os.fspath(path)
     try:
         with open(path, newline="", encoding="utf-8") as handle:
+            # Check the header
             reader = csv.DictReader(handle)
             if reader.fieldnames is None:
                 raise ValuesFileError(f"{path}: empty file, no header line")
@@ -144,6 +126,8 @@ def read_values(path: str | os.PathLike) -> list[Row]:
                     f"(header: {','.join(header)})"
                 )
             reader.fieldnames = header
+
+            # Read the rows
             rows = []
             for record in reader:
                 line = reader.line_num
@@ -177,10 +161,7 @@ def read_values(path: str | os.PathLike) -> list[Row]:
 
 
 def values_of(rows: list[Row], row: str) -> dict[str, float]:
-    """The figures of one specification row, as a dict where -> value.
-
-    Raises ValuesFileError if the row is absent or lists a place twice.
-    """
+    """The figures of one specification row as a dict, where -> value."""
     found: dict[str, float] = {}
     for r in rows:
         if r.row != row:

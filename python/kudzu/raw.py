@@ -1,39 +1,4 @@
-"""Reader for ngspice raw files.
-
-An ngspice raw file holds one or more plots. Each plot is a text header
-followed by its data::
-
-    Title: ...
-    Date: ...
-    Plotname: Transient Analysis
-    Flags: real            (or "complex")
-    No. Variables: 3
-    No. Points: 1001
-    Variables:
-    \t0\ttime\ttime
-    \t1\tv(outp)\tvoltage
-    \t2\ti(vdd)\tcurrent
-    Binary:                (or "Values:" for the ASCII form)
-    <data>
-
-Binary data are little-endian IEEE doubles, point after point, one double
-per variable (two, real then imaginary, in a complex plot). ASCII data are
-written point after point as the point index followed by one value per
-variable (``re,im`` in a complex plot).
-
-Variable names are returned in lower case, as ngspice writes them
-(``time``, ``frequency``, ``v(outp)``, ``i(vdd)``, ``tdm``). In a complex
-plot every vector is complex, except the scale (the first vector): a scale
-of type ``frequency`` is returned as its real part (ngspice's batch-mode
-writer leaves the imaginary part of the frequency uninitialised), and any
-other scale is returned real when all its imaginary parts are zero.
-
-Every defect raises :class:`RawFileError` (a ``ValueError``): a missing or
-empty file, a garbled or incomplete header, a variable count that disagrees
-with the listed variables, and a data section holding fewer (or more) values
-than ``No. Points`` promises. A run that was stopped can leave ``No. Points``
-larger than the data present: that file is truncated and raises.
-"""
+"""Reader for ngspice raw files."""
 
 from __future__ import annotations
 
@@ -54,9 +19,9 @@ class VectorNotFoundError(RawFileError):
     """A vector name that the plot does not hold was looked up."""
 
 
-# A header line: "Key: value", the key starting at the first column.
+# Header line, the key in the first column
 _HEADER_LINE = re.compile(r"^([A-Za-z][A-Za-z. ]*):[ \t]*(.*?)[ \t]*$")
-# The start of the next plot's header inside or after an ASCII data section.
+# Next plot's header after a data section
 _NEXT_HEADER = re.compile(rb"^[A-Za-z][A-Za-z. ]*:", re.MULTILINE)
 
 _KNOWN_KEYS = {
@@ -77,12 +42,10 @@ _KNOWN_KEYS = {
 
 @dataclass
 class RawPlot:
-    """One plot of a raw file.
+    """One plot of a raw file, its variables in file order and in lower case.
 
-    ``names`` and ``types`` list the variables in file order (lower case);
-    ``arrays`` holds one numpy array per variable, in the same order.
-    Look a vector up with ``plot["v(outp)"]`` (exact name, case-insensitive)
-    or ``plot.find("outp")`` (also tries ``v(outp)`` and ``i(outp)``).
+    In a complex plot every vector is complex except a frequency scale, and
+    except another scale whose imaginary parts are all zero.
     """
 
     path: str
@@ -128,11 +91,8 @@ class RawPlot:
     def find(self, name: str) -> np.ndarray:
         """The vector ``name``, ``v(name)`` or ``i(name)``, whichever is present.
 
-        ngspice writes a vector made with ``let x = ...`` as ``x``, or as
-        ``v(x)`` or ``i(x)`` when the expression has the type voltage or
-        current. Exactly one of the three forms must be present: none raises
-        :class:`VectorNotFoundError`, more than one raises
-        :class:`RawFileError`.
+        ngspice writes a vector made with ``let`` under one of these forms,
+        according to its type. Exactly one form must be present.
         """
         base = str(name).lower()
         forms = [base, f"v({base})", f"i({base})"]
@@ -151,11 +111,10 @@ class RawPlot:
 
 
 def read_raw(path: str | os.PathLike, *, all_plots: bool = False):
-    """Read an ngspice raw file.
+    """The last plot of a raw file, or with ``all_plots`` a list of every plot.
 
-    Returns the last plot of the file as a :class:`RawPlot`, or, with
-    ``all_plots=True``, a list of every plot in file order. Raises
-    :class:`RawFileError` on any defect of the file.
+    Raises RawFileError on a missing, empty, garbled or truncated file. A run
+    that was stopped can leave 'No. Points' larger than the data present.
     """
     path = os.fspath(path)
     try:
@@ -179,12 +138,7 @@ def read_raw(path: str | os.PathLike, *, all_plots: bool = False):
 
 
 def find_plot(plots, names) -> RawPlot:
-    """The last of ``plots`` that holds every vector of ``names``.
-
-    Names are matched as :meth:`RawPlot.find` matches them. If no plot holds
-    them all, raises :class:`VectorNotFoundError` naming the vectors that the
-    last plot lacks.
-    """
+    """The last of ``plots`` that holds every vector of ``names``, as find() matches them."""
     if isinstance(plots, RawPlot):
         plots = [plots]
     if not plots:
@@ -218,6 +172,7 @@ def _read_plot(data: bytes, pos: int, path: str, index: int):
     in_variables = False
     data_kind = None
 
+    # Read the header lines
     while data_kind is None:
         end = data.find(b"\n", pos)
         if end < 0:
@@ -263,6 +218,7 @@ def _read_plot(data: bytes, pos: int, path: str, index: int):
                 raise RawFileError(f"{where}: two '{match.group(1)}:' lines")
             header[key] = value
 
+    # Check the required lines
     for required, label in (
         ("plotname", "Plotname:"),
         ("flags", "Flags:"),
@@ -273,6 +229,7 @@ def _read_plot(data: bytes, pos: int, path: str, index: int):
         if required not in header:
             raise RawFileError(f"{where}: the header has no '{label}' line")
 
+    # Read the counts and flags
     nvars = _count(header["no. variables"], "No. Variables", where)
     npoints = _count(header["no. points"], "No. Points", where)
     if nvars < 1:
@@ -288,11 +245,13 @@ def _read_plot(data: bytes, pos: int, path: str, index: int):
 
     names, types = _parse_variables(var_lines, nvars, where)
 
+    # Read the data
     if data_kind == "binary":
         values, pos = _read_binary(data, pos, npoints, nvars, is_complex, where)
     else:
         values, pos = _read_ascii(data, pos, npoints, nvars, is_complex, where)
 
+    # Split the data into vectors
     arrays = [np.ascontiguousarray(values[:, i]) for i in range(nvars)]
     if is_complex and (types[0] == "frequency" or not np.any(arrays[0].imag)):
         # A frequency scale is real; ngspice's batch-mode writer leaves its
@@ -357,6 +316,7 @@ def _parse_variables(lines: list[str], nvars: int, where: str):
 
 
 def _read_binary(data, pos, npoints, nvars, is_complex, where):
+    """Read a 'Binary:' section of little-endian doubles, re and im in a complex plot."""
     per_value = 2 if is_complex else 1
     count = npoints * nvars * per_value
     nbytes = 8 * count
@@ -368,6 +328,8 @@ def _read_binary(data, pos, npoints, nvars, is_complex, where):
             f"bytes of data but only {available} are present "
             f"({whole} whole points)"
         )
+
+    # Unpack the doubles
     if count:
         flat = np.frombuffer(data, dtype="<f8", count=count, offset=pos)
     else:
@@ -375,6 +337,8 @@ def _read_binary(data, pos, npoints, nvars, is_complex, where):
     if is_complex:
         flat = flat[0::2] + 1j * flat[1::2]
     values = flat.reshape(npoints, nvars)
+
+    # Check what follows the data
     end = pos + nbytes
     rest = data[end:]
     if rest.strip() and not _NEXT_HEADER.match(rest):
@@ -386,12 +350,15 @@ def _read_binary(data, pos, npoints, nvars, is_complex, where):
 
 
 def _read_ascii(data, pos, npoints, nvars, is_complex, where):
+    """Read a 'Values:' section, a point index then one value a variable (``re,im``)."""
     match = _NEXT_HEADER.search(data, pos)
     end = match.start() if match else len(data)
     try:
         text = data[pos:end].decode("ascii")
     except UnicodeDecodeError:
         raise RawFileError(f"{where}: the 'Values:' section holds non-text bytes") from None
+
+    # Count the values
     tokens = text.split()
     width = nvars + 1
     expected = npoints * width
@@ -408,6 +375,8 @@ def _read_ascii(data, pos, npoints, nvars, is_complex, where):
             f"{where}: the 'Values:' section holds more values than "
             f"'No. Points: {npoints}' announces"
         )
+
+    # Check the point indices
     table = np.array(tokens, dtype=object).reshape(npoints, width)
     try:
         numbers = np.array([int(t) for t in table[:, 0]], dtype=np.int64)
@@ -418,6 +387,8 @@ def _read_ascii(data, pos, npoints, nvars, is_complex, where):
         raise RawFileError(
             f"{where}: point {bad} is numbered {numbers[bad]} in the 'Values:' section"
         )
+
+    # Parse the values
     cells = table[:, 1:].ravel()
     try:
         if is_complex:

@@ -331,8 +331,14 @@ in `signoff/`, and prints `signoff/pending`.
 
 Each bench is a plain ngspice deck under `benches/`. Slew, settling and phase
 margin are read from ngspice raw files by `benches/post_*.py`, which use the
-`kudzu` package under `python/` and fail on a missing crossing, a truncated
-file or a missing vector.
+`kudzu` package under `python/` (`kudzu.raw` reads the raw files,
+`kudzu.measure` takes the figures and `kudzu.post` prints them). A post script
+reads its raw file from the run folder that `$SIGNOFF_DIR` names. A vector
+other than `time` or `frequency` can be saved under its own name or as
+`v(name)` or `i(name)`. The script prints each figure as `name = number` as
+soon as it has it. A missing crossing, a truncated file or a missing vector
+fails the script: it prints the figures it can still take, writes each fault
+on stderr behind its own name (for example `post_loop: ...`) and exits with 1.
 
 | bench | figures |
 |---|---|
@@ -349,12 +355,37 @@ file or a missing vector.
 | held | boost_supply_ua, held_vocm_mv, held_vcmfb_mv, quiet_vcmfb_mv, quiet_overshoot_pct, held_overshoot_pct, held_step_mv (both mirrors held at the clamp) |
 | startup | vocm_end_mv, vod_end_mv |
 
-The common-mode loop is measured from `vcm`. With H = v(sense)/v(vcm) and the
-pair's common-mode gain k from two runs with `sense` held at AC, the return
-ratio is T = H (1 - k) / (1 - H (1 - k)). In the application a positive
-common-mode loop through the feedback network and the input tail makes the
-rest of the loop unstable at DC, so T is negative real at DC (`cm_dc_gain`)
-and the margin is read from the principal phase at the crossover.
+### Loop figures
+
+`benches/post_loop.py` reads one AC plot with these vectors from `loop.raw`:
+
+| vector | meaning |
+|---|---|
+| `frequency` | sweep frequency, Hz |
+| `tdm` | differential loop gain, a return ratio that is positive real at DC |
+| `hcm` | H = v(sense)/v(vcm) of the common-mode loop |
+| `ycm_vcm` | output common mode with `vcm` driven and `sense` held at AC ground |
+| `ycm_both` | output common mode with `vcm` and `sense` driven by one unit signal |
+
+The common-mode loop is measured from `vcm`. The pair of the common-mode
+amplifier has a small common-mode gain k = `ycm_both` / `ycm_vcm`, so the
+return ratio of the loop is T = H (1 - k) / (1 - H (1 - k)). In the
+application a positive common-mode loop through the feedback network and the
+input tail makes the rest of the loop unstable at DC, so T is negative real at
+DC (`cm_dc_gain`) and the margin is read from the principal phase at the
+crossover.
+
+| figure | rule |
+|---|---|
+| dm_ugb_mhz | first frequency at which \|`tdm`\| falls through 1, MHz |
+| dm_pm_deg | 180 deg plus the phase of `tdm` there, unwrapped from the lowest frequency, deg |
+| cm_dc_gain | real part of T at the lowest frequency, with its sign |
+| cm_ugb_mhz | first frequency at which \|T\| falls through 1, MHz |
+| cm_pm_deg | phase margin of T, deg, from the principal phase when cm_dc_gain is negative and by the rule of dm_pm_deg otherwise |
+
+The script also fails if the plot is not complex, if the frequencies are not
+positive and increasing, if `tdm` is not positive real at the lowest
+frequency, or if a loop gain never falls through 1.
 
 ### Slew figures
 
@@ -412,3 +443,22 @@ a step of either sign, or if an output does not follow the input. An output
 follows when it moves at least half the input step (in the opposite
 direction, for settling) and reaches 95 % of its step. The script prints
 every figure it could before it exits with 1.
+
+### Settling figures
+
+The `settle` deck steps one unity-gain inverting loop.
+`benches/post_settle.py` reads `vid`, the differential input of the source
+(V, with steps of either sign), and `vod`, the differential output of the
+loop (V), from `settle.raw`. Edges, windows and levels are those of the slew
+figures above, and each step's settling time is taken by the rule given
+there.
+
+| figure | rule |
+|---|---|
+| settle_pos_ns | slowest settling after a rising input edge, ns |
+| settle_neg_ns | slowest settling after a falling input edge, ns |
+| settle_ns | the larger of settle_pos_ns and settle_neg_ns |
+
+The script also fails if the input lacks a step of either sign, if the output
+moves the wrong way or less than half the ideal step, or if the output does
+not stay in its band for the last 10 % of a step's window.
