@@ -19,17 +19,11 @@ xkeep2 vboost vbp keep vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ second half of the 
 
 * Input pre-bias from vbn
 * Tens of nA hold the input diode near its threshold, so a step does not start
-* from vdd.
-xprebias1 adapt vbn prebias1 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ ten long devices in series, 10 to 20 nA
+* from vdd, and pull the diode back to that level within tens of ns after a step,
+* so the boost leaves no slow tail in the settling.
+xprebias1 adapt vbn prebias1 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ three long devices in series, 30 to 60 nA
 xprebias2 prebias1 vbn prebias2 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack device 2
-xprebias3 prebias2 vbn prebias3 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack device 3
-xprebias4 prebias3 vbn prebias4 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack device 4
-xprebias5 prebias4 vbn prebias5 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack device 5
-xprebias6 prebias5 vbn prebias6 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack device 6
-xprebias7 prebias6 vbn prebias7 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack device 7
-xprebias8 prebias7 vbn prebias8 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack device 8
-xprebias9 prebias8 vbn prebias9 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack device 9
-xprebias10 prebias9 vbn vss vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack device 10
+xprebias3 prebias2 vbn vss vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack device 3
 .ends ota_clamp_mirror
 
 .subckt ota_clamp adapt_p adapt_n vboost_p vboost_n iclamp vbp vbn vdd vss

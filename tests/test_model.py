@@ -1,0 +1,153 @@
+"""Tests of the behavioural model."""
+
+import json
+import math
+from dataclasses import asdict, replace
+
+import numpy as np
+import pytest
+
+from kudzu import measure, model
+
+# A loop with one dominant pole: the Miller integrator, a fast output stage, no boost
+DOMINANT = model.Parameters(
+    offset=0.0, gm1=100e-6, tail=1.0, g1=1e-9, c1=1e-15, cc=1e-12, rz=100.0, gm2=10e-3, iq2=10e-3,
+    g2=1e-9, c2=1e-15, cin=1e-15, dead_zone=10.0, boost_gain=1e-9, clamp=1e-12, tail_share=0.0,
+    load_share=0.0, o1_share=0.0, supply_share=1.0, clamp_overshoot=1.0, replica_lag=1e-9,
+    replica_slew=1e8, replica_range=0.2, rise=1e-9, fall=1e-9, release=1e-12, gcm=1e-4, tcm=1e-9,
+    idle=400e-6, noise_white=10e-9, noise_corner=1e5,
+)
+NETWORK = model.Network()
+
+
+def settling(m, levels):
+    """Settling times of a stepped run, ns, by the sign of each input step."""
+    t = np.arange(0.0, 1.5e-6, 0.2e-9)
+    vid, vod, _ = model.step_response(m, (0.2e-6, 0.8e-6), levels, 1.5e-6, t)
+    found = measure.steps(t, vid)
+    result = {}
+    for step, (before, (t0, t1)) in zip(found, measure.step_windows(t, found)):
+        result[step.sign] = measure.inverting_settling(t, vid, vod, before, t0, t1) * 1e9
+    return result
+
+
+# Known answers
+
+@pytest.mark.parametrize("levels", [(-0.01, 0.01, -0.01), (0.01, -0.01, 0.01)])
+def test_single_pole_settles_in_tau_ln_200(levels):
+    print("settling of a single-pole loop, both signs")
+    tau = DOMINANT.cc / (DOMINANT.gm1 * NETWORK.rs / (NETWORK.rs + NETWORK.rf))
+    found = settling(model.Model(DOMINANT, NETWORK), levels)
+    for sign in (1, -1):
+        assert found[sign] == pytest.approx(tau * math.log(200) * 1e9, rel=0.03)
+
+
+@pytest.mark.parametrize("levels", [(-0.4, 0.4, -0.4), (0.4, -0.4, 0.4)])
+def test_slew_ramp_has_the_tail_over_cc_slope(levels):
+    print("slew-limited ramp, both signs")
+    params = replace(DOMINANT, tail=2e-6)
+    t = np.arange(0.0, 1.5e-6, 0.2e-9)
+    vid, vod, _ = model.step_response(model.Model(params, NETWORK), (0.2e-6, 0.8e-6), levels, 1.5e-6, t)
+    for t0, step in ((0.2e-6, levels[1] - levels[0]), (0.8e-6, levels[2] - levels[1])):
+        rate = measure.slew_rate(t, vod, t0, t0 + 0.55e-6, -step)
+        assert abs(rate) == pytest.approx(params.tail / params.cc, rel=0.05)
+        moved = np.interp(t0 + 0.5e-6, t, vod) - np.interp(t0, t, vod)
+        assert moved * step < 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_clamp_curve_fit_reads_back_knee_and_level(order):
+    print("clamp curve fit, points in either order")
+    v = np.linspace(0.0, 0.5, 101)[::order]
+    push = np.array([model.boost_curve(x, 0.1, 3.5e-3, 250e-6) for x in v])
+    dead_zone, gain, clamp = model.fit_boost_curve(v, push)
+    assert dead_zone == pytest.approx(0.1, rel=0.01)
+    assert gain == pytest.approx(3.5e-3, rel=0.01)
+    assert clamp == pytest.approx(250e-6, rel=0.01)
+
+
+def test_clamp_curve_that_never_rises_fails():
+    with pytest.raises(model.ModelError):
+        model.fit_boost_curve(np.linspace(0, 0.5, 20), np.zeros(20))
+
+
+@pytest.mark.parametrize("a", [0.1, -0.3])
+def test_hd3_of_a_cubic_matches_its_closed_form(a):
+    print("HD3 of x + a x^3")
+    amplitude, cycles, points = 0.4, 8, 256
+    x = amplitude * np.sin(2 * np.pi * np.arange(cycles * points) / points)
+    first, third = model.harmonics(x + a * x**3, cycles)
+    assert first == pytest.approx(amplitude + 0.75 * a * amplitude**3, rel=1e-9)
+    assert third == pytest.approx(abs(a) * amplitude**3 / 4, rel=1e-9)
+
+
+def test_hd3_of_the_pair_grows_as_its_tail_shrinks():
+    print("HD3 of the loop for two tail currents, each at two record lengths")
+    found = {}
+    for tail in (20e-6, 10e-6):
+        m = model.Model(replace(DOMINANT, tail=tail), NETWORK)
+        coarse = model.hd3_dbc(m, cycles=8, points=256)
+        found[tail] = model.hd3_dbc(m, cycles=16, points=512)
+        assert found[tail] == pytest.approx(coarse, abs=0.5)
+    assert -120 < found[20e-6] < found[10e-6] < -20
+
+
+def test_noise_fit_reads_back_floor_and_corner():
+    f = np.logspace(4, 7, 31)
+    white, corner = model.fit_noise(f, 15e-9 * np.sqrt(1 + 2e5 / f))
+    assert white == pytest.approx(15e-9, rel=1e-3)
+    assert corner == pytest.approx(2e5, rel=1e-3)
+
+
+def test_peak_supply_is_idle_plus_one_clamped_sign():
+    params = replace(DOMINANT, idle=400e-6, supply_share=1.4, clamp=250e-6, clamp_overshoot=1.2)
+    assert model.Model(params, NETWORK).peak_supply() == pytest.approx(400e-6 + 1.4 * 250e-6 * 1.2)
+
+
+# Worst over the signs
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_settle_error_takes_the_larger_sign(swap):
+    model_ns, transistor_ns = {1: 50.0, -1: 60.0}, {1: 55.0, -1: 50.0}
+    if swap:
+        model_ns, transistor_ns = {1: 60.0, -1: 50.0}, {1: 50.0, -1: 55.0}
+    assert model.settle_error_pct(model_ns, transistor_ns) == pytest.approx(20.0)
+
+
+def test_settle_error_needs_both_signs():
+    with pytest.raises(model.ModelError):
+        model.settle_error_pct({1: 50.0}, {1: 50.0, -1: 50.0})
+
+
+# Parameter files
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    model.save_parameters(DOMINANT, path)
+    assert model.load_parameters(path) == DOMINANT
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.load_parameters(tmp_path / "none.json")
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text('{"gm1": 1e-4, "tail": ')
+    with pytest.raises(model.ModelError, match="not a JSON"):
+        model.load_parameters(path)
+
+
+@pytest.mark.parametrize("change", [{"cc": None}, {"cc": float("nan")}, {"cc": -1e-12}, {"gm1": "fast"}, {"spare": 1.0}])
+def test_incomplete_or_wrong_parameter_file_fails(tmp_path, change):
+    data = asdict(DOMINANT)
+    for name, value in change.items():
+        if value is None:
+            del data[name]
+        else:
+            data[name] = value
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError):
+        model.load_parameters(path)
