@@ -307,3 +307,71 @@ extracted netlist holds only ``ota``.
 Fix: the whole-OTA part moved to its own bench, ``held``, which runs on the
 extracted netlist; ``clamp`` includes the block files itself and is simulated
 from the schematic.
+
+Slow settling tail at ff_hot (fourth attempt on the boosted settling)
+-----------------------------------------------------------------------
+
+Run: ``settle`` at ff_hot on the extracted layout, 98.1 ns for the falling
+input against 49.8 ns for the rising one. After the step the mirror input
+diode, held by only 10 to 20 nA of pre-bias, takes some 250 ns to charge its
+node back, so the line current decays slowly. Through the first-stage share
+of the push, that residue acts as an input error, and the output crept 2.5 mV
+past its final value at 80 ns, which put the last crossing of the 0.5 % band
+(4 mV) exactly at the band's edge. A settling time that sits on such an edge
+jumps with any small change (DR9 of the design review), and no model can be
+held to 15 % of it.
+
+Tried first, on scratch copies of the extracted netlist: a current sink of
+0.5 to 2 uA from ``vbn`` at each copy drain, so that a residue below it never
+reaches the line. It removed the tail (52.6 to 63.4 ns at ff_hot) but delayed
+the onset, took the slew ratio at ss_cold from 2.84 to 2.42 to 2.51 x, and
+took ``opposite_mv`` at ss_hot to 60.5 mV (row limit 60 mV).
+
+Fix: the pre-bias stack is three devices long instead of ten (30 to 60 nA),
+which pulls the input node back within tens of ns. On the extracted netlist
+(scratch runs of the ``settle`` and ``slew`` decks) the settling at ff_hot is
+52.9 ns, the slew ratio at ss_cold 2.72 x and the onset at ss_cold 11.3 ns;
+``opposite_mv`` falls to 27.9 mV. The costs: the quiescent power rises from
+0.417 to 0.431 mW at tt (``quiescent``, 0.441 mW worst of 30 samples), and
+the input diodes of the two mirrors, whose current the copies multiply by 9,
+become the largest noise sources (a ``.noise`` run with per-device
+contributions at tt: 7.7 nV/rtHz each, input-referred). The input noise at
+1 MHz rises from 16.8 to 20.6 nV/rtHz at tt and from 20.4 to 27.6 nV/rtHz at
+ff_hot (``noise``, extracted). The noise row is a stretch row, and was
+already missed. A sink at the copy drains that is just larger than the
+copies' idle current would keep that noise off the lines at idle, at the cost
+in onset shown above; it is not built.
+
+Model settling 26 % long with a first-order boost
+-------------------------------------------------
+
+Run: ``model`` at tt, first cut. The boost path of the model was one lag from
+the input error to the line, fitted to a step of the held boost. The model
+boosted from the first nanosecond, overshot to 0.78 V instead of 0.65 V, and
+then boosted the opposite way, so its settling was 70 ns against 55.6 ns.
+
+Fix: the replica is a node that follows the input error with a lag, a slew
+limit and a range, and the line follows the clamped curve of that node,
+rising and falling with their own time constants. The release capacitors are
+in the model too: the other output's slope moves the replica node, beyond the
+replica pair's range, with a gain fitted to a held run in which the outputs
+are swept apart while the boost is on its ramp. With the release put before
+the range instead of beyond it, the error at ff_hot was 17.0 %; as built it is
+12.1 % at ff_hot and 2.2 to 6.0 % at the other corners (scratch runs of the
+bench's code on the extracted netlist).
+
+Model peak supply 27 % low
+--------------------------
+
+Run: ``model`` at ff_hot. The model's supply current, integrated through the
+overload burst, peaked at 0.69 mA against 0.948 mA on the transistors. The
+transistors' lines overshoot the clamp by about a third for a few ns when the
+boost steps on, which is where the peak is, and the model's line does not.
+A clamp that catches the line with a lag was tried and fitted to 0.4 ns,
+which leaves no overshoot.
+
+Fix: the peak supply is taken statically, as the idle current plus one
+sign's push at the clamp times the supply per unit of push, with the
+overshoot measured in the held step. It gives 0.909 mA at ff_hot, 4.2 % under
+the transistors' 0.948 mA, and 1.215 mA when the clamp replica's copy is 1:1
+(the ``iclamp_ratio`` fault), where the transistors give 1.106 mA.

@@ -2,7 +2,7 @@
 
 import json
 import math
-from dataclasses import asdict, replace
+from dataclasses import asdict, fields, replace
 
 import numpy as np
 import pytest
@@ -151,3 +151,39 @@ def test_incomplete_or_wrong_parameter_file_fails(tmp_path, change):
     path.write_text(json.dumps(data))
     with pytest.raises(model.ModelError):
         model.load_parameters(path)
+
+
+# Settling sensitivity at the corners that ring most (DR9 of the design review)
+
+CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
+NETWORK_R = {"ff_cold": 17.25e3, "ss_cold": 21.07e3}
+STATIC = {"offset", "idle", "noise_white", "noise_corner", "supply_share", "clamp_overshoot"}
+
+
+def step_settling(params, network):
+    """Slower sign's 0.5 % settling of the 0.8 V step, ns."""
+    t = np.arange(1e-6, 4.5e-6, 0.2e-9)
+    vid, vod, _ = model.step_response(model.Model(params, network), (1.5e-6, 3e-6), (-0.4, 0.4, -0.4), 4.5e-6, t)
+    found = measure.steps(t, vid)
+    return max(measure.inverting_settling(t, vid, vod, before, t0, t1)
+               for before, (t0, t1) in measure.step_windows(t, found)) * 1e9
+
+
+@pytest.mark.parametrize("corner", ["ff_cold", "ss_cold"])
+def test_settling_has_no_jump_for_a_5_percent_move(corner):
+    params = model.load_parameters(CASES / f"model_{corner}.json")
+    network = model.Network(rs=NETWORK_R[corner], rf=NETWORK_R[corner])
+    base = step_settling(params, network)
+    print(f"{corner}: settling {base:.1f} ns; change for each parameter moved by -5 % and +5 %")
+    changes = []
+    for field in fields(model.Parameters):
+        if field.name in STATIC:
+            continue
+        moved = [step_settling(replace(params, **{field.name: getattr(params, field.name) * k}), network) / base - 1
+                 for k in (0.95, 1.05)]
+        changes.append((max(abs(x) for x in moved), field.name, moved))
+        print(f"  {field.name:15s} {100 * moved[0]:+6.1f} % {100 * moved[1]:+6.1f} %")
+
+    # half a ring period near 90 MHz is about 5 ns, 10 % of the settling time
+    worst, name, _ = max(changes)
+    assert worst < 0.1, f"{name} moves the settling time by {100 * worst:.1f} %"

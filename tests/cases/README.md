@@ -33,3 +33,10 @@ forward path with the sense input held at AC ground, and with it driven by
 
 Damaged files (truncated, garbled headers, NaN values) are not stored: the
 tests make them from these files in temporary folders.
+
+The two model parameter files are copied from the run folders of `make signoff` (`build/signoff/ota/spec/model/CORNER/model_parameters.json`, written by `benches/model.py` on the extracted layout); the test types in the network resistor of the same run (`components.raw`).
+
+| File | Written by | Holds | Used for |
+|---|---|---|---|
+| `model_ff_cold.json` | `benches/model.py` at ff_cold | the model's parameters; network resistor 17.25 kOhm | settling sensitivity of the model (DR9) |
+| `model_ss_cold.json` | `benches/model.py` at ss_cold | the model's parameters; network resistor 21.07 kOhm | settling sensitivity of the model (DR9) |
