@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 GDS ?= build/gds/ota.gds
 CELL ?= ota
 
-.PHONY: signoff test results rules crossings mismatch layout layout-image $(BENCHES)
+.PHONY: signoff test results plots rules crossings mismatch layout layout-image $(BENCHES)
 
 # Run every bench at every corner and judge the figures
 signoff: layout
@@ -20,6 +20,10 @@ test:
 # Print the worst figure of every row from the last run
 results:
 	python3 scripts/results.py
+
+# Draw the datasheet curves into doc/ from the last run
+plots:
+	python3 scripts/plots.py
 
 # Measure the latch-up and wide-metal rules on the layout
 rules:
