@@ -1,13 +1,13 @@
 # Sign-off, tests and benches of the OTA
 
 CONFIG := signoff/ota.toml
-BENCHES := function openloop loop offset slew overload quiescent noise settle startup clamp held
+BENCHES := function openloop loop offset slew overload quiescent noise settle startup clamp held model
 CORNER ?=
 PYTHON_EXE ?= python3
 GDS ?= build/gds/ota.gds
 CELL ?= ota
 
-.PHONY: signoff test results plots rules crossings mismatch layout layout-image $(BENCHES)
+.PHONY: signoff test results plots budget datasheet rules crossings mismatch layout layout-image $(BENCHES)
 
 # Run every bench at every corner and judge the figures
 signoff: layout
@@ -24,6 +24,14 @@ results:
 # Draw the datasheet curves into doc/ from the last run
 plots:
 	python3 scripts/plots.py
+
+# Write the error budget of the datasheet from the last run
+budget:
+	python3 scripts/budget.py
+
+# Regenerate the datasheet's tables and curves from the last run
+datasheet: plots budget
+	python3 scripts/results.py --rst doc/performance.rst
 
 # Measure the latch-up and wide-metal rules on the layout
 rules:

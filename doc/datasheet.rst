@@ -3,8 +3,8 @@ kudzu-tail OTA
 
 kudzu-tail is a fully differential two-stage Miller OTA for the active-RC
 baseband filter of a low-power receiver, drawn in the 1.2 V ``sg13_lv``
-devices of IHP SG13G2. It idles at @QUIESCENT@ mW at 1.2 V and 27 C with an untrimmed
-input offset of @OFFSET@ mV (3 sigma). While a blocker drives a large error across
+devices of IHP SG13G2. It idles at 0.431 mW at 1.2 V and 27 C with an untrimmed
+input offset of 4.1 mV (3 sigma). While a blocker drives a large error across
 its inputs, a replica of the input pair steers current through one
 scaling-and-clamping current mirror for each sign of the error. That mirror
 pushes current into the output that must rise, sinks as much from the other,
@@ -100,7 +100,7 @@ corner) or "schematic, blocks alone". "bench" names the bench of
 
 Rows marked as missed are listed, with their best figures and the attempts
 made, in ``signoff/pending`` and ``doc/design_notes.rst``: the slew ratio
-(@SLEW@ x at ss_cold against 3 x), the boost onset and the boosted
+(2.75 x at ss_cold against 3 x), the boost onset and the boosted
 settling against the tied loop's. The noise row is a stretch goal and is
 missed at every corner; the input diodes of the two boost mirrors are its
 largest contributors.
@@ -147,25 +147,71 @@ written to ``model_parameters.json`` in the bench's run folder, which
 The bench then runs the model and the transistors on the same 0.8 V
 differential steps of both signs and compares their 0.5 % settling times:
 
-@MODELTABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistors, rising input (ns)
+     - transistors, falling input (ns)
+     - model, rising (ns)
+     - model, falling (ns)
+     - larger difference (%)
+   * - tt
+     - 55.6
+     - 56.0
+     - 56.8
+     - 56.8
+     - 2.2
+   * - ss_cold
+     - 57.8
+     - 57.9
+     - 56.1
+     - 56.1
+     - 3.1
+   * - ss_hot
+     - 68.4
+     - 68.2
+     - 70.3
+     - 70.3
+     - 3.1
+   * - ff_cold
+     - 44.8
+     - 45.6
+     - 42.9
+     - 42.9
+     - 6.0
+   * - ff_hot
+     - 52.2
+     - 52.7
+     - 58.5
+     - 58.5
+     - 12.1
 
 The model's HD3 for 0.8 Vpp differential at 1 MHz in the unity-gain loop is
-@HD3@ dBc at worst (@HD3CORNER@). It comes from the pair's tanh law and the
+-88.1 dBc at worst (ss_hot; -101.8 dBc at ff_cold). It comes from the pair's tanh law and the
 output stage's square law; the boost stays in its dead zone at this level.
 Doubling the record (16 periods of 512 points against 8 of 256) moves it by
 less than 0.01 dB, and the bench fails if it moves by more than 1 dB.
 
 The model's peak supply current under the 1.6 Vpp overload, the idle current
 plus one sign's push at the clamp with the overshoot measured in the held
-step, is @PEAKMODEL@ mA at ff_hot against @PEAKTRANSISTOR@ mA in the transistors'
-overload run at the same corner (@PEAKERROR@ %). With the clamp replica's copy at
+step, is 0.909 mA at ff_hot against 0.948 mA in the transistors'
+overload run at the same corner (4.2 %). With the clamp replica's copy at
 1:1 instead of 2:1 (the planted fault ``iclamp_ratio``) the model predicts
 1.215 mA and the transistors draw 1.106 mA, so the ``peak_model`` row catches
 the slip.
 
-The model has no device noise in time, no slew of the output source beyond
-its fixed current, and no overshoot of the lines in time; its line
-overshoot enters only the peak supply figure.
+Know its limits before you lean on it. The model's first overshoot after a
+full-scale step is smaller than the transistors' (the output reaches
+-0.44 V against -0.66 V at tt for a step to -0.40 V), because its boost starts
+a few ns early and releases sooner; the ringing that follows and the final
+approach, which set the settling time, agree as the table shows. Above about
+200 MHz its phase leads the transistors' (by about 30 deg at 1 GHz), where
+the extracted layout has poles that the model lacks. It has no device noise
+in time, and its lines do not overshoot the clamp in time: that overshoot
+enters only the peak supply figure. Its noise is a white level with a
+flicker corner fitted from 10 kHz to 10 MHz, which reads 6 to 8 % under the
+transistors at 1 MHz, where the spectrum already turns up.
 
 Error budget
 ------------
@@ -182,7 +228,7 @@ amplifier itself moves only the common mode.
 .. include:: budget.rst
 
 Settling to 0.5 % of a 0.8 V step takes the times given under Behavioural
-model, at most @SETTLEMAX@ ns (@SETTLECORNER@) on the transistors; after that,
+model, at most 68.4 ns (ss_hot) on the transistors; after that,
 the remaining error is the static gain error above.
 
 The supply table lists every branch that draws from ``vdd``, at rest and with

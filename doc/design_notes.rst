@@ -328,16 +328,23 @@ the onset, took the slew ratio at ss_cold from 2.84 to 2.42 to 2.51 x, and
 took ``opposite_mv`` at ss_hot to 60.5 mV (row limit 60 mV).
 
 Fix: the pre-bias stack is three devices long instead of ten (30 to 60 nA),
-which pulls the input node back within tens of ns. On the extracted netlist
-(scratch runs of the ``settle`` and ``slew`` decks) the settling at ff_hot is
-52.9 ns, the slew ratio at ss_cold 2.72 x and the onset at ss_cold 11.3 ns;
-``opposite_mv`` falls to 27.9 mV. The costs: the quiescent power rises from
+which pulls the input node back within tens of ns. On the extracted layout
+(``make signoff``) the settling at ff_hot is 52.7 ns, the boosted settling is
+1.05 to 1.32 times the tied loop's (it was up to 2.44), the slew ratio is
+2.75 x at ss_cold (it was 2.84 x) and 3.96 x at ss_hot, the onset is 8.7 to
+13.2 ns and ``opposite_mv`` is 39.3 mV at worst. The operating point of the
+closed loop at ss_cold now converges only through ngspice's transient
+fallback in ``settle`` and in the ``model`` bench's step; both record from
+1 us, and the output there is flat to 0.1 nV before the first step. The costs: the quiescent power rises from
 0.417 to 0.431 mW at tt (``quiescent``, 0.441 mW worst of 30 samples), and
 the input diodes of the two mirrors, whose current the copies multiply by 9,
 become the largest noise sources (a ``.noise`` run with per-device
 contributions at tt: 7.7 nV/rtHz each, input-referred). The input noise at
 1 MHz rises from 16.8 to 20.6 nV/rtHz at tt and from 20.4 to 27.6 nV/rtHz at
-ff_hot (``noise``, extracted). The noise row is a stretch row, and was
+ff_hot (``noise``, extracted). The pushes and sinks at the outputs carry ten
+times the larger idle line current, which lowers the output resistance: the
+second stage gives 33.8 dB at ff_hot instead of 37.8 dB, and the DC gain is
+63.8 dB there instead of 68.3 dB (``openloop``, extracted, against 60 dB). The noise row is a stretch row, and was
 already missed. A sink at the copy drains that is just larger than the
 copies' idle current would keep that noise off the lines at idle, at the cost
 in onset shown above; it is not built.

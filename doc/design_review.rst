@@ -60,15 +60,17 @@ repeated by CI.
      - high
      - One pair (4 x 10/0.5 a side) and a 30 uA tail.
      - ``loop`` at ss_hot (signoff): 21.8 MHz. On the extracted layout of
-       the revised circuit (``make signoff``): 19.6 MHz.
+       the present circuit (``make signoff``): 19.3 MHz.
    * - DR5
      - The DC gain falls below 60 dB at ss_hot and ff_hot.
      - high
      - Cascoded output NMOS with a wide-swing bias that keeps the common
        source saturated, an 80/2 PMOS source, first-stage outputs kept at
        0.35 V or more at ff_hot.
-     - ``openloop`` (signoff), stage gains printed beside the total: ss_hot
-       30.7 + 39.1 = 69.8 dB, ff_hot 30.0 + 41.2 = 71.2 dB.
+     - ``openloop`` (signoff), stage gains printed beside the total. On the
+       extracted layout of the present circuit: ss_hot 31.0 + 35.0 = 66.0 dB,
+       ff_hot 29.9 + 33.8 = 63.8 dB; the idle current of the boost lines at
+       the outputs costs the second stage 4 dB (design notes).
    * - DR6
      - The boost rises too late to raise the slew.
      - high
@@ -107,10 +109,17 @@ repeated by CI.
      - The settling time jumps when a ringing extremum crosses the 0.5 %
        band, and the model's boost curve has no lag.
      - medium
-     - Comes with the behavioural model.
-     - Not built: the model and its parameter-sensitivity test are listed in
-       ``signoff/pending``. ``settle`` (signoff) already gives 39 to 69 ns
-       over the corners.
+     - The model's linear part is fitted to the closed loop's AC response at
+       the same corner, and its boost carries the lags, slew and release
+       fitted to a held step. The circuit keeps its extrema off the band's
+       edge: the slow tail that put one at ff_hot on the edge is gone with the
+       shorter pre-bias stack (design notes).
+     - ``tests/test_model.py``: every model parameter moved by 5 % either way
+       at ff_cold and ss_cold, with the parameters of ``make signoff``; the
+       largest change is 4.1 % (Cc at ss_cold), under the 10 % that half a
+       ring period would make. ``model`` (signoff): the model settles within
+       2.2 to 12.1 % of the transistors at every corner; ``settle``: 45.6 to
+       68.4 ns.
    * - DR10
      - A sense resistor of 1000 squares is only 1.06 MOhm at bcs and 85 C.
      - medium
@@ -177,7 +186,7 @@ outside CI on patched copies and are not repeated by CI.
      - Two replica pairs without the folded copy, 15 uA replica tails, line
        diodes at 25 uA, push mirrors of short devices; the onset is a row
        (``boost_onset``, 10 ns).
-     - ``slew`` (extracted): onset 9.1 to 14.0 ns; the row stays pending. On the
+     - ``slew`` (extracted): onset 8.7 to 13.2 ns; the row stays pending. On the
        schematic with the estimated wiring it was 5.1 to 8.3 ns.
    * - F2
      - The output boost lifted both outputs, so the falling output stalled
@@ -185,13 +194,13 @@ outside CI on patched copies and are not repeated by CI.
      - high
      - The boost is steered: a push at the rising output and an equal sink at
        the falling one, from the line of the error's sign.
-     - ``slew`` (extracted): ``step_cm`` row 76.8 mV worst, against 100 mV.
+     - ``slew`` (extracted): ``step_cm`` row 70.5 mV worst, against 100 mV.
    * - F3
      - ``burst_cm`` was judged at the slow corners only; its worst corner was
        ff_hot.
      - medium
      - The row runs at every corner.
-     - ``overload`` (extracted): 84.9 mV worst, against 100 mV.
+     - ``overload`` (extracted): 84.2 mV worst, against 100 mV.
    * - F4
      - The positive common-mode loop through the feedback network and the
        tail was above 1 at four corners.
@@ -238,9 +247,10 @@ outside CI on patched copies and are not repeated by CI.
        with an instant boost.
      - high
      - Steered boost with an equal sink; a small tail boost.
-     - ``slew`` (extracted): 2.84 x at ss_cold and 3.98 x at ss_hot;
+     - ``slew`` (extracted): 2.75 x at ss_cold and 3.96 x at ss_hot (2.84 x
+       at ss_cold before the pre-bias stack was shortened);
        ``slew_boost`` stays pending with three recorded attempts.
-       ``overload`` at ff_hot: 0.943 mA.
+       ``overload`` at ff_hot: 0.948 mA.
    * - S1
      - A held tail boost of six times raises gm1 about 3.6 times and leaves
        the loop near 28 deg.
@@ -256,8 +266,8 @@ outside CI on patched copies and are not repeated by CI.
      - Degenerated replica pairs (the drive tapers with the error), release
        capacitors from the outputs into the side diodes, a first-stage share
        of the push.
-     - ``slew`` (extracted): ``opposite_boost`` row 50.8 mV worst against
-       60 mV (met); ``boost_settle`` row 2.44 x worst against 1 (pending).
+     - ``slew`` (extracted): ``opposite_boost`` row 39.3 mV worst against
+       60 mV (met); ``boost_settle`` row 1.32 x worst against 1 (pending).
    * - S3
      - Load sinks at half the tail boost latch both outputs when the tail
        boost falls 15 % short at ss_cold.
@@ -271,15 +281,18 @@ outside CI on patched copies and are not repeated by CI.
        mode (130 to 144 mV at ff_hot).
      - medium
      - An equal sink at the falling output, from the same line.
-     - ``overload`` (extracted): ``burst_cm`` 84.9 mV; ``slew``:
-       ``step_cm`` 76.8 mV.
+     - ``overload`` (extracted): ``burst_cm`` 84.2 mV; ``slew``:
+       ``step_cm`` 70.5 mV.
    * - S5
      - A line idle nearer conduction costs quiescent current.
      - medium
-     - The idle level stays set by the pre-bias (ten-device stacks); the speed
-       comes from larger replica currents. The README keeps the budget.
-     - ``quiescent`` (extracted): 0.417 mW at tt, lines and pushes at idle
-       6.3 uA (operating point of the schematic at tt).
+     - The idle level stays set by the pre-bias; the speed comes from larger
+       replica currents. The stacks are three devices long since the
+       settling tail was found (design notes). The datasheet keeps the
+       budget.
+     - ``quiescent`` (extracted): 0.431 mW at tt (0.417 mW with ten-device
+       stacks); pushes, push diodes and shares at idle 18.0 uA
+       (``scripts/budget.py``, extracted, tt).
    * - R2-1
      - A rate capacitor on the subtractor node cannot both let the boost
        reach 3 x and release it early, and it delays the onset.
@@ -293,13 +306,13 @@ outside CI on patched copies and are not repeated by CI.
      - ``burst_cm`` failed at every corner with the late release.
      - medium
      - As R2-1.
-     - ``overload`` (extracted): 84.9 mV worst.
+     - ``overload`` (extracted): 84.2 mV worst.
    * - R2-3
      - A sink at the cascode node has too little headroom, and 40 line units
        on the line make it late.
      - medium
      - The sink sits at the output node, ten line units of L = 0.3 um.
-     - ``slew`` (extracted): ``step_cm`` 76.8 mV.
+     - ``slew`` (extracted): ``step_cm`` 70.5 mV.
    * - R2-4
      - Both lines held double the tail at ff_hot.
      - medium
@@ -312,7 +325,8 @@ outside CI on patched copies and are not repeated by CI.
      - low
      - The capacitors draw current out of the side diodes, so a falling common
        mode (start-up from vdd) reduces both drives.
-     - ``startup`` (extracted): 575.8 mV worst; ``mismatch`` 567 to 631 mV.
+     - ``startup`` (extracted): 575.4 mV worst; ``mismatch`` 567 to 631 mV
+       (run before the pre-bias stacks were shortened).
    * - R2-6
      - The planned 1:22 common-mode conductance leaves the positive loop above
        1 at ss_cold.
@@ -323,4 +337,4 @@ outside CI on patched copies and are not repeated by CI.
      - The plan's own figures missed its settling row.
      - low
      - The row is judged on the circuit as built.
-     - ``boost_settle`` pending, 2.44 x worst.
+     - ``boost_settle`` pending, 1.32 x worst.

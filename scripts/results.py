@@ -52,7 +52,7 @@ def source_of(spec: dict, netlist: str) -> str:
 
 def typical_of(found) -> str:
     at_tt = [r for r in found if r.where == "tt"]
-    return f"{at_tt[0].value:.4g}" if len(at_tt) == 1 else ""
+    return f"{at_tt[0].value:.4g} {at_tt[0].unit}" if len(at_tt) == 1 else ""
 
 
 def rst_table(lines: list[tuple]) -> str:

@@ -187,3 +187,35 @@ def test_settling_has_no_jump_for_a_5_percent_move(corner):
     # half a ring period near 90 MHz is about 5 ns, 10 % of the settling time
     worst, name, _ = max(changes)
     assert worst < 0.1, f"{name} moves the settling time by {100 * worst:.1f} %"
+
+
+# The bench's own failures
+
+BENCH = __import__("pathlib").Path(__file__).resolve().parent.parent / "benches" / "model.py"
+
+
+def run_bench(env):
+    import os
+    import subprocess
+    import sys
+    clean = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    return subprocess.run([sys.executable, str(BENCH)], env={**clean, **env}, capture_output=True, text=True, timeout=300)
+
+
+def test_bench_outside_signoff_fails():
+    done = run_bench({})
+    assert done.returncode == 1
+    assert "SIGNOFF_HEADER" in done.stderr
+    assert " = " not in done.stdout
+
+
+def test_bench_with_a_broken_netlist_fails(tmp_path):
+    print("model bench on a netlist that ngspice cannot read")
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* no models\n.param vdd=1.2\n")
+    netlist.write_text(".subckt ota inp inn outp outn vcm ibias en vdd vss\nxbad inp inn nosuchmodel\n.ends ota\n")
+    done = run_bench({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 1
+    assert "components" in done.stderr or "rest" in done.stderr
+    assert " = " not in done.stdout

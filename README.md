@@ -2,8 +2,8 @@
 
 kudzu-tail is a fully differential two-stage Miller OTA hard block for the
 active-RC baseband filter of a low-power receiver, built from the 1.2 V
-`sg13_lv` devices of IHP SG13G2. On its extracted layout it idles at 0.42 mW
-with an untrimmed offset of 4.2 mV (3 sigma). When a strong blocker drives a
+`sg13_lv` devices of IHP SG13G2. On its extracted layout it idles at 0.43 mW
+with an untrimmed offset of 4.1 mV (3 sigma). When a strong blocker drives a
 large error across its inputs, two replica pairs steer current through one
 scaling-and-clamping nonlinear current mirror a sign. The mirror of the
 error's sign pushes current into the output that must rise, sinks as much
@@ -13,9 +13,12 @@ clamps the boost at a level set by the reference current. The block runs from
 and is powered down by `en`.
 
 The circuit exists as schematics (hand-written SPICE, one block a file under
-`cells/`) and as a layout drawn by a script (see Layout below), and every
-figure in the results tables comes from the extracted layout unless it says
-otherwise. The behavioural model is not built yet.
+`cells/`) and as a layout drawn by a script (see Layout below). A behavioural
+model in Python (`python/kudzu/model.py`), fitted to short runs of the
+extracted layout at each corner, predicts the settling of a full-scale step
+within 12.1 % of the transistors, the distortion of the loop and the peak
+supply current. The datasheet, `doc/datasheet.rst`, gives every figure with
+its source and run, the error budget and the main curves.
 
 ## Block diagram
 
@@ -50,7 +53,8 @@ otherwise. The behavioural model is not built yet.
 | `ota_clamp` | one scaling-and-clamping mirror a sign in the complementary weak-inversion form, with its keep-alive and input pre-bias, and one shared replica-biased clamp; lines `vboost_p` and `vboost_n` |
 
 The replica pairs sense the error at the pins. While `inp` - `inn` is above
-the dead zone (about 20 mV at -40 C, 30 mV at 85 C), the positive subtractor
+the dead zone (90 to 110 mV over the corners, in the `model` bench's DC run
+with the outputs held), the positive subtractor
 draws current from `adapt_p`, and its mirror raises `vboost_p`. That line
 pushes current into `outp`, sinks an equal current from `outn`, pulls the
 first-stage output `o1p` down and pushes `o1n` up, and adds its share to the
@@ -90,103 +94,36 @@ too little headroom at the slow, cold corner with its inputs at 0.6 V.
 
 ## Results
 
-Every figure comes from `make signoff` (`signoff run signoff/ota.toml`) on the
-netlist extracted from the drawn layout, at the corners that each row names
-(tt 1.2 V 27 C, ss 1.08 V -40 C and 85 C with worst-case passives, ff 1.32 V
--40 C and 85 C with best-case passives). The worst corner is given. The
-`clamp` bench runs the mirror and replica blocks alone, from the schematic.
+Every row of the specification and of the project is tabled in the datasheet
+(`doc/datasheet.rst`) with its limit, typical value, worst corner and worst
+value, its source (extracted layout, schematic or model) and the bench that
+printed it. The table is generated from the last `make signoff` run by
+`make datasheet`, which also writes the error budget (`doc/budget.rst`,
+`scripts/budget.py`) and redraws the curves (`scripts/plots.py`).
 
-| row | limit | value | worst corner | source | run |
-|---|---|---|---|---|---|
-| function_tt, closed-loop gain at 1 MHz after wake-up | -0.2 to 0.2 dB | -0.040 dB | tt | extracted | `function` bench |
-| function, the same at every corner | -0.2 to 0.2 dB | -0.052 dB | ss_hot | extracted | `function` bench |
-| dc_gain | 60 dB min | 68.3 dB | ff_hot | extracted | `openloop` bench |
-| ugb, differential loop-gain crossover | 15 MHz min | 19.6 MHz | ss_hot | extracted | `loop` bench |
-| pm_dm | 55 deg min | 67.7 deg | ff_cold | extracted | `loop` bench |
-| pm_cm | 45 deg min | 69.8 deg | ff_cold | extracted | `loop` bench |
-| offset, mean and 3 sigma of 50 samples | -6 to 6 mV | -4.15 to 3.43 mV | tt | extracted | `offset` bench |
-| slew_boost | 3 x min | 2.84 x (not met) | ss_cold | extracted | `slew` bench |
-| peak_current | 1.1 mA max | 0.943 mA | ff_hot | extracted | `overload` bench |
-| quiescent | 0.48 mW max | 0.417 mW | tt | extracted | `quiescent` bench |
-| model_settle | 15 % max | not built | | | |
-| noise (stretch) | 20 nV/rtHz max | 20.4 nV/rtHz (not met) | ff_hot | extracted | `noise` bench |
-| hd3 (stretch) | -50 dBc max | not built | | | |
+What is not met or not built is listed in `signoff/pending`, which CI prints:
+the slew ratio, the boost onset and the boosted settling against the tied
+loop's, each after three or more recorded attempts. The design failures met
+so far, with their causes and fixes, are in `doc/design_notes.rst`, and the
+reviews of the plan and of the circuit with the run that covers each finding
+are in `doc/design_review.rst`.
 
-The slew ratio is 3.98 x at ss_hot, and it was 3.25 x at ss_cold on the
-schematic with the estimated wire loads. The drawn wiring delays the boost by
-about 5 ns, so the boost misses the static loop's fastest 5 % at ss_cold (see
-`doc/design_notes.rst`). The noise figure is the OTA alone, referred to its
-input, with the kit's poly resistors noisy in `.noise`. The `ugb` row is read
-as the crossover of the differential loop gain in the closed loop, about 1.8
-times stricter than the closed-loop -3 dB bandwidth, because the feedback
-factor is one half.
-
-Rows of the project's own, in `signoff/ota.toml`:
-
-| row | limit | value | worst corner | source | run |
-|---|---|---|---|---|---|
-| startup, output common mode after a start with both outputs at vdd | 550 to 650 mV | 575.8 mV | ss_cold | extracted | `startup` bench |
-| off_current, supply with `en` low | 1 uA max | 0.95 uA | tt | extracted | `quiescent` bench |
-| burst_cm, common-mode excursion during a 5 us overload burst | 100 mV max | 84.9 mV | ss_cold | extracted | `overload` bench |
-| boost_held_cm, output common mode with both mirrors held at the clamp | 500 to 700 mV | 542.3 mV | ss_hot | extracted | `held` bench |
-| held_overshoot, overshoot of a 20 mV step with both mirrors held | 10 % max | 3.1 % | ff_cold | extracted | `held` bench |
-| boost_onset, input edge to 90 % of the boost | 10 ns max | 14.0 ns (not met) | ss_hot | extracted | `slew` bench |
-| step_cm, common-mode excursion during the 0.8 V steps | 100 mV max | 76.8 mV | ff_cold | extracted | `slew` bench |
-| opposite_boost, rise of the opposite line after a step | 60 mV max | 50.8 mV | ff_hot | extracted | `slew` bench |
-| boost_settle, boosted over tied 0.5 % settling | 1 x max | 2.44 x (not met) | ff_hot | extracted | `slew` bench |
-| quiescent_samples, 30 samples at tt | 0.48 mW max | 0.429 mW | tt | extracted | `quiescent` bench |
-| peak_samples, 30 samples at ff_hot | 1.1 mA max | 1.011 mA | ff_hot | extracted | `overload` bench |
-| held_cm_samples, 30 samples at ff_hot | 500 to 700 mV | 528.7 mV | ff_hot | extracted | `held` bench |
-| startup_samples, 30 samples at ss_cold | 550 to 650 mV | 567.3 mV | ss_cold | extracted | `startup` bench |
-| settle_time (stretch), 0.5 % settling of a 0.8 V step | 500 ns max | 98.1 ns | ff_hot | extracted | `settle` bench |
-| boost_rise (stretch), 10 to 90 % rise of a line unit | 5 ns max | 1.19 ns | ff_hot | schematic, blocks alone | `clamp` bench |
-
-`make mismatch` ran the held boost, the start-up and the burst with 30
-samples at each of the five corners on the extracted layout, outside CI. No
-sample latched: with both mirrors held the output common mode stayed within
-519 to 577 mV, the start-up ended at 567 to 631 mV, and the burst moved the
-common mode by at most 94.2 mV (ss_cold). Peak currents over those samples
-reached 1.043 mA at ff_cold, which the `peak_current` row does not judge.
-
-### Current budget
-
-Branch currents at tt, from an operating point of the schematic in the
-closed loop with no signal (total 355.7 uA, 0.427 mW; the `quiescent` bench on
-the extracted layout gives 0.417 mW):
-
-| branch | current |
-|---|---|
-| reference (`ibias`) | 10.0 uA |
-| bias copies: vbp diode, `iclamp`, `vbc` | 31.5 uA |
-| input tail | 32.2 uA |
-| output sources, two | 210.8 uA |
-| common-mode amplifier: mirror and standing current | 17.2 uA |
-| replica pairs: two tails, two dead-zone sources, cascode bias | 41.9 uA |
-| clamp replica, mirror inputs and keep-alive | 5.7 uA |
-| boost lines at idle: pushes, push diodes, shares, tail boost | 6.4 uA |
-
-At ff_hot the idle supply is 0.379 mA. During a burst one sign is active at a
-time. An operating point of the schematic at ff_hot with 10 uA pulled from
-`adapt_n` shows that sign's branches at the clamp: the push 303 uA, its
-diode 60 uA, the mirror's scaled copy 25 uA, the first-stage share 16 uA and
-the tail share 13 uA, about 0.42 mA in all. The remaining 0.14 mA of the
-0.943 mA peak in `overload` is the current that charges the loads and the
-Miller capacitors at the burst's edges. The line clamp spreads from 20.5 uA
-at ss_cold to 27.4 uA at ff_hot (1.34), and mismatch adds up to 0.068 mA
-to the peak (1.011 mA in the worst of 30 samples), which leaves 8 % of the
-1.1 mA limit.
-
-What is not met or not built is listed in `signoff/pending`, which CI prints.
-The design failures met so far, with their causes and fixes, are in
-`doc/design_notes.rst`, and the reviews of the plan and of the circuit with
-the run that covers each finding are in `doc/design_review.rst`.
+`make mismatch` runs the held boost, the start-up and the burst with 30
+samples at each of the five corners on the extracted layout, outside CI. Its
+last run was made before the mirror's pre-bias stack was shortened from ten
+devices to three, and found no latch: with both mirrors held the output
+common mode stayed within 519 to 577 mV, the start-up ended at 567 to 631 mV,
+and the burst moved the common mode by at most 94.2 mV (ss_cold). It has not
+been run on the present circuit. CI runs each of those benches with 30
+samples at one corner (rows `held_cm_samples`, `startup_samples` and
+`peak_samples`).
 
 ## Layout
 
 `layout/ota.py` draws the whole OTA flat as cell `ota` into
 `build/gds/ota.gds`, from the kit's PCells (`nmos`, `pmos`, `rhigh`, `rppd`,
 `cmim`, `ptap1`, `ntap1`, `via_stack`) and explicit metal. The drawn block
-measures 186.6 x 223.5 um.
+measures 186.6 x 203.8 um.
 
 ![Layout of the OTA](doc/ota_layout.png)
 
@@ -248,8 +185,8 @@ Results of `make layout` followed by `signoff run signoff/ota_layout.toml` and
 | check | result |
 |---|---|
 | DRC, kit's KLayout deck | 0 errors |
-| LVS | matched, 122 devices and 9 ports |
-| function_drawn, gain at 1 MHz (-0.2 to 0.2 dB) | -0.040 dB (tt), -0.034 dB (ss_cold), -0.050 dB (ff_hot) |
+| LVS | matched, 108 devices and 9 ports |
+| function_drawn, gain at 1 MHz (-0.2 to 0.2 dB) | -0.042 dB (tt), -0.034 dB (ss_cold), -0.054 dB (ff_hot) |
 | LU.b, farthest N+ point from a substrate tie (20 um allowed) | 7.8 um |
 | wide-metal spacing | no violation |
 
@@ -311,7 +248,10 @@ make layout       # draw build/gds/ota.gds
 signoff run signoff/ota_layout.toml   # DRC, LVS and the extracted function row
 ```
 
-`make layout-image` renders the drawn OTA into `doc/ota_layout.png`.
+`make layout-image` renders the drawn OTA into `doc/ota_layout.png`, and
+`make datasheet` regenerates the datasheet's results table, error budget and
+curves from the last `make signoff` run (`make plots` and `make budget` do one
+part each).
 
 `make results` prints the worst figure of every row from the last run
 (`scripts/results.py`, which reads `build/signoff/ota/spec/values.csv`).
@@ -340,6 +280,15 @@ soon as it has it. A missing crossing, a truncated file or a missing vector
 fails the script: it prints the figures it can still take, writes each fault
 on stderr behind its own name (for example `post_loop: ...`) and exits with 1.
 
+The `model` bench is a command (`benches/model.py`) instead of a deck. In its
+run folder it writes and runs its own decks around the corner's header and
+the extracted netlist (the runs that the datasheet lists under Behavioural
+model), fits the model's parameters into `model_parameters.json`, runs the
+model and the transistors on the same 0.8 V steps of both signs, and prints
+its figures. Any ngspice error, a missing raw file or a failed fit makes it
+exit with 1, and nothing is kept from one run to the next. It takes about four
+minutes a corner on one core.
+
 | bench | figures |
 |---|---|
 | function | gain_db, vocm_mv |
@@ -354,6 +303,7 @@ on stderr behind its own name (for example `post_loop: ...`) and exits with 1.
 | clamp | rsense_mohm, knee_ua, clamp_ua, adapt_pos_ua, adapt_neg_ua, adapt_wrong_na, adapt_dead_na, adapt_asym_pct, rise_ns (blocks alone, from the schematic) |
 | held | boost_supply_ua, held_vocm_mv, held_vcmfb_mv, quiet_vcmfb_mv, quiet_overshoot_pct, held_overshoot_pct, held_step_mv (both mirrors held at the clamp) |
 | startup | vocm_end_mv, vod_end_mv |
+| model | settle_error_pct, settle_model_rise_ns, settle_model_fall_ns, settle_transistor_rise_ns, settle_transistor_fall_ns, hd3_dbc, peak_ma (model), peak_transistor_ma, peak_error_pct, dc_gain_db (model, with the network's load), gbw_mhz, clamp_ua (push at the clamp), dead_zone_mv, offset_mv, noise_1mhz_nv (model's fit) |
 
 ### Loop figures
 
