@@ -5,8 +5,8 @@ The specification's ranges allow corners that CI does not run. ``make
 crossings`` runs the short benches at four of them, from
 ``crossings/ota.toml``, on the netlist extracted from the drawn layout (the
 ``clamp`` bench runs its blocks alone, from the schematic). The figures below
-are from that run on the circuit with the steered boost, and every bench
-worked at every crossing.
+are from that run on the circuit with the steered boost and the three-device
+pre-bias stacks, and every bench worked at every crossing.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -47,62 +47,62 @@ worked at every crossing.
      - ff_wcs
    * - function gain_db
      - -0.034
-     - -0.055
-     - -0.051
-     - -0.033
+     - -0.060
+     - -0.052
+     - -0.035
    * - function vocm_mv
      - 576
-     - 618
-     - 578
-     - 599
+     - 614
+     - 577
+     - 597
    * - loop dm_ugb_mhz
-     - 34.6
-     - 21.7
-     - 20.8
-     - 39.8
+     - 33.8
+     - 21.4
+     - 20.6
+     - 38.8
    * - loop dm_pm_deg
-     - 74.5
-     - 68.4
-     - 68.8
-     - 70.5
+     - 75.2
+     - 68.7
+     - 68.9
+     - 71.6
    * - loop cm_ugb_mhz
      - 17.7
-     - 6.4
+     - 6.6
      - 12.3
      - 23.0
    * - loop cm_pm_deg
-     - 81.7
-     - 77.5
-     - 64.1
-     - 80.1
+     - 81.5
+     - 77.7
+     - 64.2
+     - 80.6
    * - startup vocm_end_mv
-     - 576
-     - 618
-     - 578
-     - 598
+     - 575
+     - 614
+     - 577
+     - 597
    * - clamp rsense_mohm
      - 2.64
      - 1.19
      - 1.19
      - 2.64
    * - clamp knee_ua
-     - 2.17
-     - 2.32
-     - 2.39
-     - 2.37
+     - 2.16
+     - 2.30
+     - 2.38
+     - 2.35
    * - clamp clamp_ua
      - 20.5
      - 26.0
      - 23.9
      - 26.5
    * - clamp rise_ns
-     - 0.87
-     - 1.18
-     - 1.18
-     - 0.96
+     - 0.89
+     - 1.19
+     - 1.19
+     - 0.97
    * - held held_vocm_mv
      - 554
-     - 563
+     - 564
      - 544
      - 558
    * - held held_overshoot_pct
@@ -111,10 +111,10 @@ worked at every crossing.
      - 0.61
      - 3.03
    * - held boost_supply_ua
-     - 550
-     - 733
-     - 648
-     - 833
+     - 545
+     - 716
+     - 640
+     - 814
 
 Every row of the specification that these benches carry holds at the
 crossings, and so do the project's own ``startup``, ``boost_rise``,

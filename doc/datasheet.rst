@@ -108,8 +108,8 @@ largest contributors.
 Behavioural model
 -----------------
 
-``python/kudzu/model.py`` models the OTA in its application network in a
-few tens of milliseconds a step. Each side has an input node, the
+``python/kudzu/model.py`` models the OTA in its application network, and
+runs a full-scale step in under a second. Each side has an input node, the
 first-stage output with its conductance and capacitance, the Miller capacitor
 behind its nulling resistor and the output node. The pair moves its tail
 current from one side to the other by a tanh law, the common-source stage
@@ -145,7 +145,8 @@ written to ``model_parameters.json`` in the bench's run folder, which
    print(model.hd3_dbc(m), m.peak_supply())
 
 The bench then runs the model and the transistors on the same 0.8 V
-differential steps of both signs and compares their 0.5 % settling times:
+differential steps of both signs and compares their 0.5 % settling times
+(``make signoff``, the run named under Performance):
 
 .. list-table::
    :header-rows: 1
@@ -188,8 +189,10 @@ differential steps of both signs and compares their 0.5 % settling times:
      - 12.1
 
 The model's HD3 for 0.8 Vpp differential at 1 MHz in the unity-gain loop is
--88.1 dBc at worst (ss_hot; -101.8 dBc at ff_cold). It comes from the pair's tanh law and the
-output stage's square law; the boost stays in its dead zone at this level.
+-88.1 dBc at worst (ss_hot) and -101.8 dBc at best (ff_cold). It comes from
+the pair's tanh law and the output stage's square law. The boost stays off
+at this level: the error across the pins peaks at 11 mV at ss_hot, against a
+dead zone of 113 mV.
 Doubling the record (16 periods of 512 points against 8 of 256) moves it by
 less than 0.01 dB, and the bench fails if it moves by more than 1 dB.
 
@@ -198,8 +201,10 @@ plus one sign's push at the clamp with the overshoot measured in the held
 step, is 0.909 mA at ff_hot against 0.948 mA in the transistors'
 overload run at the same corner (4.2 %). With the clamp replica's copy at
 1:1 instead of 2:1 (the planted fault ``iclamp_ratio``) the model predicts
-1.215 mA and the transistors draw 1.106 mA, so the ``peak_model`` row catches
-the slip.
+1.215 mA, and the ``peak_model`` row catches the slip in ``make signoff``. The
+transistors draw 1.106 mA under that fault (``signoff sim`` of ``overload`` at
+ff_hot on a patched copy of the project), and up to 1.196 mA over 30
+mismatch samples.
 
 Know its limits before you lean on it. The model's first overshoot after a
 full-scale step is smaller than the transistors' (the output reaches
