@@ -198,8 +198,10 @@ less than 0.01 dB, and the bench fails if it moves by more than 1 dB.
 
 The model's peak supply current under the 1.6 Vpp overload, the idle current
 plus one sign's push at the clamp with the overshoot measured in the held
-step, is 0.909 mA at ff_hot against 0.948 mA in the transistors'
-overload run at the same corner (4.2 %). With the clamp replica's copy at
+step, is 0.909 mA at ff_hot against 0.948 mA on the transistors (4.2 %). The
+bench runs the ``overload`` bench's 1.6 Vpp burst on the transistors itself at
+the same corner, because benches share no results; the ``overload`` bench
+gives the same 0.948 mA. With the clamp replica's copy at
 1:1 instead of 2:1 (the planted fault ``iclamp_ratio``) the model predicts
 1.215 mA, and the ``peak_model`` row catches the slip in ``make signoff``. The
 transistors draw 1.106 mA under that fault (``signoff sim`` of ``overload`` at
@@ -238,7 +240,12 @@ the remaining error is the static gain error above.
 
 The supply table lists every branch that draws from ``vdd``, at rest and with
 one sign's boost held at the clamp (inputs 0.5 V apart, first-stage outputs
-and outputs held at rest). During a burst only one sign is active at a time.
+and outputs held at rest). During a burst only one sign is active at a time. The
+peak under a burst adds the line's overshoot of the clamp and the current
+that charges the loads at each edge: 0.948 mA at ff_hot (``overload``). Each
+line's clamp spreads from 20.5 uA at ss_cold to 27.4 uA at ff_hot (``clamp``,
+blocks alone), 1.34 times, and mismatch takes the peak to 1.010 mA in the
+worst of 30 samples at ff_hot (``peak_samples``), 8 % under the 1.1 mA limit.
 
 Curves
 ------

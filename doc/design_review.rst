@@ -209,7 +209,7 @@ outside CI on patched copies and are not repeated by CI.
        because it lowered the common-mode feedback's gain as much as the
        positive loop's (design notes). The loop is kept, and runs show that
        no held-boost, burst or start-up state latches.
-     - ``loop`` (extracted): ``cm_dc_gain`` -977 (tt), -144 (ss_cold), -166 (ss_hot), -3233 (ff_cold) and +691 (ff_hot), so the sign still changes. ``mismatch``: output common
+     - ``loop`` (extracted): ``cm_dc_gain`` -1324 (tt), -147 (ss_cold), -174 (ss_hot), -14687 (ff_cold) and +420 (ff_hot), so the sign still changes. ``mismatch``: output common
        mode with both mirrors held 519 to 577 mV, start-up 567 to 631 mV, burst
        excursion at most 94.2 mV, over 30 samples at each of the five corners.
    * - F5
@@ -217,14 +217,14 @@ outside CI on patched copies and are not repeated by CI.
        4 % per sigma, and 4 of 30 samples exceeded 0.48 mW.
      - high
      - ``xref`` and ``xnp`` are 8/4 (32 um2), ``xpd`` 8/2, ``xicl`` 8/2.
-     - ``quiescent`` (extracted, own row ``quiescent_samples``): 0.409 to 0.429 mW
+     - ``quiescent`` (extracted, own row ``quiescent_samples``): 0.424 to 0.441 mW
        over 30 samples at tt. ``overload`` (own row ``peak_samples``):
-       0.898 to 1.011 mA over 30 samples at ff_hot.
+       0.888 to 1.010 mA over 30 samples at ff_hot.
    * - F6
      - Clamp spread 1.32 and clamp mismatch left no room for a larger boost.
      - medium
      - ``iclamp`` from a copy at the vbp diode's length; the peak is budgeted
-       with the spread and mismatch in the README.
+       with the spread and mismatch in the datasheet.
      - ``clamp`` (schematic, blocks alone): clamp of a line unit 20.5 uA at
        ss_cold and 27.4 uA at ff_hot, a spread of 1.34. ``peak_samples``
        as above.
