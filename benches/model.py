@@ -277,9 +277,7 @@ def static_fit(input_plots, stage2_plots, g1_plots, g2_plots):
     s1 = vector(stage2_plots, 0, "v(s1)")
     ics = -((vector(stage2_plots, 0, "i(vhop)") + vector(stage2_plots, 0, "i(vhon)")) / 2)
     ics -= at_zero(s1, ics)
-    near = np.abs(s1) <= 0.04
-    b2, b1, _ = np.polyfit(s1[near], ics[near], 2)
-    gm2, iq2 = b1, b1**2 / (4 * b2) if b2 > 0 else 1.0
+    gm2, iq2 = model.fit_stage2(s1, ics)
 
     # output conductances from the slopes
     g1 = -np.polyfit(vector(g1_plots, 0, "v(h1p)"), vector(g1_plots, 0, "i(vho1p)"), 1)[0]
@@ -303,7 +301,7 @@ def lag_fit(boost_plots, static):
     grid = np.arange(0, time[-1], 0.2e-9)
     vd_g, pp_g, pn_g, outp_g, outn_g = (np.interp(grid, time, w) for w in (vd, push_p, push_n, outp, outn))
     slope_p, slope_n = np.gradient(outp_g, grid), np.gradient(outn_g, grid)
-    names = ("replica_lag", "replica_slew", "replica_range", "rise", "fall", "release")
+    names = ("replica_lag", "replica_range", "rise", "fall", "release")
 
     def build(x):
         return SimpleNamespace(**static, **dict(zip(names, np.exp(x))))
@@ -321,8 +319,8 @@ def lag_fit(boost_plots, static):
         misses = [fit_p - np.maximum(pp_g, 0), fit_n - np.maximum(pn_g, 0)]
         return np.concatenate([weight * miss for miss in misses]) / static["clamp"]
 
-    start = np.log([5e-9, 3e8, 0.25, 1e-9, 8e-9, 1e-9])
-    low, high = np.log([1e-11, 1e5, 0.05, 1e-11, 1e-11, 1e-13]), np.log([1e-6, 1e10, 2.0, 1e-6, 1e-6, 1e-7])
+    start = np.log([5e-9, 0.25, 1e-9, 8e-9, 1e-9])
+    low, high = np.log([1e-11, 0.05, 1e-11, 1e-11, 1e-13]), np.log([1e-6, 2.0, 1e-6, 1e-6, 1e-7])
     found = least_squares(residual, start, bounds=(low, high), diff_step=1e-3)
     fitted = dict(zip(names, np.exp(found.x)))
 

@@ -114,8 +114,8 @@ first-stage output with its conductance and capacitance, the Miller capacitor
 behind its nulling resistor and the output node. The pair moves its tail
 current from one side to the other by a tanh law, the common-source stage
 follows a square law that cuts off, and the output source is fixed. The
-boost of each sign is a replica node that follows the pin error with a lag,
-a slew limit and a range, and a line that follows the piecewise boost-and-clamp
+boost of each sign is a replica node that follows the pin error with a lag
+within a range, and a line that follows the piecewise boost-and-clamp
 curve of that node (dead zone, linear ramp, clamp) with its own rise and
 fall time constants. The other output's slope reaches the replica node through
 the release capacitor. The line pushes into one output, sinks from the other,

@@ -357,9 +357,11 @@ the input error to the line, fitted to a step of the held boost. The model
 boosted from the first nanosecond, overshot to 0.78 V instead of 0.65 V, and
 then boosted the opposite way, so its settling was 70 ns against 55.6 ns.
 
-Fix: the replica is a node that follows the input error with a lag, a slew
-limit and a range, and the line follows the clamped curve of that node,
-rising and falling with their own time constants. The release capacitors are
+Fix: the replica is a node that follows the input error with a lag within a
+range, and the line follows the clamped curve of that node, rising and
+falling with their own time constants. A slew limit on the replica node was
+fitted too, but the fit left it where it never limits at four corners, so it
+was dropped. The release capacitors are
 in the model too: the other output's slope moves the replica node, beyond the
 replica pair's range, with a gain fitted to a held run in which the outputs
 are swept apart while the boost is on its ramp. With the release put before

@@ -14,7 +14,7 @@ DOMINANT = model.Parameters(
     offset=0.0, gm1=100e-6, tail=1.0, g1=1e-9, c1=1e-15, cc=1e-12, rz=100.0, gm2=10e-3, iq2=10e-3,
     g2=1e-9, c2=1e-15, cin=1e-15, dead_zone=10.0, boost_gain=1e-9, clamp=1e-12, tail_share=0.0,
     load_share=0.0, o1_share=0.0, supply_share=1.0, clamp_overshoot=1.0, replica_lag=1e-9,
-    replica_slew=1e8, replica_range=0.2, rise=1e-9, fall=1e-9, release=1e-12, gcm=1e-4, tcm=1e-9,
+    replica_range=0.2, rise=1e-9, fall=1e-9, release=1e-12, gcm=1e-4, tcm=1e-9,
     idle=400e-6, noise_white=10e-9, noise_corner=1e5,
 )
 NETWORK = model.Network()
@@ -64,6 +64,15 @@ def test_clamp_curve_fit_reads_back_knee_and_level(order):
     assert dead_zone == pytest.approx(0.1, rel=0.01)
     assert gain == pytest.approx(3.5e-3, rel=0.01)
     assert clamp == pytest.approx(250e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stage2_fit_reads_back_gm_and_current(order):
+    dv1 = np.linspace(-0.08, 0.08, 161)[::order]
+    change = np.array([model.stage2_current(x, 1e-3, 90e-6) for x in dv1]) - 90e-6
+    gm2, iq2 = model.fit_stage2(dv1, change)
+    assert gm2 == pytest.approx(1e-3, rel=1e-6)
+    assert iq2 == pytest.approx(90e-6, rel=1e-6)
 
 
 def test_clamp_curve_that_never_rises_fails():

@@ -43,7 +43,6 @@ class Parameters:
     supply_share: float  # supply current per unit of push
     clamp_overshoot: float  # highest push over the clamp when the boost steps on
     replica_lag: float   # replica node time constant for small errors, s
-    replica_slew: float  # replica node slew rate, V/s
     replica_range: float # replica node swing either side of rest, V
     release: float       # replica input per unit slope of the opposite output, s
     rise: float          # line time constant while the boost grows, s
@@ -70,7 +69,7 @@ class Network:
 
 POSITIVE = {
     "gm1", "tail", "g1", "c1", "cc", "rz", "gm2", "iq2", "g2", "c2", "cin", "boost_gain", "clamp",
-    "replica_lag", "replica_slew", "replica_range", "clamp_overshoot", "rise", "fall", "tcm", "idle", "noise_white", "noise_corner",
+    "replica_lag", "replica_range", "clamp_overshoot", "rise", "fall", "tcm", "idle", "noise_white", "noise_corner",
 }
 
 
@@ -134,13 +133,13 @@ def stage2_current(dv1, gm2, iq2):
 
 
 def replica_rate(vid, u, p, slope=0.0):
-    """Rate of a replica node following its input within its range: first order, slew limited.
+    """Rate of a replica node following its input within its range, first order.
 
     The other output's slope reaches the node through the release capacitor,
     beyond the replica pair, so the range does not limit it.
     """
     target = min(max(vid, -p.replica_range), p.replica_range) + p.release * slope
-    return min(max((target - u) / p.replica_lag, -p.replica_slew), p.replica_slew)
+    return (target - u) / p.replica_lag
 
 
 def input_noise(f, parameters: Parameters):
@@ -289,10 +288,6 @@ class Model:
         p = self.p
         return p.idle + p.supply_share * p.clamp * p.clamp_overshoot
 
-    def supply(self, states):
-        """Supply current of a run, A."""
-        return self.p.idle + self.p.supply_share * (np.maximum(states[INDEX["bp"]], 0) + np.maximum(states[INDEX["bn"]], 0))
-
 
 def pwl(times, values):
     """A piecewise-linear waveform as a function of time."""
@@ -375,23 +370,20 @@ def fit_boost_curve(v, push):
     return -offset / gain, gain, level
 
 
-def fit_stage2(dv1, current):
-    """Common-source transconductance and current at rest from its square-law curve about rest."""
-    dv1, current = np.asarray(dv1, dtype=float), np.asarray(current, dtype=float)
-    iq = float(np.interp(0.0, dv1, current))
-    if not iq > 0:
-        raise ModelError("the output stage carries no current at rest")
+def fit_stage2(dv1, current, span=0.04):
+    """Common-source transconductance and current at rest from its current change about rest.
 
-    # sqrt(I) is linear in the gate voltage: slope gm2 / (2 sqrt(iq2))
-    near = np.abs(dv1) <= 0.5 * iq / max(np.gradient(current, dv1)[np.argmin(np.abs(dv1))], 1e-12) * 2
-    near &= current > 0.1 * iq
-    if near.sum() < 3:
-        near = current > 0.1 * iq
-    slope = np.polyfit(dv1[near], np.sqrt(current[near]), 1)[0]
-    gm2 = 2 * slope * math.sqrt(iq)
-    if not gm2 > 0:
-        raise ModelError("the output stage's current does not rise with its gate")
-    return gm2, iq
+    With the square law, the change is gm2 dv1 + gm2^2 dv1^2 / (4 iq2); a
+    quadratic through the points within span of rest gives both.
+    """
+    dv1, current = np.asarray(dv1, dtype=float), np.asarray(current, dtype=float)
+    near = np.abs(dv1) <= span
+    if near.sum() < 5:
+        raise ModelError("the output stage's curve has fewer than 5 points near rest")
+    curve, slope, _ = np.polyfit(dv1[near], current[near], 2)
+    if not slope > 0 or not curve > 0:
+        raise ModelError("the output stage's current does not rise as a square law with its gate")
+    return slope, slope**2 / (4 * curve)
 
 
 def fit_noise(freq, density):
@@ -418,10 +410,10 @@ def lagged_boost(t, vid, p, slope=None, step=0.1e-9):
     for k in range(1, len(times)):
         n = max(1, int(math.ceil((times[k] - times[k - 1]) / step)))
         dt = (times[k] - times[k - 1]) / n
-        follow, limit = 1 - math.exp(-dt / p.replica_lag), p.replica_slew * dt
+        follow = 1 - math.exp(-dt / p.replica_lag)
         grow, shrink = 1 - math.exp(-dt / p.rise), 1 - math.exp(-dt / p.fall)
         for _ in range(n):
-            u += min(max((inputs[k] - u) * follow, -limit), limit)
+            u += (inputs[k] - u) * follow
             goal = boost_curve(u, p.dead_zone, p.boost_gain, p.clamp)
             line += (goal - line) * (grow if goal > line else shrink)
         out.append(line)
