@@ -210,8 +210,8 @@ outside CI on patched copies and are not repeated by CI.
        positive loop's (design notes). The loop is kept, and runs show that
        no held-boost, burst or start-up state latches.
      - ``loop`` (extracted): ``cm_dc_gain`` -1324 (tt), -147 (ss_cold), -174 (ss_hot), -14687 (ff_cold) and +420 (ff_hot), so the sign still changes. ``mismatch``: output common
-       mode with both mirrors held 519 to 577 mV, start-up 567 to 631 mV, burst
-       excursion at most 94.2 mV, over 30 samples at each of the five corners.
+       mode with both mirrors held 521 to 576 mV, start-up 569 to 631 mV, burst
+       excursion at most 94.7 mV, over 30 samples at each of the five corners.
    * - F5
      - The bias reference chain (2 to 4 um2 devices) moved every current by
        4 % per sigma, and 4 of 30 samples exceeded 0.48 mW.
@@ -258,7 +258,7 @@ outside CI on patched copies and are not repeated by CI.
      - The tail boost is 7.5 uA a sign (gm1 about 1.25 times for one sign,
        about 1.5 times with both held).
      - ``held`` (extracted, own row ``held_overshoot``): overshoot of a 20 mV
-       step with both mirrors held 3.1 (ff_cold; up to 4.6 over the ff_cold samples of ``mismatch``) % worst over the corners.
+       step with both mirrors held 3.1 (ff_cold; up to 4.4 over the ff_cold samples of ``mismatch``) % worst over the corners.
    * - S2
      - A boost keyed on the pin error outlasts the step: overshoot and
        opposite-sign boosts.
@@ -274,7 +274,7 @@ outside CI on patched copies and are not repeated by CI.
      - high
      - Sinks at 0.7 of half the tail share, so the surplus is always upward
        and small.
-     - ``held`` at ss_cold (``mismatch``): 531 to 568 mV over 30 samples, no
+     - ``held`` at ss_cold (``mismatch``): 535 to 567 mV over 30 samples, no
        latch.
    * - S4
      - A boost on the rising output alone carries half its current as common
@@ -317,7 +317,7 @@ outside CI on patched copies and are not repeated by CI.
      - Both lines held double the tail at ff_hot.
      - medium
      - The tail share is 7.5 uA a sign, so both held add 15 uA to 30 uA.
-     - ``held`` (extracted): 3.1 (ff_cold; up to 4.6 over the ff_cold samples of ``mismatch``) % overshoot worst; held supply
+     - ``held`` (extracted): 3.1 (ff_cold; up to 4.4 over the ff_cold samples of ``mismatch``) % overshoot worst; held supply
        861 uA above quiescent at ff_hot, a state that a real error
        cannot make, because one sign is active at a time.
    * - R2-5
@@ -325,8 +325,7 @@ outside CI on patched copies and are not repeated by CI.
      - low
      - The capacitors draw current out of the side diodes, so a falling common
        mode (start-up from vdd) reduces both drives.
-     - ``startup`` (extracted): 575.4 mV worst; ``mismatch`` 567 to 631 mV
-       (run before the pre-bias stacks were shortened).
+     - ``startup`` (extracted): 575.4 mV worst; ``mismatch`` 569 to 631 mV.
    * - R2-6
      - The planned 1:22 common-mode conductance leaves the positive loop above
        1 at ss_cold.

@@ -110,13 +110,13 @@ are in `doc/design_review.rst`.
 
 `make mismatch` runs the held boost, the start-up and the burst with 30
 samples at each of the five corners on the extracted layout, outside CI. Its
-last run was made before the mirror's pre-bias stack was shortened from ten
-devices to three, and found no latch: with both mirrors held the output
-common mode stayed within 519 to 577 mV, the start-up ended at 567 to 631 mV,
-and the burst moved the common mode by at most 94.2 mV (ss_cold). It has not
-been run on the present circuit. CI runs each of those benches with 30
-samples at one corner (rows `held_cm_samples`, `startup_samples` and
-`peak_samples`).
+last run, on the present circuit, found no latch: with both mirrors held the
+output common mode stayed within 521 to 576 mV and the overshoot of a 20 mV
+step under 4.4 % (ff_cold), the start-up ended at 569 to 631 mV, and the
+burst moved the common mode by at most 94.7 mV (ss_cold). Peak currents over
+those samples reached 1.041 mA at ff_cold, which the `peak_current` row does
+not judge. CI runs each of those benches with 30 samples at one corner (rows
+`held_cm_samples`, `startup_samples` and `peak_samples`).
 
 ## Layout
 
