@@ -237,11 +237,11 @@ outside CI on patched copies and are not repeated by CI.
    * - F8
      - The Python files opened with long summaries.
      - low
-     - The measurement module and the post scripts touched in this revision
-       open with a title; their rules moved to the README's bench sections.
-     - Read once: ``python/kudzu/measure.py``, ``benches/post_slew.py``,
-       ``python/kudzu/rules.py``. The other modules still carry their long
-       docstrings.
+     - Every Python file opens with a title a few words long and labels its
+       steps; what a user of a bench needs moved to the README's bench
+       sections.
+     - Read once, file by file: ``python/kudzu/*.py``, ``benches/*.py`` and
+       ``scripts/*.py``.
    * - F9
      - Boosting both output sources cannot reach 3 x inside 1.1 mA, even
        with an instant boost.

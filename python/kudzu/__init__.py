@@ -1,3 +1,3 @@
-"""Measurement code of the kudzu OTA IP."""
+"""Measurement code and behavioural model of the kudzu OTA IP."""
 
 __all__ = ["raw", "measure", "corners", "post", "rules"]
