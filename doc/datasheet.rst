@@ -162,7 +162,7 @@ differential steps of both signs and compares their 0.5 % settling times
      - 56.0
      - 56.8
      - 56.8
-     - 2.2
+     - 2.1
    * - ss_cold
      - 57.8
      - 57.9

@@ -118,7 +118,7 @@ repeated by CI.
        at ff_cold and ss_cold, with the parameters of ``make signoff``; the
        largest change is 4.1 % (Cc at ss_cold), under the 10 % that half a
        ring period would make. ``model`` (signoff): the model settles within
-       2.2 to 12.1 % of the transistors at every corner; ``settle``: 45.6 to
+       2.1 to 12.1 % of the transistors at every corner; ``settle``: 45.6 to
        68.4 ns.
    * - DR10
      - A sense resistor of 1000 squares is only 1.06 MOhm at bcs and 85 C.

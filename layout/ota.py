@@ -1,13 +1,22 @@
 # Drawn OTA
+import atexit
 import itertools
 import os
+import shutil
 import sys
+import tempfile
 
 PDK_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path += [PDK_PYTHON, os.path.join(PDK_PYTHON, "pycell4klayout-api/source/python")]
 
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+
+# The kit's PCell library writes and deletes files of fixed names in the temporary folder as it
+# loads, so two drawings at once collide there; give this one a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="ota-layout-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+
+import sg13g2_pycell_lib  # noqa: E402, F401  (registers SG13_dev)
 
 OUTPUT = "build/gds/ota.gds"
 PORTS = "inp inn outp outn vcm ibias en vdd vss".split()
