@@ -384,3 +384,16 @@ sign's push at the clamp times the supply per unit of push, with the
 overshoot measured in the held step. It gives 0.909 mA at ff_hot, 4.2 % under
 the transistors' 0.948 mA, and 1.215 mA when the clamp replica's copy is 1:1
 (the ``iclamp_ratio`` fault), where the transistors give 1.106 mA.
+
+Layout build failed when two faults drew at once
+------------------------------------------------
+
+Run: ``make signoff`` with the ``rz_short`` and ``iclamp_ratio`` faults, each
+of which rebuilds the layout in its own copy of the project. The kit's PCell
+library writes a preprocessed module under a fixed name in the temporary
+folder as it loads, and deletes it; the second build found the file already
+gone and stopped, and the fault was reported as not caught.
+
+Fix: ``layout/ota.py`` points Python's temporary folder at a folder of its
+own before it loads the library, and removes it at exit. Three builds started
+together in separate copies all finished.
