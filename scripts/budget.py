@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from kudzu import model  # noqa: E402
+from kudzu.raw import read_raw  # noqa: E402
 
 # Pelgrom coefficients of the kit's mismatch library: threshold (V um) and current factor (um)
 AVT = {"pmos": 2.2e-3, "nmos": 3.9e-3}
@@ -187,12 +188,11 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "doc/budget.rst"))
     args = parser.parse_args()
     run = Path(args.spec) / "model" / "tt"
-    for name in ("header.spice", "cells.spice", "model_parameters.json", "rest.raw"):
+    for name in ("header.spice", "cells.spice", "model_parameters.json", "rest.raw", "components.raw"):
         if not (run / name).is_file():
             raise BudgetError(f"{run / name}: missing; run make signoff first")
 
     # rest point from the model bench's run
-    from kudzu.raw import read_raw
     plot = read_raw(run / "rest.raw", all_plots=True)[0]
     rest = {key: float(plot.find(name)[-1]) for key, name in
             (("v1p", "v(xdut.o1p)"), ("v1n", "v(xdut.o1n)"), ("voutp", "v(outp)"), ("voutn", "v(outn)"),
@@ -228,13 +228,14 @@ def main():
               f"   * - {len(samples)} mismatch samples (``offset``)", "     -", "     -", "     -",
               f"     - {statistics.stdev(samples):.2f} (mean {statistics.mean(samples):.2f})", ""]
 
-    # gain and settling
-    network = model.Network()
-    m = model.Model(parameters, network)
+    # gain, with the network resistor of the same run
+    components = read_raw(run / "components.raw", all_plots=True)[0]
+    resistor = 1.0 / abs(float(components.find("i(vr1)")[0]))
+    m = model.Model(parameters, model.Network(rs=resistor, rf=resistor))
     a0 = m.open_loop_gain()
-    lines += ["Gain and settling at tt", "~~~~~~~~~~~~~~~~~~~~~~~", "",
-              f"The loaded DC gain of the model is {20 * math.log10(a0):.1f} dB, so the closed loop's static gain error "
-              f"is {100 * (1 - model.closed_loop_gain(a0)):.2f} %.", ""]
+    lines += ["Gain at tt", "~~~~~~~~~~", "",
+              f"The model's DC gain, loaded by the network ({resistor / 1e3:.2f} kOhm), is {20 * math.log10(a0):.1f} dB, "
+              f"so the closed loop's static gain error is {100 * (1 - model.closed_loop_gain(a0)):.2f} %.", ""]
 
     # supply
     branches = supply_branches(found, at_rest, at_clamp)
