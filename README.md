@@ -286,7 +286,7 @@ the extracted netlist (the runs that the datasheet lists under Behavioural
 model), fits the model's parameters into `model_parameters.json`, runs the
 model and the transistors on the same 0.8 V steps of both signs, and prints
 its figures. Any ngspice error, a missing raw file or a failed fit makes it
-exit with 1, and nothing is kept from one run to the next. It takes about four
+exit with 1, and nothing is kept from one run to the next. It takes about three
 minutes a corner on one core.
 
 | bench | figures |
