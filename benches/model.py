@@ -359,16 +359,6 @@ def model_steps(m):
     return t_points, vid, vod
 
 
-def settling_by_sign(time, vid, vod):
-    found = measure.steps(time, vid)
-    windows = measure.step_windows(time, found)
-    result = {}
-    for step, (before, (t0, t1)) in zip(found, windows):
-        ts = measure.inverting_settling(time, vid, vod, before, t0, t1) * 1e9
-        result[step.sign] = max(result.get(step.sign, 0.0), ts)
-    return result
-
-
 def fit(sim, data):
     """Parameters of the model from the extraction runs, saved beside them and read back."""
     rnet, rz, cc = data["components"]
@@ -409,8 +399,8 @@ def compare(sim, m):
     t_time, t_vid, t_vod = transistor_steps(sim)
     m_time, m_vid, m_vod = model_steps(m)
     np.savetxt(sim.folder / "model_step.txt", np.column_stack([m_time, m_vid, m_vod]), header="time vid vod")
-    transistor_ns = settling_by_sign(t_time, t_vid, t_vod)
-    model_ns = settling_by_sign(m_time, m_vid, m_vod)
+    transistor_ns = {sign: ts * 1e9 for sign, ts in measure.settling_by_sign(t_time, t_vid, t_vod).items()}
+    model_ns = {sign: ts * 1e9 for sign, ts in measure.settling_by_sign(m_time, m_vid, m_vod).items()}
     figures["settle_error_pct"] = model.settle_error_pct(model_ns, transistor_ns)
     figures["settle_model_rise_ns"] = model_ns[1]
     figures["settle_model_fall_ns"] = model_ns[-1]

@@ -720,6 +720,23 @@ def test_inverting_settling_of_a_single_pole_step(sign):
     assert ts == pytest.approx(tau * np.log(200.0), rel=1e-3)
 
 
+@pytest.mark.parametrize("first", [1, -1])
+def test_settling_by_sign_keeps_each_sign_apart(first):
+    from kudzu.measure import settling_by_sign
+
+    # steps of both signs, the one after the first edge twice as slow
+    taus = {first: 20e-9, -first: 10e-9}
+    time = np.linspace(0.0, 3e-6, 300001)
+    level = 0.4 * first
+    vin = np.where(time < 1e-6, -level, np.where(time < 2e-6, level, -level))
+    after_first = -level + 2 * level * (1.0 - np.exp(-np.clip(time - 1e-6, 0, None) / taus[first]))
+    after_second = level - 2 * level * (1.0 - np.exp(-np.clip(time - 2e-6, 0, None) / taus[-first]))
+    vout = -np.where(time < 2e-6, after_first, after_second)
+    found = settling_by_sign(time, vin, vout)
+    assert found[first] == pytest.approx(taus[first] * np.log(200.0), rel=1e-3)
+    assert found[-first] == pytest.approx(taus[-first] * np.log(200.0), rel=1e-3)
+
+
 def test_inverting_settling_refuses_an_output_that_moves_the_wrong_way():
     from kudzu.measure import inverting_settling
 

@@ -24,11 +24,7 @@ def settling(m, levels):
     """Settling times of a stepped run, ns, by the sign of each input step."""
     t = np.arange(0.0, 1.5e-6, 0.2e-9)
     vid, vod, _ = model.step_response(m, (0.2e-6, 0.8e-6), levels, 1.5e-6, t)
-    found = measure.steps(t, vid)
-    result = {}
-    for step, (before, (t0, t1)) in zip(found, measure.step_windows(t, found)):
-        result[step.sign] = measure.inverting_settling(t, vid, vod, before, t0, t1) * 1e9
-    return result
+    return {sign: ts * 1e9 for sign, ts in measure.settling_by_sign(t, vid, vod).items()}
 
 
 # Known answers
@@ -173,9 +169,7 @@ def step_settling(params, network):
     """Slower sign's 0.5 % settling of the 0.8 V step, ns."""
     t = np.arange(1e-6, 4.5e-6, 0.2e-9)
     vid, vod, _ = model.step_response(model.Model(params, network), (1.5e-6, 3e-6), (-0.4, 0.4, -0.4), 4.5e-6, t)
-    found = measure.steps(t, vid)
-    return max(measure.inverting_settling(t, vid, vod, before, t0, t1)
-               for before, (t0, t1) in measure.step_windows(t, found)) * 1e9
+    return max(measure.settling_by_sign(t, vid, vod).values()) * 1e9
 
 
 @pytest.mark.parametrize("corner", ["ff_cold", "ss_cold"])

@@ -437,6 +437,19 @@ def inverting_settling(time, vin, vout, before, t0, t1, tolerance=0.005, follow=
         )
     return settling_time(time, vout, t0, final, ideal, tolerance, t_end=t1)
 
+def settling_by_sign(time, vin, vout, tolerance=0.005) -> dict[int, float]:
+    """Slowest settling time of an inverting loop's output after the input steps of each sign, s.
+
+    The keys are the signs of the input steps (+1, -1) found in vin.
+    """
+    found = steps(time, vin)
+    result = {}
+    for step, (before, (t0, t1)) in zip(found, step_windows(time, found)):
+        settled = inverting_settling(time, vin, vout, before, t0, t1, tolerance)
+        result[step.sign] = max(result.get(step.sign, 0.0), settled)
+    return result
+
+
 def _dwell_weights(t: np.ndarray) -> np.ndarray:
     dt = np.diff(t)
     weights = np.zeros(t.size)

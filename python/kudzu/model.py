@@ -235,7 +235,6 @@ class Model:
         """State-space matrices about rest: dx/dt = A x + B u, u = (vsp, vsn, vcm)."""
         x0 = self.rest()
         u0 = np.array([self.n.vin_cm, self.n.vin_cm, self.n.vcm])
-        f0 = self.derivative(0.0, x0, lambda t: u0)
         a = np.zeros((len(x0), len(x0)))
         b = np.zeros((len(x0), 3))
 
@@ -248,11 +247,11 @@ class Model:
             du = np.zeros(3)
             du[k] = step
             b[:, k] = (self.derivative(0.0, x0, lambda t: u0 + du) - self.derivative(0.0, x0, lambda t: u0 - du)) / (2 * step)
-        return a, b, f0
+        return a, b
 
     def response(self, freq, drive="dm"):
         """Closed-loop response at freq: vod/vid for drive "dm", output common mode/vcm for "cm"."""
-        a, b, _ = self.linear()
+        a, b = self.linear()
         if drive == "dm":
             u = np.array([0.5, -0.5, 0.0])
             c = np.zeros(len(STATES))
