@@ -16,28 +16,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from kudzu import model  # noqa: E402
+from kudzu.decks import FIXTURE, HELD  # noqa: E402
 from kudzu.raw import read_raw  # noqa: E402
 
 # Pelgrom coefficients of the kit's mismatch library: threshold (V um) and current factor (um)
 AVT = {"pmos": 2.2e-3, "nmos": 3.9e-3}
 ABETA = {"pmos": 0.33e-2, "nmos": 0.5e-2}
-
-FIXTURE = """xdut inp inn outp outn vcm ibias en vdd vss ota
-vdd vdd 0 {vdd}
-vss vss 0 0
-ven en 0 {vdd}
-vcm vcm 0 0.6
-ib vdd ibias 10u
-"""
-
-# Inputs driven, first-stage outputs and outputs held at rest (as in the model bench)
-HELD = """eip inp 0 vol='{vinp:.9g} + {vd}/2'
-ein inn 0 vol='{vinn:.9g} - {vd}/2'
-vho1p xdut.o1p 0 {v1p:.9g}
-vho1n xdut.o1n 0 {v1n:.9g}
-vhop outp 0 {voutp:.9g}
-vhon outn 0 {voutn:.9g}
-"""
 
 GROUPS = {
     "pair": "input pair",
@@ -209,8 +193,8 @@ def main():
 
     found = devices(run / "cells.spice")
     probes = [(d["name"], d["kind"]) for d in found if first_stage_group(d) or from_vdd(d)]
-    at_rest = operating_point("budget_rest", run, folder, FIXTURE + HELD.format(vd=0, **rest), probes)
-    at_clamp = operating_point("budget_clamp", run, folder, FIXTURE + HELD.format(vd=0.5, **rest), probes)
+    at_rest = operating_point("budget_rest", run, folder, FIXTURE.format(vcm_ac="") + HELD.format(vd=0, outp_wave=0, outn_wave=0, **rest), probes)
+    at_clamp = operating_point("budget_clamp", run, folder, FIXTURE.format(vcm_ac="") + HELD.format(vd=0.5, outp_wave=0, outn_wave=0, **rest), probes)
 
     # offset
     split = offset_split(found, at_rest)
