@@ -3,7 +3,8 @@ kudzu-tail OTA
 
 kudzu-tail is a fully differential two-stage Miller OTA for the active-RC
 baseband filter of a low-power receiver, drawn in the 1.2 V ``sg13_lv``
-devices of IHP SG13G2. It idles at 0.431 mW at 1.2 V and 27 C with an untrimmed
+devices of IHP SG13G2. On its extracted layout (``make signoff``, the run named
+under Performance) it idles at 0.431 mW at 1.2 V and 27 C with an untrimmed
 input offset of 4.1 mV (3 sigma). While a blocker drives a large error across
 its inputs, a replica of the input pair steers current through one
 scaling-and-clamping current mirror for each sign of the error. That mirror
@@ -77,10 +78,13 @@ half. Use the kit's ``rppd`` resistors (75 squares of 1 um), as the benches
 do. The driving stage must sit at a common mode of 0.1 V, which puts the
 inputs at 0.35 V: the input tail has too little headroom at the slow, cold
 corner with its inputs at 0.6 V. Hold ``vcm`` at 0.6 V, feed 10 uA into
-``ibias`` and raise ``en`` to wake the block; it settles within 2 us.
+``ibias`` and raise ``en`` to wake the block. The ``function`` bench raises
+``en`` at 0.2 us and applies its 1 MHz tone from 1 us, and the gain row holds
+at every corner on the extracted layout.
 
 The boost needs no setting. It starts once the error across the pins passes
-its dead zone (about 100 mV), and each line clamps at five times half of
+its dead zone (92 to 113 mV over the corners, fitted to the ``model`` bench's DC run
+on the extracted layout), and each line clamps at five times half of
 ``iclamp``, which follows ``ibias``.
 
 Performance

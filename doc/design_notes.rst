@@ -352,7 +352,7 @@ in onset shown above; it is not built.
 Model settling 26 % long with a first-order boost
 -------------------------------------------------
 
-Run: ``model`` at tt, first cut. The boost path of the model was one lag from
+Run: ``model`` at tt on the extracted layout, first cut. The boost path of the model was one lag from
 the input error to the line, fitted to a step of the held boost. The model
 boosted from the first nanosecond, overshot to 0.78 V instead of 0.65 V, and
 then boosted the opposite way, so its settling was 70 ns against 55.6 ns.
@@ -372,8 +372,9 @@ bench's code on the extracted netlist).
 Model peak supply 27 % low
 --------------------------
 
-Run: ``model`` at ff_hot. The model's supply current, integrated through the
-overload burst, peaked at 0.69 mA against 0.948 mA on the transistors. The
+Run: ``model`` at ff_hot, on the extracted layout. The model's supply
+current, integrated through the overload burst, peaked at 0.69 mA against
+0.948 mA on the transistors. The
 transistors' lines overshoot the clamp by about a third for a few ns when the
 boost steps on, which is where the peak is, and the model's line does not.
 A clamp that catches the line with a lag was tried and fitted to 0.4 ns,

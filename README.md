@@ -3,7 +3,7 @@
 kudzu-tail is a fully differential two-stage Miller OTA hard block for the
 active-RC baseband filter of a low-power receiver, built from the 1.2 V
 `sg13_lv` devices of IHP SG13G2. On its extracted layout it idles at 0.43 mW
-with an untrimmed offset of 4.1 mV (3 sigma). When a strong blocker drives a
+with an untrimmed offset of 4.1 mV (3 sigma), both from `make signoff`. When a strong blocker drives a
 large error across its inputs, two replica pairs steer current through one
 scaling-and-clamping nonlinear current mirror a sign. The mirror of the
 error's sign pushes current into the output that must rise, sinks as much
@@ -16,7 +16,7 @@ The circuit exists as schematics (hand-written SPICE, one block a file under
 `cells/`) and as a layout drawn by a script (see Layout below). A behavioural
 model in Python (`python/kudzu/model.py`), fitted to short runs of the
 extracted layout at each corner, predicts the settling of a full-scale step
-within 12.1 % of the transistors, the distortion of the loop and the peak
+within 12.1 % of the extracted layout (`model` bench, `make signoff`), the distortion of the loop and the peak
 supply current. The datasheet, `doc/datasheet.rst`, gives every figure with
 its source and run, the error budget and the main curves.
 
@@ -53,8 +53,8 @@ its source and run, the error budget and the main curves.
 | `ota_clamp` | one scaling-and-clamping mirror a sign in the complementary weak-inversion form, with its keep-alive and input pre-bias, and one shared replica-biased clamp; lines `vboost_p` and `vboost_n` |
 
 The replica pairs sense the error at the pins. While `inp` - `inn` is above
-the dead zone (90 to 110 mV over the corners, in the `model` bench's DC run
-with the outputs held), the positive subtractor
+the dead zone (92 to 113 mV over the corners, fitted to the `model` bench's DC run
+on the extracted layout with the outputs held), the positive subtractor
 draws current from `adapt_p`, and its mirror raises `vboost_p`. That line
 pushes current into `outp`, sinks an equal current from `outn`, pulls the
 first-stage output `o1p` down and pushes `o1n` up, and adds its share to the
