@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 GDS ?= build/gds/ota.gds
 CELL ?= ota
 
-.PHONY: signoff test results plots budget datasheet rules crossings mismatch layout layout-image $(BENCHES)
+.PHONY: signoff test results plots budget datasheet rules crossings hd3 mismatch layout lef layout-image $(BENCHES)
 
 # Run every bench at every corner and judge the figures
 signoff: layout
@@ -32,6 +32,7 @@ budget:
 # Regenerate the datasheet's tables and curves from the last run
 datasheet: plots budget
 	python3 scripts/results.py --rst doc/performance.rst
+	python3 scripts/results.py --readme README.md
 
 # Measure the latch-up and wide-metal rules on the layout
 rules:
@@ -45,13 +46,25 @@ $(BENCHES):
 crossings: layout
 	mkdir -p build
 	rm -f build/crossings.log
-	for bench in function loop startup clamp held; do \
+	for bench in function loop cmstep startup clamp held; do \
 		signoff sim crossings/ota.toml $$bench >> build/crossings.log 2>&1 || exit 1; \
 	done; cat build/crossings.log
+
+# Run the harmonics of the 1 MHz tone on the extracted layout at every corner, outside CI
+hd3: layout
+	mkdir -p build
+	rm -f build/hd3.log
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+		signoff sim records/hd3.toml hd3 --corner $$corner >> build/hd3.log 2>&1 || exit 1; \
+	done; cat build/hd3.log
 
 # Draw the OTA into build/gds/ota.gds
 layout:
 	$(PYTHON_EXE) layout/ota.py
+
+# Write the LEF abstract of the drawn OTA into build/lef/ota.lef
+lef: layout
+	$(PYTHON_EXE) layout/lef.py
 
 # Render the drawn OTA into doc/ota_layout.png
 layout-image: layout

@@ -8,8 +8,8 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
 ib vdd ibias 10u
-xbias ibias en vbn vbp vbc iclamp vdd vss ota_bias
-xclamp adapt_p adapt_n vboost_p vboost_n iclamp vbp vbn vdd vss ota_clamp
+xbias ibias en enb vbn vbp vbc iclamp vdd vss ota_bias
+xclamp adapt_p adapt_n vboost_p vboost_n iclamp vbp vbn enb vdd vss ota_clamp
 iin adapt_n 0 dc 0 pulse(0 5.2u 1u 1n 1n 1u 2u)
 xunit dunit vboost_n vss vss sg13_lv_nmos w=2.4u l=0.3u ng=2
 vunit dunit 0 0.55

@@ -3,7 +3,6 @@
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -20,7 +19,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from kudzu import measure, model  # noqa: E402
 from kudzu.decks import FIXTURE, HELD  # noqa: E402
-from kudzu.raw import read_raw  # noqa: E402
+from kudzu.ngspice import SimulationError, Simulator  # noqa: E402
 
 
 class BenchError(Exception):
@@ -35,6 +34,10 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 """
 
+# Plane of the output stage's odd terms, gate and output about rest
+GATE_SPAN, GATE_STEP = 0.03, 0.002
+OUTPUT_SPAN, OUTPUT_STEP = 0.2, 0.025
+
 STEP_LEVELS = (-0.4, 0.4, -0.4)
 STEP_TIMES = (1.5e-6, 3.0e-6)
 OVERLOAD_PWL = [
@@ -43,53 +46,6 @@ OVERLOAD_PWL = [
     (5e-6, -0.3), (5.001e-6, 0.5), (5.5e-6, 0.5), (5.501e-6, -0.3), (6e-6, -0.3), (6.001e-6, 0.5),
     (6.5e-6, 0.5), (6.501e-6, -0.3), (7e-6, -0.3), (7.001e-6, 0.1), (9e-6, 0.1),
 ]
-
-
-def log(message):
-    print(f"model: {message}", file=sys.stderr, flush=True)
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; run this bench through signoff")
-    return [Path(os.environ[name]) for name in names]
-
-
-class Simulator:
-    def __init__(self):
-        self.header, self.netlist, self.folder = environment()
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise BenchError(f"{path}: no such file")
-
-    def run(self, name, body, control, raws=None):
-        """Write and run one deck; returns the plots of each raw file that it writes."""
-        deck = self.folder / f"{name}.sp"
-        raws = [self.folder / raw for raw in (raws or [f"{name}.raw"])]
-        logfile = self.folder / f"{name}.log"
-        for raw in raws:
-            raw.unlink(missing_ok=True)
-        deck.write_text(
-            f"ota model {name}\n.include {self.header}\n.include {self.netlist}\n{body}\n"
-            f".control\nset num_threads=1\n{control}\n.endc\n.end\n"
-        )
-        log(f"running {name}")
-        with open(logfile, "w") as out:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
-        text = logfile.read_text(errors="replace")
-
-        # fail on any error, a stopped run or a missing raw file
-        bad = [line for line in text.splitlines() if line.lower().startswith("error") or "aborted" in line.lower()
-               or "timestep too small" in line.lower()]
-        if done.returncode != 0 or bad:
-            raise BenchError(f"{name}: ngspice failed (exit {done.returncode}): {'; '.join(bad[:3]) or 'see ' + logfile.name}")
-        for raw in raws:
-            if not raw.is_file():
-                raise BenchError(f"{name}: ngspice wrote no {raw.name}")
-        plots = [read_raw(raw, all_plots=True) for raw in raws]
-        return plots[0] if len(plots) == 1 else plots
 
 
 def vector(plots, index, name):
@@ -145,6 +101,21 @@ def held_dc(sim, at):
         f"dc vset1p {at['v1p'] - 0.01:.6g} {at['v1p'] + 0.01:.6g} 0.5m\nwrite held_g1.raw v(h1p) i(vho1p)\n"
         f"dc vsetop {at['voutp'] - 0.05:.6g} {at['voutp'] + 0.05:.6g} 2m\nwrite held_g2.raw v(hop) i(vhop)",
         ["held_input.raw", "held_stage2.raw", "held_g1.raw", "held_g2.raw"],
+    )
+
+
+def held_plane(sim, at):
+    # sweep one side's gate and output together, the other output at rest
+    sweeps = [
+        f"dc vs1 {-GATE_SPAN:g} {GATE_SPAN:g} {GATE_STEP:g} vso{side} {-OUTPUT_SPAN:g} {OUTPUT_SPAN:g} {OUTPUT_STEP:g}\n"
+        f"write held_plane_{side}.raw v(h1{side}) v(ho{side}) i(vho{side})"
+        for side in ("p", "n")
+    ]
+    return sim.run(
+        "held_plane",
+        FIXTURE.format(vcm_ac="") + HELD.format(vd="0", outp_wave="0", outn_wave="0", **at),
+        "\n".join(sweeps),
+        ["held_plane_p.raw", "held_plane_n.raw"],
     )
 
 
@@ -245,9 +216,18 @@ def static_fit(input_plots, stage2_plots, g1_plots, g2_plots):
     start = [slope0, max(np.max(np.abs(diff[np.abs(v) < 0.05])), 1e-6), 0.3, 0.5]
     found = least_squares(residual, start, bounds=([1e-6, 1e-7, 0, 0], [1, 1e-3, 5, 5]))
     gm1, tail, tail_share, o1_share = found.x
+
     common = rel["i(vho1p)"] + rel["i(vho1n)"]
     load_share = (tail_share - np.dot(total, common) / max(np.dot(total, total), 1e-30)) / 2
     supply_share = np.dot(total, rel["i(vdd)"] * -1) / max(np.dot(total, total), 1e-30)
+
+    # bend the tanh law to the pair's own cubic at balance, where the boost is off
+    # Keep gm1 and the tail of the plain law, because refitted with the bend over the whole sweep
+    # they fall by about 4 and 6 % and the model's step at ff_hot slows past the settling row.
+    slope, cubic = model.fit_pair_cubic(v, -diff)
+    pair_bend = model.pair_bend(slope, cubic, gm1, tail)
+    if pair_bend < 0:
+        raise BenchError(f"the pair's cubic ({cubic:.3g} A/V^3) is stronger than a tanh law can hold")
 
     # output stage: quadratic in the gate voltage about rest
     s1 = vector(stage2_plots, 0, "v(s1)")
@@ -259,9 +239,26 @@ def static_fit(input_plots, stage2_plots, g1_plots, g2_plots):
     g1 = -np.polyfit(vector(g1_plots, 0, "v(h1p)"), vector(g1_plots, 0, "i(vho1p)"), 1)[0]
     g2 = -np.polyfit(vector(g2_plots, 0, "v(hop)"), vector(g2_plots, 0, "i(vhop)"), 1)[0]
 
-    return dict(gm1=gm1, tail=tail, tail_share=tail_share, o1_share=o1_share, load_share=max(load_share, 0.0),
-                supply_share=max(supply_share, 0.0), dead_zone=dead_zone, boost_gain=gain, clamp=clamp,
-                gm2=gm2, iq2=iq2, g1=g1, g2=g2)
+    return dict(gm1=gm1, tail=tail, pair_bend=pair_bend, tail_share=tail_share, o1_share=o1_share,
+                load_share=max(load_share, 0.0), supply_share=max(supply_share, 0.0), dead_zone=dead_zone,
+                boost_gain=gain, clamp=clamp, gm2=gm2, iq2=iq2, g1=g1, g2=g2)
+
+
+def output_fit(plane_plots, at):
+    gate, output, current = [], [], []
+    for plots, side in zip(plane_plots, ("p", "n")):
+        gate.append(vector(plots, 0, f"v(h1{side})") - at[f"v1{side}"])
+        output.append(vector(plots, 0, f"v(ho{side})") - at[f"vout{side}"])
+        current.append(-vector(plots, 0, f"i(vho{side})"))
+    gate, output, current = (np.real(np.concatenate(a)) for a in (gate, output, current))
+
+    # check that the plane reaches both spans, which the model takes as the range of the odd terms
+    for name, values, span in (("gate", gate, GATE_SPAN), ("output", output, OUTPUT_SPAN)):
+        if values.min() > -0.99 * span or values.max() < 0.99 * span:
+            raise BenchError(f"the held plane moves the {name} over {values.min():.3g} to {values.max():.3g} V, "
+                             f"not +-{span:g} V")
+    terms, rms = model.fit_output_terms(gate, output, current)
+    return dict(terms, gate_span=GATE_SPAN, output_span=OUTPUT_SPAN), rms
 
 
 def lag_fit(boost_plots, static):
@@ -340,8 +337,11 @@ def fit(sim, data):
     rnet, rz, cc = data["components"]
     at = data["rest"]
     static = static_fit(*data["held_dc"])
+    terms, plane_rms = output_fit(data["held_plane"], at)
+    sim.log(f"output stage fit residual {plane_rms * 1e9:.3g} nA (rms)")
+    static.update(terms)
     lags, lag_rms = lag_fit(data["held_boost"], static)
-    log(f"boost fit residual {lag_rms:.3g} of the clamp (rms)")
+    sim.log(f"boost fit residual {lag_rms:.3g} of the clamp (rms)")
     noise_freq, noise_density = data["noise"]
     band = noise_freq <= 1e7
     white, corner = model.fit_noise(noise_freq[band], noise_density[band])
@@ -352,7 +352,7 @@ def fit(sim, data):
     fixed = dict(static, **lags, offset=offset, rz=rz, cc=cc, idle=at["idd"], noise_white=white,
                  noise_corner=corner, c1=1e-13, c2=1e-13, cin=1e-13, gcm=1e-5, tcm=1e-8)
     dynamic, rms = dynamic_fit(fixed, network, *data["ac"])
-    log(f"AC fit residual {rms:.3g} (rms of the log ratio)")
+    sim.log(f"AC fit residual {rms:.3g} (rms of the log ratio)")
     model.save_parameters(model.check_parameters({**fixed, **dynamic}), sim.folder / "model_parameters.json")
     return model.Model(model.load_parameters(sim.folder / "model_parameters.json"), network)
 
@@ -361,6 +361,7 @@ def extract(sim):
     """Every transistor run that the fit reads."""
     data = {"components": components(sim), "rest": rest(sim)}
     data["held_dc"] = held_dc(sim, data["rest"])
+    data["held_plane"] = held_plane(sim, data["rest"])
     data["held_boost"] = held_boost(sim, data["rest"])
     data["ac"] = ac_runs(sim)
     data["noise"] = noise_run(sim)
@@ -407,7 +408,7 @@ def compare(sim, m):
 
 
 def main():
-    sim = Simulator()
+    sim = Simulator("model")
     m = fit(sim, extract(sim))
     for name, value in compare(sim, m).items():
         print(f"{name} = {value:.6g}")
@@ -417,6 +418,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, model.ModelError, measure.MeasureError, ValueError, OSError) as exc:
+    except (BenchError, SimulationError, model.ModelError, measure.MeasureError, ValueError, OSError) as exc:
         print(f"model: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -58,7 +58,11 @@ def main() -> int:
         Returns None, after gathering an error for each failed step, unless
         every step gave a figure and both signs are present.
         """
-        wave = plot.find(vector)
+        try:
+            wave = plot.find(vector)
+        except ValueError as exc:
+            figures.error(f"{vector}: {exc}")
+            return None
         found = {1: [], -1: []}
         failed = False
         for k, ((before, (t0, t1)), sign) in enumerate(zip(windows, signs)):
@@ -84,6 +88,17 @@ def main() -> int:
     def settling_of_step(wave, before, t0, t1) -> float:
         return measure.inverting_settling(time, vid, wave, before, t0, t1, SETTLE_TOLERANCE, FOLLOW)
 
+    def output_levels(wave, before, t0, t1):
+        """Levels of an output before and after one step, which must follow the input inverted."""
+        _, initial, final = measure.inverting_levels(time, vid, wave, before, t0, t1, FOLLOW)
+        return initial, final
+
+    def slope_of_step(wave, before, t0, t1) -> float:
+        return measure.averaged_slope(time, wave, t0, t1, *output_levels(wave, before, t0, t1))
+
+    def overshoot_of_step(wave, before, t0, t1) -> float:
+        return measure.overshoot(time, wave, t0, t1, *output_levels(wave, before, t0, t1))
+
     def slew(vector: str):
         """Smallest over the two signs of the slew rate of one output, V/s."""
         rates = per_sign(vector, "", slew_of_step)
@@ -107,15 +122,29 @@ def main() -> int:
     # Measure the slew rates of both loops
     sr = {}
     for vector, name in (("vod_boost", "sr_vus"), ("vod_tied", "sr_static_vus")):
-        try:
-            value = slew(vector)
-        except ValueError as exc:
-            figures.error(f"{vector}: {exc}")
-            value = None
+        value = slew(vector)
         if value is not None and figures.report(name, value / 1e6):
             sr[name] = value
     if len(sr) == 2:
         figures.report("ratio", sr["sr_vus"] / sr["sr_static_vus"])
+
+    # Measure the 10 to 90 % slopes of both loops
+    slopes = {}
+    for vector, name in (("vod_boost", "slope_boost_vus"), ("vod_tied", "slope_tied_vus")):
+        found_slopes = per_sign(vector, ", 10 to 90 %", slope_of_step)
+        if found_slopes is None:
+            continue
+        value = min(found_slopes[1] + found_slopes[-1])
+        if figures.report(name, value / 1e6):
+            slopes[name] = value
+    if len(slopes) == 2:
+        figures.report("ratio_1090", slopes["slope_boost_vus"] / slopes["slope_tied_vus"])
+
+    # Measure the overshoots of both loops
+    for vector, name in (("vod_boost", "overshoot_boost_pct"), ("vod_tied", "overshoot_tied_pct")):
+        found_overshoots = per_sign(vector, ", overshoot", overshoot_of_step)
+        if found_overshoots is not None:
+            figures.report(name, 100.0 * max(found_overshoots[1] + found_overshoots[-1]))
 
     # Check the currents in the two ties
     during = time >= first
@@ -216,11 +245,7 @@ def main() -> int:
     # Time the settling of both loops
     settled = {}
     for vector, name in (("vod_boost", "settle_boost_ns"), ("vod_tied", "settle_tied_ns")):
-        try:
-            value = settle(vector)
-        except ValueError as exc:
-            figures.error(f"{vector}: {exc}")
-            value = None
+        value = settle(vector)
         if value is not None and figures.report(name, value * 1e9):
             settled[name] = value
     if len(settled) == 2:

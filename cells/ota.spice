@@ -10,19 +10,19 @@
 .subckt ota inp inn outp outn vcm ibias en vdd vss
 
 * bias
-xbias ibias en vbn vbp vbc iclamp vdd vss ota_bias
+xbias ibias en enb vbn vbp vbc iclamp vdd vss ota_bias
 
 * signal path
-xinput inp inn o1p o1n vbp vbn vcmfb vboost_p vboost_n vdd vss ota_input
-xoutp o1p o1n outp vbp vbc vboost_p vboost_n vdd vss ota_output
-xoutn o1n o1p outn vbp vbc vboost_n vboost_p vdd vss ota_output
+xinput inp inn o1p o1n vbn vbc vcmfb vboost_p vboost_n en vdd vss ota_input
+xoutp o1p o1n outp vbp vbc vboost_p vboost_n en vdd vss ota_output
+xoutn o1n o1p outn vbp vbc vboost_n vboost_p en vdd vss ota_output
 
 * common-mode loop
 xsense outp outn sense vss ota_cmsense
-xcmfb sense vcm vcmfb vbn vbp vdd vss ota_cmfb
+xcmfb sense vcm vcmfb vbn vdd vss ota_cmfb
 
 * adaptive bias, one mirror a sign
 xreplica inp inn adapt_p adapt_n outp outn vbp vbn vdd vss ota_replica
-xclamp adapt_p adapt_n vboost_p vboost_n iclamp vbp vbn vdd vss ota_clamp
+xclamp adapt_p adapt_n vboost_p vboost_n iclamp vbp vbn enb vdd vss ota_clamp
 
 .ends ota

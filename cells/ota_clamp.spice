@@ -3,7 +3,7 @@
 * One mirror a sign. The input current enters a PMOS diode at adapt, its scaled
 * copy runs through the series NMOS into the line diode, and the series device
 * saturates once its source reaches vclamp less its gate-source voltage.
-.subckt ota_clamp_mirror adapt vboost vclamp vbp vbn vdd vss
+.subckt ota_clamp_mirror adapt vboost vclamp vbp vbn enb vdd vss
 
 * Input diode and scaled copy
 xin adapt adapt vdd vdd sg13_lv_pmos w=1.2u l=0.3u ng=2 $ short and narrow, adapt stays light
@@ -17,6 +17,11 @@ xdiode vboost vboost vss vss sg13_lv_nmos w=2.4u l=0.3u ng=2 $ line unit, W/L 8,
 xkeep1 keep vbp vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ two long devices in series, 20 to 40 nA
 xkeep2 vboost vbp keep vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ second half of the stack
 
+* Line parked at vss while en is low
+* Otherwise the line floats near 80 mV, and the push and sink copies that hang on
+* it leak about 4 uA at ff_hot.
+xlineoff vboost enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 $ long, leaks nothing from the keep-alive when on
+
 * Input pre-bias from vbn
 * Tens of nA hold the input diode near its threshold, so a step does not start
 * from vdd, and pull the diode back to that level within tens of ns after a step,
@@ -26,9 +31,9 @@ xprebias2 prebias1 vbn prebias2 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack devi
 xprebias3 prebias2 vbn vss vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack device 3
 .ends ota_clamp_mirror
 
-.subckt ota_clamp adapt_p adapt_n vboost_p vboost_n iclamp vbp vbn vdd vss
-xmirror_p adapt_p vboost_p iclamp vbp vbn vdd vss ota_clamp_mirror
-xmirror_n adapt_n vboost_n iclamp vbp vbn vdd vss ota_clamp_mirror
+.subckt ota_clamp adapt_p adapt_n vboost_p vboost_n iclamp vbp vbn enb vdd vss
+xmirror_p adapt_p vboost_p iclamp vbp vbn enb vdd vss ota_clamp_mirror
+xmirror_n adapt_n vboost_n iclamp vbp vbn enb vdd vss ota_clamp_mirror
 
 * Clamp replica at a fifth of a series device
 * The replica's drain sits at vdd, as the series device's drain does in clamp.
@@ -36,7 +41,7 @@ xmirror_n adapt_n vboost_n iclamp vbp vbn vdd vss ota_clamp_mirror
 * gate line (the iclamp pin), so each line clamps at five times iclamp / 2.
 xrseries vdd iclamp rsource vss sg13_lv_nmos w=5u l=0.5u ng=1 $ a fifth of a series device, 5 uA
 xrdiode rsource rsource vss vss sg13_lv_nmos w=0.6u l=0.3u ng=1 $ a quarter of a line diode, so the line clamps at five times its current
-xcascode iclamp iclamp compare vss sg13_lv_nmos w=4u l=1u ng=1 $ diode-connected, drops the copies to the diode's level
+xcascode iclamp iclamp compare vss sg13_lv_nmos w=4u l=1u ng=2 $ diode-connected, drops the copies to the diode's level
 xcompare1 compare rsource vss vss sg13_lv_nmos w=0.6u l=0.3u ng=1 $ first unit of the 2:1 copy
 xcompare2 compare rsource vss vss sg13_lv_nmos w=0.6u l=0.3u ng=1 $ second unit of the 2:1 copy
 .ends ota_clamp

@@ -1,5 +1,5 @@
 * ota output stage, one side
-.subckt ota_output o1 o1x out vbp vbc vpush vsink vdd vss
+.subckt ota_output o1 o1x out vbp vbc vpush vsink en vdd vss
 
 * common source under a cascode, 87.5 uA in closed loop
 xcs nc o1 vss vss sg13_lv_nmos w=20u l=1u ng=2 $ gm2 about 1 mS, gate at 0.35 V or more at ff_hot
@@ -12,6 +12,7 @@ xsrc out vbp vdd vdd sg13_lv_pmos w=80u l=2u ng=8 $ ten units at L = 2 um, low g
 xpn bo vpush vss vss sg13_lv_nmos w=4.8u l=0.3u ng=4 $ two line units, 50 uA at the clamp
 xpd bo bo vdd vdd sg13_lv_pmos w=6u l=0.3u ng=4 $ PMOS diode of the push mirror
 xpc out bo vdd vdd sg13_lv_pmos w=30u l=0.3u ng=20 $ 1:5, 250 uA at the clamp
+xbooff bo en vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 $ switch only, parks the push mirror at vdd while en is low
 
 * first-stage share of the push
 * While this output rises its own first-stage output is pulled down and the

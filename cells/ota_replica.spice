@@ -12,8 +12,8 @@ xdegen_na common_n source_na vss rppd w=0.5u l=20u $ 10.4 kOhm
 xdegen_nb common_n source_nb vss rppd w=0.5u l=20u $ matches degen_na
 xpair_na side_n inp source_na vdd sg13_lv_pmos w=10u l=0.13u ng=1 $ short and wide, about 12 fF on inp
 xpair_nb sub_n inn source_nb vdd sg13_lv_pmos w=10u l=0.13u ng=1 $ matches pair_na on inn
-xdiode_n side_n side_n vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 1 um long, the copy drains at another voltage
-xsink_n sub_n side_n vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 1:1 copy of the inp side
+xdiode_n side_n side_n vss vss sg13_lv_nmos w=2u l=1u ng=2 $ 1 um long, the copy drains at another voltage
+xsink_n sub_n side_n vss vss sg13_lv_nmos w=2u l=1u ng=2 $ 1:1 copy of the inp side
 
 * Replica pair for the positive error
 xtail_p common_p vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=1 $ 1.5 vbp units, 15 uA
@@ -21,8 +21,8 @@ xdegen_pa common_p source_pa vss rppd w=0.5u l=20u $ 10.4 kOhm
 xdegen_pb common_p source_pb vss rppd w=0.5u l=20u $ matches degen_pa
 xpair_pa sub_p inp source_pa vdd sg13_lv_pmos w=10u l=0.13u ng=1 $ short and wide, about 12 fF on inp
 xpair_pb side_p inn source_pb vdd sg13_lv_pmos w=10u l=0.13u ng=1 $ matches pair_pa on inn
-xdiode_p side_p side_p vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 1 um long, the copy drains at another voltage
-xsink_p sub_p side_p vss vss sg13_lv_nmos w=2u l=1u ng=1 $ 1:1 copy of the inn side
+xdiode_p side_p side_p vss vss sg13_lv_nmos w=2u l=1u ng=2 $ 1 um long, the copy drains at another voltage
+xsink_p sub_p side_p vss vss sg13_lv_nmos w=2u l=1u ng=2 $ 1:1 copy of the inn side
 
 * Dead-zone current
 xdead_n sub_n vbp vdd vdd sg13_lv_pmos w=2.1u l=1u ng=1 $ 5.3 uA, 0.35 of the tail

@@ -5,8 +5,8 @@ The specification's ranges allow corners that CI does not run. ``make
 crossings`` runs the short benches at four of them, from
 ``crossings/ota.toml``, on the netlist extracted from the drawn layout (the
 ``clamp`` bench runs its blocks alone, from the schematic). The figures below
-are from that run on the circuit with the steered boost and the three-device
-pre-bias stacks, and every bench worked at every crossing.
+are from that run on the circuit with the regulated input tail and the
+rebuilt common-mode loop, and every bench worked at every crossing.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -46,77 +46,113 @@ pre-bias stacks, and every bench worked at every crossing.
      - ss_bcs
      - ff_wcs
    * - function gain_db
-     - -0.034
-     - -0.060
-     - -0.052
+     - -0.033
+     - -0.059
+     - -0.051
      - -0.035
    * - function vocm_mv
-     - 576
-     - 614
-     - 577
+     - 595
+     - 599
      - 597
+     - 598
    * - loop dm_ugb_mhz
-     - 33.8
-     - 21.4
-     - 20.6
-     - 38.8
+     - 33.6
+     - 19.4
+     - 19.9
+     - 32.5
    * - loop dm_pm_deg
-     - 75.2
+     - 71.2
      - 68.7
-     - 68.9
-     - 71.6
+     - 67.1
+     - 75.1
+   * - loop cm_dc_gain
+     - 748
+     - 291
+     - 353
+     - 632
+   * - loop cm_dc_gain_low / _high
+     - 580 / 3724
+     - 294 / 269
+     - 308 / 420
+     - 627 / 627
+   * - loop cm_pos_gain
+     - 0.26
+     - 0.14
+     - 0.21
+     - 0.10
+   * - loop cm_pos_gain_high
+     - 0.87
+     - 0.15
+     - 0.35
+     - 0.10
    * - loop cm_ugb_mhz
-     - 17.7
-     - 6.6
-     - 12.3
-     - 23.0
+     - 14.2
+     - 12.4
+     - 11.0
+     - 18.4
    * - loop cm_pm_deg
-     - 81.5
-     - 77.7
-     - 64.2
-     - 80.6
+     - 76.1
+     - 60.0
+     - 59.7
+     - 77.5
+   * - cmstep wake_cm_mv
+     - 11.4
+     - 7.3
+     - 5.5
+     - 13.5
+   * - cmstep step_peak_mv
+     - 21.8
+     - 23.3
+     - 23.3
+     - 21.7
+   * - cmstep step_error_mv
+     - 1.44
+     - 1.50
+     - 1.58
+     - 1.32
    * - startup vocm_end_mv
-     - 575
-     - 614
-     - 577
+     - 599
+     - 599
      - 597
+     - 603
    * - clamp rsense_mohm
-     - 2.64
-     - 1.19
-     - 1.19
-     - 2.64
+     - 2.34
+     - 1.05
+     - 1.05
+     - 2.34
    * - clamp knee_ua
-     - 2.16
-     - 2.30
-     - 2.38
+     - 2.17
+     - 2.31
+     - 2.39
      - 2.35
    * - clamp clamp_ua
-     - 20.5
-     - 26.0
-     - 23.9
+     - 20.7
+     - 26.1
+     - 24.0
      - 26.5
    * - clamp rise_ns
      - 0.89
+     - 1.20
      - 1.19
-     - 1.19
-     - 0.97
+     - 0.98
    * - held held_vocm_mv
+     - 568
+     - 556
      - 554
-     - 564
-     - 544
-     - 558
+     - 551
    * - held held_overshoot_pct
      - 0.00
-     - 0.01
-     - 0.61
-     - 3.03
+     - 0.00
+     - 1.95
+     - 1.26
    * - held boost_supply_ua
-     - 545
-     - 716
-     - 640
-     - 814
+     - 543
+     - 715
+     - 638
+     - 811
 
 Every row of the specification that these benches carry holds at the
 crossings, and so do the project's own ``startup``, ``boost_rise``,
-``boost_held_cm`` and ``held_overshoot`` rows. The slew, overload, offset and
-noise benches were not run at the crossings.
+``boost_held_cm``, ``held_overshoot``, common-mode loop, ``vcm`` step and
+wake rows. The slew, overload, offset and noise benches were not run at the
+crossings.

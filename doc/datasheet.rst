@@ -4,8 +4,8 @@ kudzu-tail OTA
 kudzu-tail is a fully differential two-stage Miller OTA for the active-RC
 baseband filter of a low-power receiver, drawn in the 1.2 V ``sg13_lv``
 devices of IHP SG13G2. On its extracted layout (``make signoff``, the run named
-under Performance) it idles at 0.431 mW at 1.2 V and 27 C with an untrimmed
-input offset of 4.1 mV (3 sigma). While a blocker drives a large error across
+under Performance) it idles at 0.445 mW at 1.2 V and 27 C with an untrimmed
+input offset of 4.9 mV (3 sigma). While a blocker drives a large error across
 its inputs, a replica of the input pair steers current through one
 scaling-and-clamping current mirror for each sign of the error. That mirror
 pushes current into the output that must rise, sinks as much from the other,
@@ -104,10 +104,103 @@ corner) or "schematic, blocks alone". "bench" names the bench of
 
 Rows marked as missed are listed, with their best figures and the attempts
 made, in ``signoff/pending`` and ``doc/design_notes.rst``: the slew ratio
-(2.75 x at ss_cold against 3 x), the boost onset and the boosted
+(2.68 x at ss_cold against 3 x), the boost onset and the boosted
 settling against the tied loop's. The noise row is a stretch goal and is
-missed at every corner; the input diodes of the two boost mirrors are its
+missed at three corners; the input diodes of the two boost mirrors are its
 largest contributors.
+
+Large steps
+~~~~~~~~~~~
+
+The ``slew`` bench steps the unity-gain loop by 0.8 V differential in both
+signs, once with the boost working and once with both mirror inputs tied off.
+The specification's slew figure is the largest slope over any 5 % of the
+step. Read it beside the averaged slope from 10 % to 90 % of the step and
+beside the overshoot: while the boost arrives late, its steepest stretch is
+the burst that carries the output past its final value. Each figure is the
+worse of the two signs (``make signoff``, extracted layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest-slope ratio
+     - 10 to 90 % ratio
+     - overshoot, boosted (%)
+     - overshoot, tied (%)
+   * - tt
+     - 4.67
+     - 2.94
+     - 34.0
+     - 0.0
+   * - ss_cold
+     - 2.68
+     - 2.19
+     - 20.9
+     - 0.0
+   * - ss_hot
+     - 4.16
+     - 2.62
+     - 26.1
+     - 0.0
+   * - ff_cold
+     - 4.50
+     - 3.09
+     - 33.6
+     - 0.0
+   * - ff_hot
+     - 6.47
+     - 3.42
+     - 44.5
+     - 0.6
+
+The boosted step overshoots at every corner, so in a filter the boost shortens
+the climb but not the settling (``boost_settle``, pending). The next revision
+of the boost addresses this.
+
+Common-mode loop
+~~~~~~~~~~~~~~~~
+
+The output common mode rests within 5 mV of ``vcm`` at every corner on the
+extracted layout (``function``, under the 1 MHz tone). The loop's return
+ratio, measured by a Tian probe in the ``vcmfb`` line of the application, is
+321 to 456 at DC and at least 315 with ``vcm`` at 0.5 V or 0.7 V, with
+60 deg of margin or more (``loop``). Inside it, the positive loop that the
+network closes through the input common mode and the tail stays at or below
+0.26 at the rest point, and reaches 0.87 at ss_cold with ``vcm`` at 0.7 V,
+where the tail has least headroom. A 20 mV step on ``vcm`` moves the output
+common mode by 23.3 mV at most and leaves it within 1.6 mV of its final value
+200 ns later (``cmstep``). The sense network sets that tail: its resistors
+carry about 26 fF at each end, which the bypass capacitors do not fully
+cover.
+
+Power-down and wake
+~~~~~~~~~~~~~~~~~~~
+
+With ``en`` low every bias sits at its rail, the boost lines are parked at
+``vss``, the outputs are high impedance and the supply draws under 1 uA at
+every corner (``quiescent``, extracted layout, reference current parked
+outside the supply):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - supply current with ``en`` low (uA)
+   * - tt
+     - 0.055
+   * - ss_cold
+     - 0.036
+   * - ss_hot
+     - 0.085
+   * - ff_cold
+     - 0.043
+   * - ff_hot
+     - 0.566
+
+After ``en`` has been low for 2 us and rises, the output common mode is
+within 14.5 mV of ``vcm`` 1 us later at every corner (worst at ss_hot), and
+the differential output within 0.03 mV of its rest value (``cmstep``).
 
 Behavioural model
 -----------------
@@ -116,8 +209,13 @@ Behavioural model
 runs a full-scale step in under a second. Each side has an input node, the
 first-stage output with its conductance and capacitance, the Miller capacitor
 behind its nulling resistor and the output node. The pair moves its tail
-current from one side to the other by a tanh law, the common-source stage
-follows a square law that cuts off, and the output source is fixed. The
+current from one side to the other by a tanh law, bent so that its cubic
+term is the pair's own. The common-source stage follows a square law that
+cuts off, and the current drawn from each output also has a linear term in the
+output and the odd terms of a polynomial in the gate and the output about rest
+(gate cubed, gate squared times output, gate times output squared, output
+cubed and output to the fifth), held at the edges of the range that they were
+fitted over. The output source is fixed. The
 boost of each sign is a replica node that follows the pin error with a lag
 within a range, and a line that follows the piecewise boost-and-clamp
 curve of that node (dead zone, linear ramp, clamp) with its own rise and
@@ -129,9 +227,11 @@ stands for the common-mode loop.
 Its parameters come from short runs of the transistors at the same corner,
 made by the ``model`` bench around the extracted netlist: the network
 resistor, Rz and Cc alone; the rest point of the closed loop; DC sweeps with
-the first-stage outputs and the outputs held (the pair's current, the boost
-curve, the supply current, the common-source law and both output
-conductances); a held step of the boost and a sweep of the outputs with the
+the first-stage outputs and the outputs held (the pair's current and its
+cubic at balance, the boost curve, the supply current, the common-source
+law and both output conductances); a plane of held DC points, each side's
+gate swept over 30 mV and its output over 0.2 V either side of rest (the
+odd terms); a held step of the boost and a sweep of the outputs with the
 boost on its ramp (the lags and the release); AC runs of the closed loop,
 differential and common mode (the node capacitances and the common-mode
 loop); and a noise run (white level and flicker corner). The parameters are
@@ -162,67 +262,132 @@ differential steps of both signs and compares their 0.5 % settling times
      - model, falling (ns)
      - larger difference (%)
    * - tt
-     - 55.6
-     - 56.0
-     - 56.8
-     - 56.8
-     - 2.1
+     - 58.6
+     - 57.7
+     - 58.8
+     - 58.8
+     - 1.9
    * - ss_cold
-     - 57.8
-     - 57.9
-     - 56.1
-     - 56.1
-     - 3.1
+     - 56.5
+     - 54.2
+     - 59.1
+     - 59.1
+     - 9.0
    * - ss_hot
+     - 70.0
      - 68.4
-     - 68.2
-     - 70.3
-     - 70.3
-     - 3.1
+     - 70.6
+     - 70.6
+     - 3.3
    * - ff_cold
-     - 44.8
-     - 45.6
-     - 42.9
-     - 42.9
-     - 6.0
+     - 48.4
+     - 48.0
+     - 46.6
+     - 46.6
+     - 3.6
    * - ff_hot
-     - 52.2
-     - 52.7
-     - 58.5
-     - 58.5
-     - 12.1
+     - 56.2
+     - 55.6
+     - 63.3
+     - 63.3
+     - 14.0
 
 The model's HD3 for 0.8 Vpp differential at 1 MHz in the unity-gain loop is
--88.1 dBc at worst (ss_hot) and -101.8 dBc at best (ff_cold). It comes from
-the pair's tanh law and the output stage's square law. The boost stays off
-at this level: the error across the pins peaks at 11 mV at ss_hot, against a
-dead zone of 113 mV.
+-72.2 dBc at worst (ss_hot) and -93.6 dBc at best (ff_cold). It comes from
+the pair's law, bent to the pair's measured cubic, and from the odd terms of
+the output stage, whose conductance and transconductance change across the
+output swing. The boost stays off at this level: in a scratch run of the
+model with 20 kOhm resistors the error across the pins peaks at 12 mV at
+ss_hot, against a dead zone of 113 mV.
 Doubling the record (16 periods of 512 points against 8 of 256) moves it by
 less than 0.01 dB, and the bench fails if it moves by more than 1 dB.
 
+The ``hd3`` bench measures the same figure on the extracted layout, outside
+CI (``make hd3``, configuration ``records/hd3.toml``). It runs the
+application of the ``function`` bench with ``en`` high from the start and the
+0.8 Vpp tone applied from the operating point, and takes the harmonics of the
+differential output over the last eight periods of a 12 us record, resampled
+onto a uniform grid (``kudzu.measure.harmonics``). The deck runs at
+reltol = 1e-6 with a 1 ns step and again with a 0.5 ns step, and the bench
+fails if HD3 moves by more than 1 dB between the two. The model's figures
+below come from ``make signoff`` (the ``model`` bench at each corner), the
+transistors' from ``make hd3``, both on the present layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model HD3 (dBc)
+     - extracted layout HD3 (dBc)
+     - model less layout (dB)
+     - extracted layout HD2 (dBc)
+     - extracted layout HD5 (dBc)
+   * - tt
+     - -88.8
+     - -91.9
+     - 3.1
+     - -82.1
+     - -109.7
+   * - ss_cold
+     - -87.9
+     - -89.2
+     - 1.3
+     - -84.7
+     - -104.0
+   * - ss_hot
+     - -72.2
+     - -73.7
+     - 1.5
+     - -79.9
+     - -84.8
+   * - ff_cold
+     - -93.6
+     - -97.4
+     - 3.8
+     - -84.8
+     - -125.1
+   * - ff_hot
+     - -82.6
+     - -85.1
+     - 2.5
+     - -80.6
+     - -100.3
+
+Halving the step moved HD3 by less than 0.002 dB at every corner, and HD7
+reaches down to -149.5 dBc (ff_cold), so the numerical floor lies far under
+every HD3 figure. The model lies within 3.8 dB of the transistors at every
+corner, on the pessimistic side (Design notes, "HD3 of the extracted layout
+12.9 dB above the model at ss_hot", for the terms that closed the gap). The
+worst figure, -73.7 dBc at ss_hot, still meets the -50 dBc stretch row, which
+judges the model. HD2 of the extracted layout lies between -79.9 and
+-84.8 dBc. It comes from a difference between the drawn halves: the same
+bench on the schematic at tt gives HD2 of -232 dBc. The symmetric model has
+none.
+
 The model's peak supply current under the 1.6 Vpp overload, the idle current
 plus one sign's push at the clamp with the overshoot measured in the held
-step, is 0.909 mA at ff_hot against 0.948 mA on the transistors (4.2 %). The
+step, is 0.921 mA at ff_hot against 0.961 mA on the transistors (4.2 %). The
 bench runs the ``overload`` bench's 1.6 Vpp burst on the transistors itself at
 the same corner, because benches share no results; the ``overload`` bench
-gives the same 0.948 mA. With the clamp replica's copy at
+gives the same 0.961 mA. With the clamp replica's copy at
 1:1 instead of 2:1 (the planted fault ``iclamp_ratio``) the model predicts
-1.215 mA, and the ``peak_model`` row catches the slip in ``make signoff``. The
-transistors draw 1.106 mA under that fault (``signoff sim`` of ``overload`` at
-ff_hot on a patched copy of the project), and up to 1.196 mA over 30
-mismatch samples.
+1.228 mA, and the ``peak_model`` row catches the slip in ``make signoff``. The
+transistors draw 1.131 mA under that fault (the model bench's own burst in
+the fault's run of ``make signoff``).
 
 Know its limits before you lean on it. The model's first overshoot after a
 full-scale step is smaller than the transistors' (the output reaches
 -0.44 V against -0.66 V at tt for a step to -0.40 V), because its boost starts
 a few ns early and releases sooner; the ringing that follows and the final
 approach, which set the settling time, agree as the table shows. Above about
-200 MHz its phase leads the transistors' (by about 30 deg at 1 GHz), where
-the extracted layout has poles that the model lacks. It has no device noise
+200 MHz its closed-loop phase leads the transistors' (by 36 to 46 deg at
+1 GHz over the corners, ``ac_dm`` of the ``model`` bench against the fitted
+model), where the extracted layout has poles that the model lacks. It has no device noise
 in time, and its lines do not overshoot the clamp in time: that overshoot
 enters only the peak supply figure. Its noise is a white level with a
-flicker corner fitted from 10 kHz to 10 MHz, which reads 6 to 8 % under the
-transistors at 1 MHz, where the spectrum already turns up.
+flicker corner fitted from 10 kHz to 10 MHz, which reads 3 to 9 % under the
+transistors at 1 MHz (``noise`` against the model's fit, every corner), where
+the spectrum already turns up.
 
 Error budget
 ------------
@@ -234,22 +399,25 @@ extracted netlist, referred to the input through each group's gm over the
 pair's. Their sum of squares is compared with the 50 fixed-seed mismatch
 samples of the ``offset`` bench. The common-mode loads are the devices through
 which the common-mode feedback acts on the first stage; the common-mode
-amplifier itself moves only the common mode.
+amplifier itself moves only the common mode. In the last ``make signoff`` the
+sum reads 1.31 mV at tt against 1.58 mV from the samples, 17 % under; devices
+outside the four groups, such as the output stages referred through the first
+stage's gain, are not in the sum.
 
 .. include:: budget.rst
 
 Settling to 0.5 % of a 0.8 V step takes the times given under Behavioural
-model, at most 68.4 ns (ss_hot) on the transistors; after that,
+model, at most 70.0 ns (ss_hot) on the transistors; after that,
 the remaining error is the static gain error above.
 
 The supply table lists every branch that draws from ``vdd``, at rest and with
 one sign's boost held at the clamp (inputs 0.5 V apart, first-stage outputs
 and outputs held at rest). During a burst only one sign is active at a time. The
 peak under a burst adds the line's overshoot of the clamp and the current
-that charges the loads at each edge: 0.948 mA at ff_hot (``overload``). Each
-line's clamp spreads from 20.5 uA at ss_cold to 27.4 uA at ff_hot (``clamp``,
-blocks alone), 1.34 times, and mismatch takes the peak to 1.010 mA in the
-worst of 30 samples at ff_hot (``peak_samples``), 8 % under the 1.1 mA limit.
+that charges the loads at each edge: 0.961 mA at ff_hot (``overload``). Each
+line's clamp spreads from 20.7 uA at ss_cold to 27.5 uA at ff_hot (``clamp``,
+blocks alone), 1.33 times, and mismatch takes the peak to 1.032 mA in the
+worst of 30 samples at ff_hot (``peak_samples``), 6 % under the 1.1 mA limit.
 
 Curves
 ------

@@ -398,3 +398,286 @@ gone and stopped, and the fault was reported as not caught.
 Fix: ``layout/ota.py`` points Python's temporary folder at a folder of its
 own before it loads the library, and removes it at exit. Three builds started
 together in separate copies all finished.
+
+HD3 of the extracted layout 12.9 dB above the model at ss_hot
+-------------------------------------------------------------
+
+Run: ``make hd3`` on the extracted layout, against ``signoff sim
+signoff/ota.toml model`` at each corner. The transistors give -75.2 dBc at
+ss_hot and -85.7 dBc at ff_hot, where the model gives -88.1 and -95.5 dBc. At
+ss_hot HD3 rises by 17.9 dB when the amplitude doubles, against 12 dB for a
+cubic term alone: -93.1, -75.2 and -66.5 dBc for 0.4, 0.8 and 1.0 Vpp
+(scratch runs of the same deck), with HD5 at -86.3 dBc for 0.8 Vpp. A
+nonlinearity sets in towards the ends of the swing.
+
+Cause: the output stage. With the inputs and the first-stage outputs held at
+rest, the outputs were swept apart over ±0.3 V, and the first-stage outputs
+and the outputs were swept together (±60 mV in 2 mV steps against ±0.2 V in
+50 mV steps), on the extracted netlist of each corner. At ss_hot the output
+conductance of a side rises from 13.3 uS at rest to 22.5 uS at 0.2 V from
+rest and 40.5 uS at 0.25 V. Most of the excess comes while the output rises
+towards the 1.08 V supply, where the 80/2 PMOS source is left with about
+0.3 V. The common source's transconductance also changes with the output
+voltage. The model holds a constant output conductance and a square law in
+the gate alone, and a square law gives no odd harmonic in the differential
+output. With the odd terms of a polynomial fitted to the swept currents
+(gate cubed, gate squared times output, gate times output squared, gate times
+output cubed, output cubed and output to the fifth) added to the model's
+output stage, the model gives -75.1 dBc at ss_hot, -85.6 dBc at ff_hot,
+-91.2 dBc at tt and -95.6 dBc at ff_cold, within 0.5 dB of the transistors,
+but -97.3 dBc at ss_cold against -91.5 dBc.
+
+Also tried, with the model's code in scratch scripts:
+
+- The network alone. The four rppd resistors around an ideal amplifier
+  (gain 1e5) give HD3 below -240 dBc at tt, ss_hot and ff_hot, so the
+  resistors are linear.
+- The pair. In the model bench's held DC run, the cubic term of the pair's
+  differential current is 0.54 to 0.64 times that of the model's tanh law at
+  every corner, so the model overstates the pair's share. Corrected alone,
+  the pair moves the model 2.8 to 4.9 dB further from the transistors. With both
+  the pair and the output stage corrected, the model lies within 2.4 dB of
+  the transistors at every corner.
+- The output-stage terms that the model bench's own runs can give, the
+  gate's cubic from its held gate sweep (±80 mV) and the output's cubic from
+  its held output sweep (±50 mV). They bring the model to -84.9 dBc at ss_hot
+  and -92.3 dBc at ff_hot, but take it to -97.4 dBc at tt against -90.7 dBc.
+
+The figures above are from the circuit before the regulated input tail.
+
+Fix: the model bench runs a plane of held DC points on each side, the gate
+swept over ±30 mV in 2 mV steps and the output over ±0.2 V in 25 mV steps
+about rest, with the other output at rest. The model fits the linear terms,
+every even term up to the sixth order and the odd terms gate cubed, gate
+squared times output, gate times output squared, output cubed and output to
+the fifth (``kudzu.model.fit_output_terms``, rms residual 1.6 nA at ff_hot),
+and adds the odd terms to the current drawn from each output, held at the
+edges of the plane because the polynomial runs away beyond them while the
+loop slews. The pair's tanh law is bent so that its cubic at balance is the
+one measured in the held input sweep (``kudzu.model.pair_bend``), while gm1
+and the tail keep the plain law's fit over the whole sweep. On the circuit with the regulated input tail the model
+(``signoff sim signoff/ota.toml model`` at each corner) then gives -88.8
+(tt), -87.9 (ss_cold), -72.2 (ss_hot), -93.6 (ff_cold) and -82.6 dBc
+(ff_hot), against -91.9, -89.2, -73.7, -97.4 and -85.1 dBc from ``make hd3``
+on the same layout: within 3.8 dB at every corner, and the model now lies on
+the pessimistic side. Tests: each odd term read back from a plane with
+linear, square-law and even terms in either order; each coefficient on its
+own powers and held beyond the spans; the bent law's cubic read back and kept
+for a model with another gm1; and the model's HD3 for a gate cubic alone
+against a third-order closed form at 1 MHz, both signs.
+
+HD2 of the extracted layout lies at -80 to -85 dBc on this circuit, against
+-98 to -103 dBc before it. ``hd3`` on the schematic at tt gives HD2 of
+-232 dBc and HD3 of -92.8 dBc, against -82.1 and -91.9 dBc on the extracted
+layout, so the second harmonic comes from a difference between the drawn
+halves; which wiring makes it was not traced. The model, symmetric, has none.
+
+Common-mode loop held by a right-half-plane pole (first attempt)
+----------------------------------------------------------------
+
+Run: a Tian probe in the ``vcmfb`` line of a scratch copy of the schematic,
+every corner, before any change. The return ratio at DC was -1113 (tt), -135
+(ss_cold), -152 (ss_hot), -6582 (ff_cold) and +472 (ff_hot). With the line
+held at AC, the loop through the feedback network, the input common mode and
+the tail's output conductance measured -1.52, -7.57, -4.30, -1.10 and -0.62,
+so it stood above 1 at four corners and the common-mode loop was stable only
+by encircling its open-loop pole.
+
+Tried: the fixed loads as diodes to the common mode, their gates on the
+midpoint of two 1.8 MOhm rhigh resistors across ``o1p`` and ``o1n``, which
+leaves them current sources to the difference. The positive loop fell to 0.10
+to 0.23 at tt and the fast corners, but stayed at 1.17 at ss_cold and reached
+3.4 at ss_cold with ``vcm`` at 0.7 V, where the tail leaves saturation, and the
+resistors cost the first stage 0.6 dB of gain. Dropped.
+
+Regulated tail (second attempt)
+-------------------------------
+
+Run: the same probe, scratch schematic, with ``vcm`` at 0.6 V and 0.7 V. A
+replica of the tail feeds a replica of the pair on the same inputs, so its
+drain follows the pair's common source, and two mirrors return its current to
+the tail gate ``tg`` against a sink on ``vbn``. The tail current then moved by
+0.07 % over 50 mV of common source at ss_cold, and the positive loop fell to
+0.05 to 0.37 at the rest point, but stayed at 0.82 to 1.06 at ss_cold with
+``vcm`` at 0.7 V for plain, long and self-cascoded sinks. With an ideal sink
+it was 0.19: the sink's 0.05 uS of output conductance, multiplied by the
+tail's ratio to its replica, is what remained.
+
+Fix: the sink is cascoded on ``vbc``. The positive loop at DC is then 0.12 at
+ss_cold and 0.23 with ``vcm`` at 0.7 V.
+
+Positive loop above 1 at 250 kHz (third attempt)
+------------------------------------------------
+
+Run: ``loop`` on the extracted layout at ss_cold with ``vcm`` at 0.7 V. The
+positive loop read 0.175 at 1 kHz, but its magnitude rose to 1.28 near
+250 kHz with its phase near 180 deg, and the phase of the vcmfb probe's
+return ratio rose from 0 to 180 deg between 1 kHz and 1 MHz: two open-loop
+poles in the right half-plane above DC. The regulation holds the tail only
+within its own bandwidth, which the 192 um2 gate of a 48/4 tail set near
+1 MHz; above it the tail follows the common source as before.
+
+Fix: ``loop`` now reports ``cm_pos_gain`` as the largest positive-feedback
+part of the held loop over the whole sweep, not its value at DC. The tail
+became 24/2 in twelve fingers, a quarter of the gate, with a one-finger
+replica: the peak fell to 0.36 on the schematic. A 12/1 tail made the
+regulation ring at wake (the output common mode moved by 90 to 490 mV) and was
+dropped. On the extracted layout (``make signoff``) the peak is 0.11 to 0.27
+at the rest point and 0.87 at ss_cold with ``vcm`` at 0.7 V.
+
+Common-mode amplifier with a half in triode
+-------------------------------------------
+
+Run: operating point of the closed loop, scratch schematic. The sense-side
+device of the CMFB pair drained into the ``vcmfb`` diode, 0.38 V, while its
+source sat at 0.37 V at ff_hot, so that half was in triode. The pair's
+common-mode gain was a third of its differential gain, ``v(sense)/v(vcm)`` was
+1.49, and the output rested at 618 mV.
+
+Fix: both halves drain into PMOS diodes at equal voltages, both are copied
+out, and the sense half is folded through an NMOS mirror and subtracted, so a
+common move cancels. The ``vcmfb`` diode carries a standing current at
+balance. Taken from ``vbp``, the standing current left the rest level at 584
+to 620 mV over the corners, because it did not track the tail. Taken as a
+copy of the tail's replica current it still spread by 11 %, because the copy
+in the return mirror drained 0.4 V higher than its diode. With that copy
+cascoded, and the fixed loads made copies of the replica's diode, the rest
+level is 594 to 600 mV on the schematic (``function``).
+
+Schematic and layout with different finger widths
+-------------------------------------------------
+
+Run: operating point at ss_cold, schematic and extracted layout side by side.
+``vbn`` sat 16 mV higher on the extracted netlist and the output common mode
+35 mV lower. The schematic's reference diode was one 8/4 finger while the
+layout draws two 4/4 fingers, and the kit's model gives narrower fingers a
+different threshold; seventeen other devices differed the same way.
+
+Fix: every schematic device drawn in fingers gives its ``ng``, and the
+mirrors of the new circuits pair devices of equal finger width. The rest
+levels of schematic and extracted layout now agree within 0.1 mV
+(``function``, every corner).
+
+Slow common-mode tail through the sense network
+-----------------------------------------------
+
+Run: ``cmstep`` on the extracted layout. A 20 mV step on ``vcm`` left the
+output common mode 3.3 to 4.3 mV from its final value 200 ns later, and 1 us
+after a wake it was 17 to 24 mV from ``vcm``. With the sense network replaced
+by an ideal average in a scratch copy, the same figures were 0.16 mV and
+2.5 mV.
+
+Cause: the sense node's own capacitance against the bypass capacitors. The
+kit's rhigh model puts about 26 fF at each end of a 560 um resistor, the
+``sense`` wire crossed the whole block to reach the CMFB (75 fF), and the
+bypass was 0.22 pF a side. The capacitive division then differs from the
+resistive one by about 15 %, and the difference settles with R/2 times the
+node's capacitance, 0.4 to 0.7 us.
+
+Fix: both halves of the sense network now sit beside the CMFB above the
+right output stage, so ``sense`` has no strap (28 fF), and the CMFB pair is
+2/1. The resistors were shortened to 1.05 MOhm at bcs and 85 C, still above
+the specification's 1 MOhm, and the bypass capacitors grew to 0.34 pF with
+their top plates on ``sense``. Larger bypass capacitors lower the step error
+but slow the tail, which the wake figure at 1 us does not allow.
+
+Held boost pulled the output common mode to 456 mV
+--------------------------------------------------
+
+Run: ``held`` at ff_hot with 30 samples, extracted layout. With the CMFB
+rebuilt, the output common mode with both mirrors held at the clamp was
+505 mV, and 456 to 542 mV over 30 samples, against the 500 mV of the
+project's rows. The held boost injects about 5 uA a side into the first-stage
+outputs (the tail boost's share above its sinks, and the two first-stage
+shares of an output stage, 15.6 uA and 12.4 uA). The CMFB needs an input
+error of that current over its transconductance to deliver it, and the
+rebuilt amplifier had half the old transconductance.
+
+Fix: the copies of the CMFB became 3:4 of its diode loads instead of 1:2.
+Copies of 1:1 gave the held loop 550 mV but left ``pm_cm`` at 44.6 deg at
+ff_hot on the extracted layout. The non-dominant pole is the ``vcmfb`` node:
+moving the standing-current device into the CMFB took its wire from 90 fF to
+66 fF, and common-mode loads of 3/1.5 instead of 4/2 cut its gate load.
+``pm_cm`` is then 60.3 deg at ff_hot, and the held common mode 536 mV
+(513 to 564 mV over 30 samples). The offset's 3 sigma grew from 4.45 to
+4.93 mV with the smaller loads.
+
+Off current of 4.9 uA at ff_hot
+-------------------------------
+
+Run: operating point of the closed loop with ``en`` low at ff_hot, scratch
+schematic, every device's current sorted. The push copies of the output
+stages drew 1.74 uA each, the sinks 0.57 uA and the push diodes 0.31 uA: the
+boost lines floated at 77 mV and the short-channel copies on them leaked at
+85 C. Nothing else drew more than 0.16 uA.
+
+Fix: each line is parked at ``vss`` by a 0.3/2 switch on ``enb`` (long, so it
+steals none of the keep-alive when on), and each push mirror's gate at
+``vdd`` by a 0.3/0.5 switch on ``en``. The off current at ff_hot fell to
+0.59 uA on the schematic. The ``off_current`` row is now judged at every
+corner against the 1 uA that the datasheet states.
+
+Slew ratio of 2.68 at ss_cold after the common-mode changes
+-----------------------------------------------------------
+
+Run: ``make signoff``, extracted layout. With the common-mode loop rebuilt,
+the slew ratio at ss_cold moved from 2.75 to 2.68: the tied loop's largest
+slope fell from 57.3 to 55.1 V/us and the boosted loop's from 157.6 to
+147.8 V/us. Each output now carries 0.34 pF of bypass capacitance to the sense
+node instead of 0.22 pF, which a differential step sees as load. The cause of
+the larger drop in the boosted loop was not isolated: the boost's circuit is
+unchanged and is rebuilt against its timing budget in the next revision, so
+the row stays in ``signoff/pending`` with this figure.
+
+Model settling at ss_cold beside a ripple of its approach
+---------------------------------------------------------
+
+Run: the model's settling test (``tests/test_model.py``, every parameter
+moved by 5 % either way) on the parameters that ``signoff sim
+signoff/ota.toml model --corner ss_cold`` fitted to the extracted layout of
+the circuit with the regulated input tail. The model settles in 59.1 ns; with
+Cc 5 % lower it settles in 49.9 ns (15.6 %, against the test's 10 %). The
+test passed on the parameters of the circuit before it.
+
+Cause: the model's linearised loop at ss_cold has two complex pole pairs, at
+42.6 and 61.4 MHz, each damped at about 16 MHz, so the step's approach ripples
+with a period of about 16 ns. Its ripple at 53 to 56 ns lies 0.63 % short of
+the step, just outside the 0.5 % band, and 0.49 % short with Cc 5 % lower. With
+the boost held off the model settles in 55.4 ns, so the ripple belongs to the
+loop and not to the boost. The transistors settle in 54.2 and 56.5 ns at the
+same corner and the ``model_settle`` row is met there (9.0 %), but a figure
+this close to a jump can move by a ripple's period between two fits.
+
+Not fixed: the ripple's damping is set by the compensation and the output
+stage, which this revision leaves as they were. The test stays in as
+a strict expected failure at ss_cold and stands in ``signoff/pending``
+(``test-model-settling-jump-ss_cold``); at ff_cold it passes.
+
+Wake figure of 0.02 mV taken for a wrong unit
+---------------------------------------------
+
+Run: ``make signoff``, extracted layout. The ``wake_dm`` row failed at ss_hot
+with 0.0215 mV against at most 5 mV, 233 times under its limit, which
+``signoff`` read as a figure not printed in mV. The figure is true: the
+``cmstep`` deck measures the differential output 1 us after ``en`` rises
+against its value at rest, 1.4 to 21.5 uV over the corners (``signoff sim
+signoff/ota.toml cmstep``), because the nominal circuit has no offset to
+carry through the wake.
+
+Fix: the ``cmstep`` bench lists ``wake_dm_mv`` as printed in both
+configurations that run it. The row and its limit are unchanged.
+
+Error budget without its fixed loads
+------------------------------------
+
+Run: ``make datasheet`` after ``make signoff`` on the circuit with the
+regulated input tail. ``scripts/budget.py`` stopped with "no device of the
+fixed loads on vbn group": it grouped the first-stage loads by the gate net
+``vbn``, and the fixed loads now take their gate from the replica's diode
+(``xinput_rd``). The new branches of the tail's regulation had no names in
+its supply table either.
+
+Fix: the script groups the fixed loads on ``xinput_rd`` and names the tail,
+its replica, the return mirror, the standing current of the common-mode loop
+and the common-mode amplifier's halves. At tt the sum of the groups reads
+1.31 mV against 1.58 mV from the 50 samples (``doc/budget.rst``).

@@ -209,9 +209,11 @@ outside CI on patched copies and are not repeated by CI.
        because it lowered the common-mode feedback's gain as much as the
        positive loop's (design notes). The loop is kept, and runs show that
        no held-boost, burst or start-up state latches.
-     - ``loop`` (extracted): ``cm_dc_gain`` -1324 (tt), -147 (ss_cold), -174 (ss_hot), -14687 (ff_cold) and +420 (ff_hot), so the sign still changes. ``mismatch``: output common
-       mode with both mirrors held 521 to 576 mV, start-up 569 to 631 mV, burst
-       excursion at most 94.7 mV, over 30 samples at each of the five corners.
+     - Answered later by G3, the regulated tail: ``loop`` (extracted) now
+       gives a positive return ratio at DC of at least 315 at every corner
+       and the positive loop at most 0.87. ``mismatch``: output common
+       mode with both mirrors held 513 to 594 mV, start-up 583 to 621 mV, burst
+       excursion at most 90.2 mV, over 30 samples at each of the five corners.
    * - F5
      - The bias reference chain (2 to 4 um2 devices) moved every current by
        4 % per sigma, and 4 of 30 samples exceeded 0.48 mW.
@@ -247,10 +249,11 @@ outside CI on patched copies and are not repeated by CI.
        with an instant boost.
      - high
      - Steered boost with an equal sink; a small tail boost.
-     - ``slew`` (extracted): 2.75 x at ss_cold and 3.96 x at ss_hot (2.84 x
-       at ss_cold before the pre-bias stack was shortened);
+     - ``slew`` (extracted, last ``make signoff``): 2.68 x at ss_cold and
+       4.16 x at ss_hot (2.84 x at ss_cold before the pre-bias stack was
+       shortened, 2.75 x before the input tail was regulated);
        ``slew_boost`` stays pending with three recorded attempts.
-       ``overload`` at ff_hot: 0.948 mA.
+       ``overload`` at ff_hot: 0.961 mA.
    * - S1
      - A held tail boost of six times raises gm1 about 3.6 times and leaves
        the loop near 28 deg.
@@ -258,7 +261,7 @@ outside CI on patched copies and are not repeated by CI.
      - The tail boost is 7.5 uA a sign (gm1 about 1.25 times for one sign,
        about 1.5 times with both held).
      - ``held`` (extracted, own row ``held_overshoot``): overshoot of a 20 mV
-       step with both mirrors held 3.1 (ff_cold; up to 4.4 over the ff_cold samples of ``mismatch``) % worst over the corners.
+       step with both mirrors held 2.3 (ff_cold; up to 4.0 over the ff_cold samples of ``mismatch``) % worst over the corners.
    * - S2
      - A boost keyed on the pin error outlasts the step: overshoot and
        opposite-sign boosts.
@@ -274,7 +277,7 @@ outside CI on patched copies and are not repeated by CI.
      - high
      - Sinks at 0.7 of half the tail share, so the surplus is always upward
        and small.
-     - ``held`` at ss_cold (``mismatch``): 535 to 567 mV over 30 samples, no
+     - ``held`` at ss_cold (``mismatch``): 546 to 594 mV over 30 samples, no
        latch.
    * - S4
      - A boost on the rising output alone carries half its current as common
@@ -317,15 +320,15 @@ outside CI on patched copies and are not repeated by CI.
      - Both lines held double the tail at ff_hot.
      - medium
      - The tail share is 7.5 uA a sign, so both held add 15 uA to 30 uA.
-     - ``held`` (extracted): 3.1 (ff_cold; up to 4.4 over the ff_cold samples of ``mismatch``) % overshoot worst; held supply
-       861 uA above quiescent at ff_hot, a state that a real error
+     - ``held`` (extracted): 2.3 (ff_cold; up to 4.0 over the ff_cold samples of ``mismatch``) % overshoot worst; held supply
+       838 uA above quiescent at ff_hot, a state that a real error
        cannot make, because one sign is active at a time.
    * - R2-5
      - Single-ended rate capacitors fire both lines on a common-mode slew.
      - low
      - The capacitors draw current out of the side diodes, so a falling common
        mode (start-up from vdd) reduces both drives.
-     - ``startup`` (extracted): 575.4 mV worst; ``mismatch`` 569 to 631 mV.
+     - ``startup`` (extracted): 596.8 to 599.3 mV; ``mismatch`` 583 to 621 mV.
    * - R2-6
      - The planned 1:22 common-mode conductance leaves the positive loop above
        1 at ss_cold.
@@ -337,3 +340,125 @@ outside CI on patched copies and are not repeated by CI.
      - low
      - The row is judged on the circuit as built.
      - ``boost_settle`` pending, 1.32 x worst.
+
+Review of the drawn design
+--------------------------
+
+The drawn OTA, with every row judged on its extracted layout, was reviewed
+from its cells, benches, post scripts, records and waveforms, and from
+single-corner runs of a fresh reviewer (G1 to G6). A bounds study replaced the
+boost by ideal currents keyed on the pin error (B1), and a second reviewer
+read the plan that answers them (T1 to T4). G3, G4, G5, G6 and T4 were fixed
+in this revision, and G2 has its figures. G1, B1, T1, T2 and T3 concern the
+boost's circuit, which the next revision rebuilds against its timing budget;
+until then the rows that they touch stay in ``signoff/pending``. In the last
+column, runs named ``extracted`` are ``make signoff`` on the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and its figure
+   * - G1
+     - The boosted 0.8 V step overshoots by 18 to 45 %, against 0 to 1 % with
+       the mirrors tied off, and no row judges it.
+     - high
+     - The next revision of the boost (a push within 3 ns of the pin error,
+       a rate release), with a row of its own on the overshoot.
+     - ``slew`` (extracted) now prints the overshoot of both loops:
+       20.9 % (ss_cold) to 44.5 % (ff_hot) boosted, under 0.7 % tied. The
+       rows ``slew_boost``, ``boost_onset`` and ``boost_settle`` stay pending.
+   * - G2
+     - The slew figure, the largest slope over any 5 % of the step, scores
+       the late burst that makes G1.
+     - medium
+     - The locked figure stays; ``post_slew.py`` prints beside it each loop's
+       averaged 10 to 90 % slope, their ratio and each loop's overshoot, with
+       tests on a known ramp, on an exponential (tau ln 9) and on steps that
+       overshoot.
+     - ``slew`` (extracted): ``ratio_1090`` 2.19 (ss_cold) to 3.42 (ff_hot)
+       against ``ratio`` 2.68 to 6.47; the datasheet tables both.
+   * - G3
+     - At ff_hot the common-mode loop's return ratio is about -3 at DC, a
+       20 mV step on ``vcm`` moves the output common mode by 44 mV and takes
+       220 ns to decay, and ``pm_cm`` is read from a construct.
+     - high
+     - A regulated input tail (a replica of the tail and of the pair, two
+       mirrors and a cascoded sink), a common-mode amplifier whose halves
+       drain into equal diodes and subtract, the sense network beside it,
+       and a Tian probe in the ``vcmfb`` line of the application
+       (Design notes, from "Common-mode loop held by a right-half-plane pole"
+       to "Held boost pulled the output common mode to 456 mV").
+     - ``loop`` (extracted): ``cm_dc_gain`` 321 (ff_hot) to 456, and at
+       least 315 with ``vcm`` at 0.5 V or 0.7 V; the positive loop at most
+       0.26 at the rest point and 0.87 at ss_cold with ``vcm`` at 0.7 V;
+       ``pm_cm`` 60.3 deg (ff_hot). ``cmstep``: largest move after a 20 mV
+       step 23.3 mV, error after 200 ns 1.54 mV, wake 14.5 mV from ``vcm``
+       (ss_hot).
+   * - G4
+     - With ``en`` low the supply draws 4.9 uA at ff_hot while README and
+       datasheet say below 1 uA, and the row is judged at tt only.
+     - medium
+     - The boost lines are parked at ``vss`` and the push mirrors' gates at
+       ``vdd`` while ``en`` is low (Design notes, "Off current of 4.9 uA at
+       ff_hot"); ``off_current`` is judged at every corner.
+     - ``quiescent`` (extracted): 0.036 uA (ss_cold) to 0.566 uA (ff_hot).
+   * - G5
+     - The README no longer opens with its table of results.
+     - low
+     - ``scripts/results.py --readme`` writes the specification's rows
+       between markers near the top of the README; ``make datasheet`` runs it.
+     - Read in the README.
+   * - G6
+     - The HD3 figure comes from the model alone.
+     - medium
+     - ``make hd3`` runs the 0.8 Vpp, 1 MHz tone on the extracted layout at
+       every corner outside CI, and the datasheet tables it beside the
+       model's. The gap at the hot corners was traced to the output stage,
+       and the model gained its odd terms from a held plane of gate and
+       output, and the pair's measured cubic (Design notes, "HD3 of the
+       extracted layout 12.9 dB above the model at ss_hot").
+     - ``make hd3`` (extracted): HD3 -73.7 dBc (ss_hot) to -97.4 dBc
+       (ff_cold); ``model`` (``make signoff``) within 3.8 dB of it at every
+       corner, recorded in the datasheet.
+   * - B1
+     - Three times the slope with at most 10 % overshoot needs the push
+       within about 0.5 ns of the pin error, or within 3 ns with a rate
+       release; the landed boost reaches 90 % 9 to 13 ns after the edge.
+     - high
+     - The next revision of the boost.
+     - ``boost_onset`` pending, 13.4 ns (ss_hot, extracted).
+   * - T1
+     - The mirror input is driven by the replica's 5.6 uA into 65 fF, about
+       3.5 ns against its 0.7 ns share.
+     - high
+     - The next revision of the boost.
+     - As B1.
+   * - T2
+     - A 0.2 pF release capacitor gives a 2.4 to 2.7 ns pole of its own,
+       cancels the whole key and fires the opposite sign.
+     - high
+     - The next revision of the boost.
+     - As B1.
+   * - T3
+     - A steering replica small enough for 15 uA has about 15 % sigma at
+       the clamp.
+     - high
+     - The next revision of the boost and its clamp-steering loop.
+     - As B1.
+   * - T4
+     - No cascode fits the input tail or the CMFB tail at ss_cold, and 100 mV
+       of output common-mode excursion takes the rest of the headroom.
+     - medium
+     - No cascode: the tail is regulated from a replica at its own drain
+       voltage, and the CMFB has no stacked device (diode loads and a folded
+       copy). The loop is judged at ``vcm`` of 0.5 V and 0.7 V as well.
+     - ``loop`` (extracted): rows ``cm_return_low``, ``cm_return_high``,
+       ``cm_positive_low`` and ``cm_positive_high`` at every corner.
+       ``make mismatch`` (30 samples, five corners): no latch; held output
+       common mode 546 to 594 mV at ss_cold, start-up ending at 585 to
+       621 mV there, burst moving the common mode by at most 84 mV there.

@@ -21,7 +21,7 @@ import sg13g2_pycell_lib  # noqa: E402, F401  (registers SG13_dev)
 OUTPUT = "build/gds/ota.gds"
 PORTS = "inp inn outp outn vcm ibias en vdd vss".split()
 PROBES = "adapt_p adapt_n vboost_p vboost_n sense o1p o1n vcmfb".split()
-SHARED = set(PORTS + PROBES + "vbn vbp vbc iclamp".split())
+SHARED = set(PORTS + PROBES + "vbn vbp vbc iclamp enb re".split())
 PARTNERS = [("inp", "inn"), ("o1p", "o1n"), ("adapt_p", "adapt_n"), ("vboost_p", "vboost_n")]
 
 # Devices of each block: kind, w and l (um), fingers drawn, nets "drain gate source body".
@@ -45,14 +45,25 @@ DEVICES = {
         "vbcoff": ("n", 1, 0.13, 1, "vbc enb vss vss"),
     },
     "input": {
-        "tail": ("p", 48, 4, 6, "cs vbp vdd vdd"),
+        "tail": ("p", 24, 2, 12, "cs tg vdd vdd"),
+        "rtail": ("p", 2, 2, 1, "rcs tg vdd vdd"),
+        "rpairp": ("p", 3.3, 0.5, 1, "rd inp rcs rcs"),
+        "rpairn": ("p", 3.3, 0.5, 1, "rd inn rcs rcs"),
+        "rdiode": ("n", 1.7, 4, 1, "rd rd vss vss"),
+        "rcopy": ("n", 1.7, 4, 1, "rc rd vss vss"),
+        "rcas": ("n", 4.8, 1, 1, "re vbc rc vss"),
+        "rpdiode": ("p", 4, 4, 2, "re re vdd vdd"),
+        "rpush": ("p", 4, 4, 2, "tg re vdd vdd"),
+        "rsink": ("n", 4.8, 1, 1, "tg vbc rsink vss"),
+        "rsinkl": ("n", 3.4, 8, 1, "rsink vbn vss vss"),
+        "tgoff": ("p", 1, 0.13, 1, "tg en vdd vdd"),
         "pairp": ("p", 40, 0.5, 4, "o1p inp cs cs"),
         "pairn": ("p", 40, 0.5, 4, "o1n inn cs cs"),
         "pdummy": ("p", 40, 0.5, 4, "cs cs cs cs"),
-        "fixp": ("n", 0.8, 1, 2, "o1p vbn vss vss"),
-        "fixn": ("n", 0.8, 1, 2, "o1n vbn vss vss"),
-        "cmp": ("n", 4, 2, 2, "o1p vcmfb vss vss"),
-        "cmn": ("n", 4, 2, 2, "o1n vcmfb vss vss"),
+        "fixp": ("n", 1.7, 4, 1, "o1p rd vss vss"),
+        "fixn": ("n", 1.7, 4, 1, "o1n rd vss vss"),
+        "cmp": ("n", 3, 1.5, 2, "o1p vcmfb vss vss"),
+        "cmn": ("n", 3, 1.5, 2, "o1n vcmfb vss vss"),
         "ndummy": ("n", 4, 2, 2, "vss vss vss vss"),
         "btnp": ("n", 0.72, 0.3, 1, "bt vboost_p vss vss"),
         "btnn": ("n", 0.72, 0.3, 1, "bt vboost_n vss vss"),
@@ -73,16 +84,21 @@ DEVICES = {
         "o1s": ("n", 1.2, 0.3, 1, "o1 vpush vss vss"),
         "o1p": ("p", 1.5, 0.3, 1, "o1x bo vdd vdd"),
         "sk": ("n", 24, 0.3, 16, "out vsink vss vss"),
+        "booff": ("p", 0.3, 0.5, 1, "bo en vdd vdd"),
     },
     "cmfb": {
         "tail": ("n", 5.8, 2, 2, "ct vbn vss vss"),
-        "sen": ("n", 4, 2, 2, "vcmfb sense ct vss"),
-        "ref": ("n", 4, 2, 2, "dr vcm ct vss"),
-        "ndummy": ("n", 4, 2, 2, "vss vss vss vss"),
+        "sen": ("n", 2, 1, 2, "ds sense ct vss"),
+        "ref": ("n", 2, 1, 2, "dr vcm ct vss"),
+        "ndummy": ("n", 2, 1, 2, "vss vss vss vss"),
+        "lds": ("p", 4, 1, 2, "ds ds vdd vdd"),
         "ldr": ("p", 4, 1, 2, "dr dr vdd vdd"),
-        "ldm": ("p", 4, 1, 2, "vcmfb dr vdd vdd"),
-        "stand": ("p", 2, 1, 1, "vcmfb vbp vdd vdd"),
-        "diode": ("n", 2, 2, 1, "vcmfb vcmfb vss vss"),
+        "ldm": ("p", 3, 1, 2, "vcmfb dr vdd vdd"),
+        "lsm": ("p", 3, 1, 2, "nd ds vdd vdd"),
+        "nd": ("n", 3, 2, 2, "nd nd vss vss"),
+        "nm": ("n", 3, 2, 2, "vcmfb nd vss vss"),
+        "diode": ("n", 1.5, 1.5, 1, "vcmfb vcmfb vss vss"),
+        "stand": ("p", 10.6, 4, 5, "vcmfb re vdd vdd"),
     },
     "replica": {
         "tail_{s}": ("p", 6, 1, 1, "common_{s} vbp vdd vdd"),
@@ -103,6 +119,7 @@ DEVICES = {
         "diode_{s}": ("n", 2.4, 0.3, 2, "vboost_{s} vboost_{s} vss vss"),
         "keep1_{s}": ("p", 0.15, 10, 1, "keep_{s} vbp vdd vdd"),
         "keep2_{s}": ("p", 0.15, 10, 1, "vboost_{s} vbp keep_{s} vdd"),
+        "lineoff_{s}": ("n", 0.3, 2, 1, "vboost_{s} enb vss vss"),
         "prebias1_{s}": ("n", 0.15, 10, 1, "adapt_{s} vbn prebias1_{s} vss"),
         "prebias2_{s}": ("n", 0.15, 10, 1, "prebias1_{s} vbn prebias2_{s} vss"),
         "prebias3_{s}": ("n", 0.15, 10, 1, "prebias2_{s} vbn vss vss"),
@@ -134,22 +151,24 @@ ROWS = {
     ],
     "input": [
         "bspp bsnp btnp btnn bsnn bspn",
-        "ndummy cmp cmn fixp fixn fixn fixp cmn cmp ndummy",
+        "ndummy cmp cmn fixp fixn cmn cmp ndummy",
         "pdummy pairp pairn pairn pairp pdummy",
         "pdummy pairn pairp pairp pairn pdummy",
-        "tail*6",
-        "btc btd btd btc",
+        "rdiode rcopy rcas rsinkl rsink",
+        "rpairp rpairn",
+        "rtail tail*12",
+        "btc btd btd btc rpdiode rpush rpush rpdiode tgoff",
     ],
     "output": [
         "cs*2 cas*2",
         "sk*4 pn sk*4 pn o1s pn sk*4 pn sk*4",
         "src*8",
-        "pc*3 pd pc*4 pd pc*3 o1p pc*3 pd pc*4 pd pc*3",
+        "pc*3 pd pc*4 pd pc*3 o1p pc*3 pd pc*4 pd pc*3 booff",
     ],
     "cmfb": [
-        "tail diode tail",
+        "nd nm tail diode tail nm nd",
         "ndummy sen ref ref sen ndummy",
-        "ldr ldm ldm ldr stand",
+        "ldm lsm lds ldr ldr lds lsm ldm stand*5",
     ],
     "replica": [
         "pair_side_{s} pair_sub_{s} pair_sub_{s} pair_side_{s} |",
@@ -162,7 +181,7 @@ ROWS = {
         "copy_{s}*4 in_{s} copy_{s}*10 in_{s} copy_{s}*4 |",
         "keep2_{s}+keep1_{s} |",
         "series_{s}*5 | cascode rseries cascode",
-        "diode_{s}*2 | compare1 rdiode compare2",
+        "lineoff_{s} diode_{s}*2 | compare1 rdiode compare2",
         "prebias3_{s} |",
     ],
 }
@@ -170,8 +189,8 @@ ROWS = {
 # Passives
 CC = 25                  # Miller cmim side (um)
 RZ = (1, 24)             # nulling rppd w, l (um)
-RSENSE = (0.5, 560, 13)  # sense rhigh w, total l (um), bends
-CSENSE = 12              # bypass cmim side (um)
+RSENSE = (0.5, 497, 13)  # sense rhigh w, total l (um), bends
+CSENSE = 15              # bypass cmim side (um)
 DEGEN = (0.5, 20)        # replica source rppd w, l (um)
 RATE = 5                 # replica release cmim side (um)
 
@@ -566,8 +585,8 @@ def output(canvas, y):
     return y + max(CC, RZ[1] + 3)
 
 
-def cmsense(canvas, y):
-    """One half of the output common-mode sense: rhigh from the output to sense, with its bypass."""
+def cmsense(canvas, y, out="out"):
+    """One half of the output common-mode sense: rhigh from an output to sense, with its bypass."""
     w, length, bends = RSENSE
     # Give the PCell the stripe that makes its centre line the schematic's length
     stripe = (length - bends * (2 * w + 0.18)) / (bends + 1)
@@ -575,10 +594,10 @@ def cmsense(canvas, y):
     canvas.place(resistor, 1.0, y + 3.0)
     pads = boxes(resistor, "Metal1")
     left, right = [(1.0 + pad.center().x, y + 3.0 + pad.center().y) for pad in (pads[0], pads[-1])]
-    canvas.wire("out", y + 1.5, [left])
+    canvas.wire(out, y + 1.5, [left])
     canvas.wire("sense", y + 0.5, [right])
     body = resistor.dbbox()
-    capacitor(canvas, CSENSE, body.right + 6.0, y + 3.0, "out", "sense")
+    capacitor(canvas, CSENSE, body.right + 6.0, y + 3.0, "sense", out)
     return y + 3.0 + max(body.height(), CSENSE)
 
 
@@ -594,8 +613,8 @@ def main():
     clamp(centre, y, axis)
     width = top.dbbox().right
 
-    # Mirror the output stages and the sense halves about the centre column's axis
-    print("drawing the output stages and the sense network")
+    # Mirror the output stages about the centre column's axis
+    print("drawing the output stages, the sense network and the common-mode feedback")
     middle = (width - CENTRE_CHANNEL) / 2
     right = width + 2 + CHANNEL
     left = 2 * middle - right
@@ -606,12 +625,18 @@ def main():
     ):
         names = {"o1": o1, "o1x": o1x, "out": out, "vpush": push, "vsink": sink}
         side = Canvas(top, left if mirror else right, mirror, names)
-        sides.append((side, cmsense(side, output(side, 0) + BLOCK_GAP)))
+        sides.append((side, output(side, 0) + BLOCK_GAP))
 
-    print("drawing the bias and the common-mode feedback above them")
-    upper = [Canvas(top, left, True), Canvas(top, right)]
+    # Keep sense within one canvas: the common-mode feedback and both halves of the sense
+    # network stack above the right output stage, so sense needs no strap and vcmfb stays low
+    side, y = sides[1]
+    y = cmfb(side, y) + BLOCK_GAP
+    y = cmsense(side, y) + BLOCK_GAP
+    cmsense(side, y, "outp")
+
+    print("drawing the bias above the left output stage")
+    upper = [Canvas(top, left, True)]
     bias(upper[0], sides[0][1] + BLOCK_GAP)
-    cmfb(upper[1], sides[1][1] + BLOCK_GAP)
 
     # Join every shared net that two canvases use with a Metal4 strap to the centre's spine,
     # keeping the straps off the via stacks of the centre column's capacitors and partners apart

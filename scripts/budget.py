@@ -25,7 +25,7 @@ ABETA = {"pmos": 0.33e-2, "nmos": 0.5e-2}
 
 GROUPS = {
     "pair": "input pair",
-    "fixed": "fixed loads on vbn",
+    "fixed": "fixed loads on the replica's diode",
     "common": "common-mode loads on vcmfb",
     "boost": "boost sinks and shares on the first-stage outputs",
 }
@@ -36,7 +36,9 @@ BRANCHES = {
     ("xoutp_bo", "outp"): "push copy, outp", ("xoutn_bo", "outn"): "push copy, outn",
     ("xoutp_bo", "xoutp_bo"): "push diode, outp", ("xoutn_bo", "xoutn_bo"): "push diode, outn",
     ("xoutp_bo", "o1n"): "first-stage share, outp", ("xoutn_bo", "o1p"): "first-stage share, outn",
-    ("vbp", "xinput_cs"): "input tail", ("xinput_bt", "xinput_cs"): "tail boost copy",
+    ("xinput_tg", "xinput_cs"): "input tail", ("xinput_bt", "xinput_cs"): "tail boost copy",
+    ("xinput_tg", "xinput_rcs"): "tail replica", ("xinput_re", "xinput_re"): "tail return diode",
+    ("xinput_re", "xinput_tg"): "tail return copy", ("xinput_re", "vcmfb"): "common-mode loop, standing current",
     ("xinput_bt", "xinput_bt"): "tail boost diode",
     ("adapt_p", "xclamp_xmirror_p_drain"): "mirror copy, p", ("adapt_n", "xclamp_xmirror_n_drain"): "mirror copy, n",
     ("adapt_p", "adapt_p"): "mirror input, p", ("adapt_n", "adapt_n"): "mirror input, n",
@@ -44,8 +46,9 @@ BRANCHES = {
     ("vbp", "xreplica_sub_p"): "replica dead zone, p", ("vbp", "xreplica_sub_n"): "replica dead zone, n",
     ("vbp", "xreplica_cascode"): "replica cascode bias", ("vbp", "vbp"): "vbp diode",
     ("vbp", "iclamp"): "clamp reference", ("vbp", "vbc"): "cascode bias", ("iclamp", "xclamp_rsource"): "clamp replica",
-    ("xcmfb_dr", "vcmfb"): "common-mode amplifier, output", ("xcmfb_dr", "xcmfb_dr"): "common-mode amplifier, diode",
-    ("vbp", "vcmfb"): "common-mode amplifier, standing",
+    ("xcmfb_dr", "vcmfb"): "common-mode amplifier, vcm half copy", ("xcmfb_dr", "xcmfb_dr"): "common-mode amplifier, vcm diode",
+    ("xcmfb_ds", "xcmfb_nd"): "common-mode amplifier, sense half copy",
+    ("xcmfb_ds", "xcmfb_ds"): "common-mode amplifier, sense diode",
 }
 
 
@@ -77,7 +80,7 @@ def first_stage_group(device):
     gate = device["gate"]
     if gate in ("inp", "inn"):
         return "pair"
-    if gate == "vbn":
+    if gate == "xinput_rd":
         return "fixed"
     if gate == "vcmfb":
         return "common"
@@ -208,7 +211,7 @@ def main():
     for group, count, area, ratio, sigma in split:
         lines += [f"   * - {GROUPS[group]}", f"     - {count}", f"     - {area:.1f}", f"     - {ratio:.3f}",
                   f"     - {sigma * 1e3:.2f}"]
-    lines += [f"   * - sum of squares", "     -", "     -", "     -", f"     - {total * 1e3:.2f}",
+    lines += ["   * - sum of squares", "     -", "     -", "     -", f"     - {total * 1e3:.2f}",
               f"   * - {len(samples)} mismatch samples (``offset``)", "     -", "     -", "     -",
               f"     - {statistics.stdev(samples):.2f} (mean {statistics.mean(samples):.2f})", ""]
 

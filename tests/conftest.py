@@ -1,4 +1,4 @@
-"""Shared fixtures: the project root, the test cases, and a post-script runner."""
+"""Shared fixtures: the project root, the test cases, a post-script runner and a command-bench runner."""
 
 import os
 import re
@@ -81,6 +81,23 @@ def run_post(tmp_path, generated_cases):
         return PostRun(proc)
 
     return run
+
+
+def run_command_bench(name: str, folder: Path | None = None, header: str = "", netlist: str = "",
+                      timeout: float = 300) -> subprocess.CompletedProcess:
+    """Run benches/NAME.py as signoff would.
+
+    With a folder, the header and netlist texts are written into it and named
+    in the SIGNOFF_ variables; without one, no SIGNOFF_ variable is set.
+    """
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    if folder is not None:
+        (folder / "header.spice").write_text(header)
+        (folder / "cells.spice").write_text(netlist)
+        env.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
+                   SIGNOFF_DIR=str(folder))
+    bench = ROOT / "benches" / f"{name}.py"
+    return subprocess.run([sys.executable, str(bench)], env=env, capture_output=True, text=True, timeout=timeout)
 
 
 @pytest.fixture

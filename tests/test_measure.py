@@ -18,7 +18,6 @@ from kudzu.corners import (
     worst,
 )
 from kudzu.measure import MeasureError
-from kudzu.raw import read_raw
 
 
 def freqs(per_decade=50, start=0, stop=10):
@@ -103,207 +102,6 @@ def test_first_fall_is_taken():
     assert 1e4 < measure.crossover(f, t) < 1.2e5
 
 
-def test_cm_loop_gain_inverts_the_closed_loop():
-    a0, p1, p2 = 100.0, 100e3, 5e6
-    f = freqs()
-    t = poles(f, a0, p1, p2)
-    h = t / (1 + t)  # sense = A (vcm - sense)
-    np.testing.assert_allclose(measure.cm_loop_gain(h), t, rtol=1e-9)
-    fc_exact = exact_crossover(lambda x: poles(np.array([x]), a0, p1, p2)[0], 1e6, 1e8)
-    pm_exact = 180 - math.degrees(math.atan(fc_exact / p1) + math.atan(fc_exact / p2))
-    fc, pm = measure.phase_margin(f, measure.cm_loop_gain(h))
-    assert fc == pytest.approx(fc_exact, rel=1e-3)
-    assert pm == pytest.approx(pm_exact, abs=0.05)
-    with pytest.raises(ValueError):
-        measure.cm_loop_gain(np.array([0.5, 1.0]))
-
-
-def rhp_loop(f, a0, p1, *pole_hz):
-    """T = a0 / ((j f/p1 - 1) prod(1 + j f / p)): one right-half-plane pole, T(0) = -a0."""
-    return poles(f, a0, *pole_hz) / (1j * f / p1 - 1)
-
-
-def test_cm_loop_gain_with_k_zero_is_the_old_formula():
-    f = freqs()
-    h = poles(f, 0.9, 1e3, 1e6) * np.exp(0.3j)
-    old = h / (1 - h)
-    np.testing.assert_array_equal(measure.cm_loop_gain(h), old)
-    np.testing.assert_array_equal(measure.cm_loop_gain(h, 0.0), old)
-    np.testing.assert_array_equal(measure.cm_loop_gain(h, np.zeros(f.size)), old)
-    np.testing.assert_array_equal(measure.cm_loop_gain(h, 0j), old)
-
-
-def common_mode_pair(f, gd, gc, z, z_out):
-    """H, ycm_vcm and ycm_both of a pair y = gd (vcm - s) + gc (vcm + s)/2.
-
-    z is the forward gain from y to the sense node s, z_out the one from y
-    to the output common mode; ycm_vcm and ycm_both hold s at AC ground and
-    at vcm, and the return ratio of the sense loop is z (gd - gc/2).
-    """
-    h = z * (gd + gc / 2) / (1 + z * (gd - gc / 2))
-    ycm_vcm = z_out * (gd + gc / 2)
-    ycm_both = z_out * gc
-    return h, ycm_vcm, ycm_both, z * (gd - gc / 2)
-
-
-def test_cm_loop_gain_recovers_the_loop_of_a_pair_with_common_mode_gain():
-    f = freqs()
-    gd = 2e-3
-    gc = 0.02 * gd
-    z = poles(f, 5e4, 100e3, 5e6)  # ohms: T(0) = 5e4 (gd - gc/2) = 99
-    z_out = 0.8 * z * (1 + 1j * f / 50e6)  # another forward gain to the output
-    h, ycm_vcm, ycm_both, t = common_mode_pair(f, gd, gc, z, z_out)
-    k = measure.cm_gain_ratio(ycm_vcm, ycm_both)
-    np.testing.assert_allclose(k, gc / (gd + gc / 2), rtol=1e-13)
-    np.testing.assert_allclose(measure.cm_loop_gain(h, k), t, rtol=1e-12)
-    # a scalar k gives the same, and so does a complex one of zero imaginary part
-    np.testing.assert_allclose(measure.cm_loop_gain(h, gc / (gd + gc / 2)), t, rtol=1e-12)
-    np.testing.assert_allclose(measure.cm_loop_gain(h, complex(gc / (gd + gc / 2))), t, rtol=1e-12)
-    # the old formula, blind to gc, sees H(0) > 1 and gets the wrong sign at DC
-    assert measure.cm_loop_gain(h)[0].real < 0 < t[0].real
-    fc_exact = exact_crossover(lambda x: 99 / ((1 + 1j * x / 100e3) * (1 + 1j * x / 5e6)), 1e6, 1e8)
-    pm_exact = 180 - math.degrees(math.atan(fc_exact / 100e3) + math.atan(fc_exact / 5e6))
-    fc, pm = measure.phase_margin(f, measure.cm_loop_gain(h, k))
-    assert fc == pytest.approx(fc_exact, rel=1e-3)
-    assert pm == pytest.approx(pm_exact, abs=0.05)
-
-
-def test_cm_loop_gain_takes_a_complex_k_array():
-    f = freqs()
-    t = rhp_loop(f, 500, 10e3, 5e6)
-    k = 0.02 * (1 + 1j * f / 1e6) / (1 + 1j * f / 3e6)
-    h = t / (1 - k) / (1 + t)  # H (1 - k) = T / (1 + T)
-    np.testing.assert_allclose(measure.cm_loop_gain(h, k), t, rtol=1e-10)
-
-
-def test_rest_unstable_loop_margin_from_the_principal_angle():
-    """T = 500 / ((s/p1 - 1)(1 + s/p2)): T(0) = -500, one right-half-plane pole.
-
-    arg T = -180 + atan(f/p1) - atan(f/p2) deg, in (-180, 0), so the margin
-    is PM = atan(f_c/p1) - atan(f_c/p2).
-    """
-    a0, p1, p2 = 500.0, 1e3, 300e3
-    f = freqs()
-    t = rhp_loop(f, a0, p1, p2)
-    fc_exact = exact_crossover(lambda x: rhp_loop(np.array([x]), a0, p1, p2)[0], 1e5, 1e7)
-    pm_exact = math.degrees(math.atan(fc_exact / p1) - math.atan(fc_exact / p2))
-    fc, pm = measure.phase_margin(f, t, rest_unstable=True)
-    assert fc == pytest.approx(fc_exact, rel=1e-3)
-    assert pm == pytest.approx(pm_exact, abs=0.05)
-    assert 35 < pm_exact < 50
-    with pytest.raises(MeasureError, match="positive real"):
-        measure.phase_margin(f, t)
-
-
-def test_rest_unstable_loop_with_phase_past_minus_180_has_a_negative_margin():
-    """Three more poles take arg T below -180 deg at f_c: PM = atan(f_c/p1) - 3 atan(f_c/p2) < 0."""
-    a0, p1, p2 = 500.0, 1e3, 200e3
-    f = freqs()
-    t = rhp_loop(f, a0, p1, p2, p2, p2)
-    fc_exact = exact_crossover(lambda x: rhp_loop(np.array([x]), a0, p1, p2, p2, p2)[0], 1e5, 1e7)
-    pm_exact = math.degrees(math.atan(fc_exact / p1) - 3 * math.atan(fc_exact / p2))
-    fc, pm = measure.phase_margin(f, t, rest_unstable=True)
-    assert -90 < pm_exact < -10
-    assert fc == pytest.approx(fc_exact, rel=1e-3)
-    assert pm == pytest.approx(pm_exact, abs=0.05)
-
-
-def test_rest_unstable_phase_is_interpolated_across_plus_minus_180():
-    """arg T goes from 179 to -179 deg between the two points around f_c.
-
-    |T| = 2 and 0.25 put f_c one third of the way (in log f), where the
-    phase is 179 + 2/3 deg: PM = 359 + 2/3, that is -1/3 deg.
-    """
-    f = np.array([1.0, 10.0, 100.0])
-    t = np.array([-500.0, 2 * np.exp(1j * np.radians(179)), 0.25 * np.exp(-1j * np.radians(179))])
-    fc, pm = measure.phase_margin(f, t, rest_unstable=True)
-    assert fc == pytest.approx(10 * 10 ** (1 / 3), rel=1e-12)
-    assert pm == pytest.approx(-1 / 3, abs=1e-9)
-
-
-def test_rest_unstable_margin_is_in_the_principal_range():
-    """|T| = 2 and 0.5 put f_c half way between 10 and 100 Hz, at the mean of the two phases."""
-    f = np.array([1.0, 10.0, 100.0])
-
-    def loop(phase1, phase2):
-        return np.array([-500.0, 2 * np.exp(1j * np.radians(phase1)), 0.5 * np.exp(1j * np.radians(phase2))])
-
-    for phase1, phase2, expected in (
-        (1, -1, 180.0),  # arg T(f_c) = 0: PM = 180 stays 180
-        (179, -179, 0.0),  # arg T(f_c) = 180: PM = 360, that is 0
-        (-170, -176, 7.0),  # arg T(f_c) = -173
-        (170, 176, -7.0),  # arg T(f_c) = 173: PM = 353, that is -7
-    ):
-        fc, pm = measure.phase_margin(f, loop(phase1, phase2), rest_unstable=True)
-        assert fc == pytest.approx(10 * math.sqrt(10), rel=1e-12)
-        assert pm == pytest.approx(expected, abs=1e-9)
-        assert -180 < pm <= 180
-
-
-def test_rest_unstable_on_a_positive_dc_loop_raises():
-    f = freqs()
-    with pytest.raises(MeasureError, match="not negative real"):
-        measure.phase_margin(f, poles(f, 1000, 10e3), rest_unstable=True)
-    with pytest.raises(MeasureError, match="not negative real"):
-        measure.phase_margin(f, poles(f, 1e4, 1e3, 10e6), rest_unstable=True)
-
-
-def test_sign_flipped_stable_loop_fails_under_rest_unstable():
-    """-T of a stable two-pole loop: PM = arg T(f_c) of the true loop, negative."""
-    a0, p1, p2 = 1e4, 1e3, 10e6
-    f = freqs()
-    fc_exact = exact_crossover(lambda x: poles(np.array([x]), a0, p1, p2)[0], 1e6, 1e9)
-    true_arg = -math.degrees(math.atan(fc_exact / p1) + math.atan(fc_exact / p2))
-    fc, pm = measure.phase_margin(f, -poles(f, a0, p1, p2), rest_unstable=True)
-    assert fc == pytest.approx(fc_exact, rel=1e-3)
-    assert pm == pytest.approx(true_arg, abs=0.05)
-    assert pm < 0
-    _, pm_true = measure.phase_margin(f, poles(f, a0, p1, p2))
-    assert pm == pytest.approx(pm_true - 180, abs=1e-9)
-
-
-def test_rest_unstable_must_be_a_flag():
-    f = freqs()
-    with pytest.raises(TypeError):
-        measure.phase_margin(f, -poles(f, 1000, 10e3), rest_unstable="yes")
-
-
-def test_common_mode_case_simulated_by_ngspice(cases):
-    """loop.raw: a single-pole tdm, and a common-mode loop whose rest is unstable.
-
-    The pair has gc/gd = 0.02 with gd - gc/2 = 1, so k = 0.02/1.01 and the
-    return ratio is the forward path Z = 500 / ((s/10 kHz - 1)(1 + s/5 MHz)).
-    """
-    plot = read_raw(cases / "loop.raw")
-    f = plot["frequency"]
-    np.testing.assert_allclose(plot["tdm"], poles(f, 1000, 10e3), rtol=1e-6)
-    k = measure.cm_gain_ratio(plot["ycm_vcm"], plot["ycm_both"])
-    np.testing.assert_allclose(k, 0.02 / 1.01, rtol=1e-9)
-    t_cm = rhp_loop(f, 500, 10e3, 5e6)
-    np.testing.assert_allclose(measure.cm_loop_gain(plot["hcm"], k), t_cm, rtol=1e-6)
-    fc_exact = exact_crossover(lambda x: rhp_loop(np.array([x]), 500, 10e3, 5e6)[0], 1e6, 1e8)
-    pm_exact = math.degrees(math.atan(fc_exact / 10e3) - math.atan(fc_exact / 5e6))
-    fc, pm = measure.phase_margin(f, measure.cm_loop_gain(plot["hcm"], k), rest_unstable=True)
-    assert fc == pytest.approx(fc_exact, rel=1e-3)
-    assert pm == pytest.approx(pm_exact, abs=0.05)
-
-
-def test_common_mode_case_with_a_stable_rest_simulated_by_ngspice(cases):
-    """loop_nocross.raw: the same pair around Z = 100 / ((1 + s/100 kHz)(1 + s/5 MHz))."""
-    plot = read_raw(cases / "loop_nocross.raw")
-    f = plot["frequency"]
-    k = measure.cm_gain_ratio(plot["ycm_vcm"], plot["ycm_both"])
-    np.testing.assert_allclose(k, 0.02 / 1.01, rtol=1e-9)
-    t_cm = poles(f, 100, 100e3, 5e6)
-    np.testing.assert_allclose(measure.cm_loop_gain(plot["hcm"], k), t_cm, rtol=1e-6)
-    fc_exact = exact_crossover(lambda x: poles(np.array([x]), 100, 100e3, 5e6)[0], 1e6, 1e8)
-    fc, pm = measure.phase_margin(f, measure.cm_loop_gain(plot["hcm"], k))
-    assert fc == pytest.approx(fc_exact, rel=1e-3)
-    assert pm == pytest.approx(
-        180 - math.degrees(math.atan(fc_exact / 100e3) + math.atan(fc_exact / 5e6)), abs=0.05
-    )
-
-
 # ------------------------------------------------------------ transient
 
 
@@ -369,6 +167,102 @@ def test_slew_rate_raises_when_the_step_is_not_reached():
         measure.slew_rate(t, v, 0.1e-6, 0.6e-6, 0.8)
     with pytest.raises(MeasureError, match="reaches only"):
         measure.slew_rate(t, v, 0.1e-6, 2e-6, -0.8)  # the wrong sign
+
+
+@pytest.mark.parametrize("size", [0.8, -0.8])
+def test_averaged_slope_of_a_linear_ramp(size):
+    """0.3 V, then a ramp of the whole step over 160 ns: 5 V/us on uneven time points."""
+    rng = np.random.default_rng(5)
+    t = np.sort(np.concatenate(([0.0, 1e-6], rng.uniform(0, 1e-6, 2000))))
+    v = np.interp(t, [0, 0.2e-6, 0.36e-6, 1e-6], [0.3, 0.3, 0.3 + size, 0.3 + size])
+    assert measure.averaged_slope(t, v, 0.1e-6, 1e-6, 0.3, 0.3 + size) == pytest.approx(5e6, rel=1e-9)
+    assert measure.rise_time_1090(t, v, 0.1e-6, 1e-6, 0.3, 0.3 + size) == pytest.approx(128e-9, rel=1e-9)
+
+
+def single_pole_step(t, t_edge, initial, size, tau):
+    return initial + size * (1 - np.exp(-np.clip(t - t_edge, 0, None) / tau))
+
+
+@pytest.mark.parametrize("size", [0.8, -0.8])
+def test_rise_time_of_a_single_pole_step(size):
+    """10 % at tau ln(10/9), 90 % at tau ln 10: tau ln 9 apart."""
+    tau = 20e-9
+    t = np.linspace(0, 1e-6, 100001)
+    v = single_pole_step(t, 0.1e-6, 0.3, size, tau)
+    rise = measure.rise_time_1090(t, v, 0.1e-6, 1e-6, 0.3, 0.3 + size)
+    assert rise == pytest.approx(tau * math.log(9), rel=1e-4)
+    slope = measure.averaged_slope(t, v, 0.1e-6, 1e-6, 0.3, 0.3 + size)
+    assert slope == pytest.approx(0.8 * abs(size) / (tau * math.log(9)), rel=1e-4)
+    assert measure.overshoot(t, v, 0.1e-6, 1e-6, 0.3, 0.3 + size) == pytest.approx(0, abs=1e-12)
+
+
+def second_order_step(t, t_edge, initial, size, zeta, wn):
+    """Underdamped step response: its peak overshoots by exp(-pi zeta / sqrt(1 - zeta^2))."""
+    x = np.clip(t - t_edge, 0, None)
+    wd = wn * math.sqrt(1 - zeta**2)
+    ring = np.exp(-zeta * wn * x) / math.sqrt(1 - zeta**2) * np.sin(wd * x + math.acos(zeta))
+    return initial + size * (1 - ring)
+
+
+@pytest.mark.parametrize("size", [0.8, -0.8])
+@pytest.mark.parametrize("zeta", [0.5, 0.3])
+def test_overshoot_of_a_second_order_step(size, zeta):
+    t = np.linspace(0, 2e-6, 200001)
+    v = second_order_step(t, 0.2e-6, 0.3, size, zeta, 2 * math.pi * 10e6)
+    exact = math.exp(-math.pi * zeta / math.sqrt(1 - zeta**2))
+    assert measure.overshoot(t, v, 0.2e-6, 2e-6, 0.3, 0.3 + size) == pytest.approx(exact, rel=1e-5)
+    assert 0.16 < exact < 0.38
+
+
+def test_overshoot_is_zero_without_a_pass():
+    """A critically damped step and a ramp that stops short never pass the final level."""
+    t = np.linspace(0, 1e-6, 10001)
+    wn = 2 * math.pi * 10e6
+    x = np.clip(t - 0.1e-6, 0, None)
+    v = -0.8 * (1 - (1 + wn * x) * np.exp(-wn * x))
+    assert measure.overshoot(t, v, 0.1e-6, 1e-6, 0.0, -0.8) == pytest.approx(0, abs=1e-12)
+    short = np.interp(t, [0, 0.1e-6, 0.5e-6, 1e-6], [0, 0, 0.75, 0.75])
+    assert measure.overshoot(t, short, 0.1e-6, 1e-6, 0.0, 0.8) == 0.0
+
+
+def test_overshoot_takes_the_largest_pass_in_either_direction_of_step():
+    """A step of -0.8 V that passes its final level by 40 mV, then by 16 mV, and a kick the wrong way."""
+    t = np.linspace(0, 1e-6, 10001)
+    corners = [0, 0.1e-6, 0.12e-6, 0.3e-6, 0.4e-6, 0.5e-6, 0.6e-6, 1e-6]
+    v = np.interp(t, corners, [0.4, 0.4, 0.45, -0.44, -0.4, -0.416, -0.4, -0.4])
+    assert measure.overshoot(t, v, 0.1e-6, 1e-6, 0.4, -0.4) == pytest.approx(0.05, rel=1e-9)
+
+
+def test_rise_time_raises_on_a_missing_crossing():
+    t = np.linspace(0, 1e-6, 1001)
+    half = np.interp(t, [0, 0.1e-6, 0.3e-6, 1e-6], [0, 0, 0.4, 0.4])
+    with pytest.raises(MeasureError, match="never 90 %"):
+        measure.rise_time_1090(t, half, 0.1e-6, 1e-6, 0.0, 0.8)
+    # the step given with the wrong sign
+    with pytest.raises(MeasureError, match="never 10 %"):
+        measure.averaged_slope(t, half, 0.1e-6, 1e-6, 0.0, -0.4)
+    # the 10 % crossing before the window: a late edge
+    with pytest.raises(MeasureError, match="before the window"):
+        measure.rise_time_1090(t, half, 0.2e-6, 1e-6, 0.0, 0.4)
+
+
+@pytest.mark.parametrize("call", [measure.rise_time_1090, measure.averaged_slope, measure.overshoot])
+def test_step_figures_raise_on_an_empty_window_or_no_step(call):
+    t = np.linspace(0, 1e-6, 1001)
+    v = np.interp(t, [0, 0.1e-6, 0.3e-6, 1e-6], [0, 0, 0.8, 0.8])
+    with pytest.raises(ValueError, match="not inside"):
+        call(t, v, 0.5e-6, 0.5e-6, 0.0, 0.8)
+    with pytest.raises(ValueError, match="not inside"):
+        call(t, v, 0.5e-6, 0.4e-6, 0.0, 0.8)
+    with pytest.raises(ValueError, match="not inside"):
+        call(t, v, 0.1e-6, 1.1e-6, 0.0, 0.8)
+    with pytest.raises(ValueError, match="no step"):
+        call(t, v, 0.1e-6, 1e-6, 0.8, 0.8)
+    for bad in (np.nan, np.inf, None, "high"):
+        with pytest.raises(ValueError):
+            call(t, v, 0.1e-6, 1e-6, 0.0, bad)
+        with pytest.raises(ValueError):
+            call(t, v, 0.1e-6, 1e-6, bad, 0.8)
 
 
 @pytest.mark.parametrize("size, sr", [(-0.8, 5e6), (0.8, 2.5e6)])
@@ -520,18 +414,20 @@ GOOD_L = poles(GOOD_F, 1000, 1e4)
 CALLS = {
     "crossover": lambda t, v: measure.crossover(t, v),
     "phase_margin": lambda t, v: measure.phase_margin(t, v),
-    "phase_margin_rest_unstable": lambda t, v: measure.phase_margin(t, -v, rest_unstable=True),
     "slew_rate": lambda t, v: measure.slew_rate(t, v, 0, 1e-6, 1.0),
     "settling_time": lambda t, v: measure.settling_time(t, v, 0, 1.0, 1.0),
     "find_steps": lambda t, v: measure.find_steps(t, v),
     "window_mean": lambda t, v: measure.window_mean(t, v, 0, 1e-6),
     "window_max": lambda t, v: measure.window_max(t, v, 0, 1e-6),
     "onset_time": lambda t, v: measure.onset_time(t, v, 0, -1.0),
+    "rise_time_1090": lambda t, v: measure.rise_time_1090(t, v, 0, 1e-6, -0.5, 1.0),
+    "averaged_slope": lambda t, v: measure.averaged_slope(t, v, 0, 1e-6, -0.5, 1.0),
+    "overshoot": lambda t, v: measure.overshoot(t, v, 0, 1e-6, -0.5, 1.0),
 }
 
 
 def bad_inputs(name):
-    loop = name in ("crossover", "phase_margin", "phase_margin_rest_unstable")
+    loop = name in ("crossover", "phase_margin")
     x = GOOD_F if loop else GOOD_T
     y = GOOD_L if loop else GOOD_V
     nan_y = y.copy()
@@ -556,37 +452,6 @@ def test_bad_input_raises(name, case):
     x, y = bad_inputs(name)[case]
     with pytest.raises(ValueError):
         CALLS[name](x, y)
-
-
-def test_cm_loop_gain_bad_input_raises():
-    for bad in (np.array([]), np.array([0.5, np.nan]), np.array([[0.5]])):
-        with pytest.raises(ValueError):
-            measure.cm_loop_gain(bad)
-    h = np.array([0.5, 0.6, 2.0])
-    for bad_k in (np.nan, np.inf, complex(0, np.inf), "k", None, np.array([0.1, 0.2]),
-                  np.array([0.1, np.nan, 0.2]), np.zeros((3, 1)), np.array([])):
-        with pytest.raises(ValueError):
-            measure.cm_loop_gain(h, bad_k)
-    # H (1 - k) = 1 exactly: 2 (1 - 0.5)
-    with pytest.raises(ValueError, match="infinite"):
-        measure.cm_loop_gain(h, 0.5)
-    with pytest.raises(ValueError, match="infinite"):
-        measure.cm_loop_gain(h, np.array([0.0, 0.0, 0.5]))
-
-
-def test_cm_gain_ratio_bad_input_raises():
-    good = np.array([1.0, 2.0 + 1j])
-    for alone, both in (
-        (good, good[:1]),
-        (np.array([1.0, np.nan]), good),
-        (good, np.array([0.1, np.inf])),
-        (np.array([]), np.array([])),
-        (np.array([[1.0, 2.0]]), np.array([[0.1, 0.2]])),
-    ):
-        with pytest.raises(ValueError):
-            measure.cm_gain_ratio(alone, both)
-    with pytest.raises(ValueError, match="ycm_vcm = 0"):
-        measure.cm_gain_ratio(np.array([1.0, 0.0]), np.array([0.1, 0.1]))
 
 
 def test_time_going_backwards_raises():
@@ -744,3 +609,104 @@ def test_inverting_settling_refuses_an_output_that_moves_the_wrong_way():
     vin = np.where(time < 1e-6, 0.0, 0.4)
     with pytest.raises(ValueError, match="does not follow the input"):
         inverting_settling(time, vin, vin.copy(), (0.0, 0.99e-6), 1e-6, 2e-6)
+
+
+# ------------------------------------------------------------ harmonics
+
+F0 = 1e6
+
+
+def tone(time, hd3_dbc, amplitude=0.4, hd2_dbc=-90.0, hd5_dbc=-80.0):
+    """A 1 MHz tone with its second, third and fifth harmonics at known levels, after a start-up kick."""
+    w = 2 * np.pi * F0 * time
+    wave = amplitude * np.sin(w)
+    wave += amplitude * 10 ** (hd2_dbc / 20) * np.cos(2 * w + 0.3)
+    wave += amplitude * 10 ** (hd3_dbc / 20) * np.sin(3 * w + 1.1)
+    wave += amplitude * 10 ** (hd5_dbc / 20) * np.sin(5 * w - 0.7)
+    return 0.6 + wave + 0.2 * np.exp(-time / 0.1e-6) * np.sin(2 * np.pi * 37e6 * time)
+
+
+def uneven_time(end, seed=5):
+    """Time points 0.1 to 1.5 ns apart, as a simulator's, ending exactly at end."""
+    steps = np.random.default_rng(seed).uniform(0.1e-9, 1.5e-9, int(end / 0.4e-9))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time < end]
+    return np.append(time, end)
+
+
+@pytest.mark.parametrize("level", [-60.0, -100.0])
+@pytest.mark.parametrize("grid", ["even", "uneven"])
+def test_harmonic_dbc_reads_back_a_known_third(level, grid):
+    print(f"HD3 of a tone at {level} dBc on an {grid} grid")
+    time = np.linspace(0, 12e-6, 12001) if grid == "even" else uneven_time(12e-6)
+    found = measure.harmonic_dbc(time, tone(time, level), F0, 8, settle=4e-6)
+    assert found == pytest.approx(level, abs=0.1)
+
+
+def test_harmonics_keep_each_order_apart():
+    print("amplitudes of orders 1, 2, 3 and 5 on an uneven grid")
+    time = uneven_time(12e-6)
+    found = measure.harmonics(time, tone(time, -60.0), F0, 8, 4e-6, (1, 2, 3, 5, 7))
+    assert found[1] == pytest.approx(0.4, rel=1e-5)
+    assert found[2] == pytest.approx(0.4 * 10 ** (-90 / 20), rel=1e-3)
+    assert found[3] == pytest.approx(0.4e-3, rel=1e-4)
+    assert found[5] == pytest.approx(0.4e-4, rel=1e-3)
+    assert found[7] < 0.4e-9
+
+
+def test_harmonics_take_the_last_whole_periods():
+    print("a third harmonic that stops before the last 8 periods is not seen")
+    time = np.linspace(0, 12e-6, 12001)
+    wave = 0.4 * np.sin(2 * np.pi * F0 * time) + np.where(time < 3.9e-6, 0.01, 0.0) * np.sin(6 * np.pi * F0 * time)
+    assert measure.harmonic_dbc(time, wave, F0, 8, settle=4e-6) < -200
+
+    # nine periods hold 0.9 of a period of it: 0.01 x 0.9 / 9 against 0.4
+    assert measure.harmonic_dbc(time, wave, F0, 9) == pytest.approx(20 * math.log10(1e-3 / 0.4), abs=0.2)
+
+
+def test_harmonics_fail_on_too_few_periods():
+    time = np.linspace(0, 10e-6, 10001)
+    with pytest.raises(MeasureError, match="too short"):
+        measure.harmonic_dbc(time, tone(time, -60.0), F0, 8, settle=4e-6)
+    with pytest.raises(MeasureError, match="too short"):
+        measure.harmonic_dbc(time, tone(time, -60.0), F0, 11)
+
+
+def test_harmonics_fail_on_a_coarse_record():
+    time = np.linspace(0, 12e-6, 601)
+    with pytest.raises(MeasureError, match="too coarse"):
+        measure.harmonic_dbc(time, tone(time, -60.0), F0, 8, settle=4e-6)
+
+
+def test_harmonic_dbc_fails_without_a_fundamental():
+    time = np.linspace(0, 12e-6, 12001)
+    with pytest.raises(MeasureError, match="no fundamental"):
+        measure.harmonic_dbc(time, np.full(time.size, 0.6), F0, 8)
+
+
+def garbled(kind):
+    time = np.linspace(0, 12e-6, 12001)
+    wave = tone(time, -60.0)
+    if kind == "nan":
+        wave[6000] = np.nan
+    elif kind == "mismatched":
+        wave = wave[:-1]
+    elif kind == "backwards":
+        time = time[::-1]
+    elif kind == "empty":
+        time, wave = time[:0], wave[:0]
+    return time, wave
+
+
+@pytest.mark.parametrize("kind", ["nan", "mismatched", "backwards", "empty"])
+def test_harmonics_fail_on_a_garbled_record(kind):
+    time, wave = garbled(kind)
+    with pytest.raises(ValueError):
+        measure.harmonic_dbc(time, wave, F0, 8)
+
+
+@pytest.mark.parametrize("f0, periods", [(0.0, 8), (-1e6, 8), (F0, 0), (F0, 2.5), (F0, True)])
+def test_harmonics_fail_on_bad_arguments(f0, periods):
+    time = np.linspace(0, 12e-6, 12001)
+    with pytest.raises(ValueError):
+        measure.harmonic_dbc(time, tone(time, -60.0), f0, periods)

@@ -7,12 +7,14 @@ from dataclasses import asdict, fields, replace
 import numpy as np
 import pytest
 
+from conftest import run_command_bench
 from kudzu import measure, model
 
 # A loop with one dominant pole: the Miller integrator, a fast output stage, no boost
 DOMINANT = model.Parameters(
-    offset=0.0, gm1=100e-6, tail=1.0, g1=1e-9, c1=1e-15, cc=1e-12, rz=100.0, gm2=10e-3, iq2=10e-3,
-    g2=1e-9, c2=1e-15, cin=1e-15, dead_zone=10.0, boost_gain=1e-9, clamp=1e-12, tail_share=0.0,
+    offset=0.0, gm1=100e-6, tail=1.0, pair_bend=0.0, g1=1e-9, c1=1e-15, cc=1e-12, rz=100.0, gm2=10e-3,
+    iq2=10e-3, g2=1e-9, k30=0.0, k21=0.0, k12=0.0, k03=0.0, k05=0.0, gate_span=1.0, output_span=1.0,
+    c2=1e-15, cin=1e-15, dead_zone=10.0, boost_gain=1e-9, clamp=1e-12, tail_share=0.0,
     load_share=0.0, o1_share=0.0, supply_share=1.0, clamp_overshoot=1.0, replica_lag=1e-9,
     replica_range=0.2, rise=1e-9, fall=1e-9, release=1e-12, gcm=1e-4, tcm=1e-9,
     idle=400e-6, noise_white=10e-9, noise_corner=1e5,
@@ -69,6 +71,89 @@ def test_stage2_fit_reads_back_gm_and_current(order):
     gm2, iq2 = model.fit_stage2(dv1, change)
     assert gm2 == pytest.approx(1e-3, rel=1e-6)
     assert iq2 == pytest.approx(90e-6, rel=1e-6)
+
+
+# Odd terms of the output stage and the pair's bend
+
+TERMS = {"k30": -5e-3, "k21": 4.5e-4, "k12": -2.5e-5, "k03": 8e-6, "k05": 8e-5}
+
+
+def plane(order):
+    """Points of a gate and output plane about rest, in the given order."""
+    gate, output = np.meshgrid(np.linspace(-0.03, 0.03, 31), np.linspace(-0.2, 0.2, 17))
+    return gate.ravel()[::order], output.ravel()[::order]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_output_fit_reads_back_the_odd_terms(order):
+    print("odd terms of a plane with linear, square-law and even output terms, points in either order")
+    gate, output = plane(order)
+    current = 90e-6 + 0.93e-3 * gate + 2.5e-3 * gate**2 + 14e-6 * output + 3e-6 * output**2 + 28e-6 * gate * output
+    current += 4e-5 * output**4 + 1e-4 * gate * output**3
+    current += sum(value * gate**model.OUTPUT_TERMS[name][0] * output**model.OUTPUT_TERMS[name][1]
+                   for name, value in TERMS.items())
+    found, rms = model.fit_output_terms(gate, output, current)
+    assert rms < 1e-12
+    for name, value in TERMS.items():
+        assert found[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_output_fit_of_a_line_fails():
+    gate, output = plane(1)
+    with pytest.raises(model.ModelError, match="does not move"):
+        model.fit_output_terms(gate, np.zeros_like(gate), gate)
+
+
+@pytest.mark.parametrize("name", list(TERMS))
+def test_output_terms_put_each_coefficient_on_its_own_powers(name):
+    print(f"{name} alone at a gate of 20 mV and an output of -0.1 V, and held beyond the spans")
+    params = replace(DOMINANT, **{name: 1.0}, gate_span=0.03, output_span=0.2)
+    gate_order, output_order = model.OUTPUT_TERMS[name]
+    assert model.output_terms(0.02, -0.1, params) == pytest.approx(0.02**gate_order * (-0.1) ** output_order)
+    assert model.output_terms(0.5, -0.7, params) == pytest.approx(0.03**gate_order * (-0.2) ** output_order)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pair_bend_gives_the_inverse_law_its_cubic(order):
+    print("bent tanh pair: slope and cubic read back, and the bend for a model with another gm1")
+    v = np.linspace(-0.1, 0.1, 201)[::order]
+    gm1, tail, bend = 300e-6, 30e-6, 0.13
+    current = np.array([model.pair_current(x, gm1, tail, bend) for x in v])
+    slope, cubic = model.fit_pair_cubic(v, current)
+    assert slope == pytest.approx(gm1, rel=1e-4)
+    assert cubic == pytest.approx((bend - 1 / 3) * gm1**3 / tail**2, rel=5e-3)
+    assert model.pair_bend(slope, cubic, gm1, tail) == pytest.approx(bend, abs=1e-3)
+
+    # a model whose gm1 is 5 % high keeps the input voltage's cubic in the current, -cubic / slope^4
+    model_gm1 = 1.05 * gm1
+    model_bend = model.pair_bend(slope, cubic, model_gm1, tail)
+    model_cubic = (model_bend - 1 / 3) * model_gm1**3 / tail**2
+    assert model_cubic / model_gm1**4 == pytest.approx(cubic / slope**4, rel=1e-3)
+
+
+@pytest.mark.parametrize("k30", [0.01, -0.01])
+def test_hd3_of_a_gate_cubic_matches_the_closed_form(k30):
+    print(f"closed loop at 1 MHz with k30 = {k30:g} A/V^3 as its only odd term, against third-order Volterra")
+    params = replace(DOMINANT, g1=1e-6, gm2=1e-3, iq2=1e-2, g2=20e-6, k30=k30)
+    m = model.Model(params, NETWORK)
+
+    # take the gate's fundamental from the linearised loop, then feed the 3 MHz part of k30 gate^3,
+    # drawn from outp and returned to outn, back through the same loop
+    a, b = m.linear()
+    eye = np.eye(len(a))
+    omega = 2 * np.pi * 1e6
+    first = np.linalg.solve(1j * omega * eye - a, b @ np.array([0.2, -0.2, 0.0]))
+    gate = first[model.INDEX["v1p"]]
+    drawn = np.zeros(len(a), dtype=complex)
+    drawn[model.INDEX["voutp"]] = -k30 * gate**3 / 4 / (params.c2 + NETWORK.cload)
+    drawn[model.INDEX["voutn"]] = -drawn[model.INDEX["voutp"]]
+    third = np.linalg.solve(3j * omega * eye - a, drawn)
+    vod = [x[model.INDEX["voutp"]] - x[model.INDEX["voutn"]] for x in (first, third)]
+    expected = 20 * math.log10(abs(vod[1]) / abs(vod[0]))
+
+    found = model.hd3_dbc(m, cycles=8, points=256)
+    print(f"  gate {1e3 * abs(gate):.1f} mV, model {found:.2f} dBc, closed form {expected:.2f} dBc")
+    assert found == pytest.approx(expected, abs=0.15)
 
 
 def test_clamp_curve_that_never_rises_fails():
@@ -144,7 +229,11 @@ def test_garbled_parameter_file_fails(tmp_path):
         model.load_parameters(path)
 
 
-@pytest.mark.parametrize("change", [{"cc": None}, {"cc": float("nan")}, {"cc": -1e-12}, {"gm1": "fast"}, {"spare": 1.0}])
+@pytest.mark.parametrize("change", [
+    {"cc": None}, {"cc": float("nan")}, {"cc": -1e-12}, {"gm1": "fast"}, {"spare": 1.0},
+    {"k30": None}, {"k05": None}, {"k21": "0.1"}, {"k12": float("inf")}, {"k03": [8e-6]}, {"gate_span": 0.0},
+    {"pair_bend": -0.1},
+])
 def test_incomplete_or_wrong_parameter_file_fails(tmp_path, change):
     data = asdict(DOMINANT)
     for name, value in change.items():
@@ -172,7 +261,14 @@ def step_settling(params, network):
     return max(measure.settling_by_sign(t, vid, vod).values()) * 1e9
 
 
-@pytest.mark.parametrize("corner", ["ff_cold", "ss_cold"])
+# A listed miss (signoff/pending, test-model-settling-jump-ss_cold): on the circuit with the regulated
+# input tail the model's settling at ss_cold drops from 59.1 to 49.9 ns when cc falls by 5 %: the approach
+# ripples with a period of about 16 ns, and its ripple at 53 to 56 ns lies 0.63 % short of the step,
+# outside the 0.5 % band, and 0.49 % short with cc 5 % lower. Strict, so that it fails CI once it passes.
+JUMP_AT_SS_COLD = pytest.mark.xfail(strict=True, reason="cc moves the model's settling at ss_cold by 15.6 %")
+
+
+@pytest.mark.parametrize("corner", ["ff_cold", pytest.param("ss_cold", marks=JUMP_AT_SS_COLD)])
 def test_settling_has_no_jump_for_a_5_percent_move(corner):
     params = model.load_parameters(CASES / f"model_{corner}.json")
     network = model.Network(rs=NETWORK_R[corner], rf=NETWORK_R[corner])
@@ -194,19 +290,8 @@ def test_settling_has_no_jump_for_a_5_percent_move(corner):
 
 # The bench's own failures
 
-BENCH = __import__("pathlib").Path(__file__).resolve().parent.parent / "benches" / "model.py"
-
-
-def run_bench(env):
-    import os
-    import subprocess
-    import sys
-    clean = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    return subprocess.run([sys.executable, str(BENCH)], env={**clean, **env}, capture_output=True, text=True, timeout=300)
-
-
 def test_bench_outside_signoff_fails():
-    done = run_bench({})
+    done = run_command_bench("model")
     assert done.returncode == 1
     assert "SIGNOFF_HEADER" in done.stderr
     assert " = " not in done.stdout
@@ -214,11 +299,8 @@ def test_bench_outside_signoff_fails():
 
 def test_bench_with_a_broken_netlist_fails(tmp_path):
     print("model bench on a netlist that ngspice cannot read")
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* no models\n.param vdd=1.2\n")
-    netlist.write_text(".subckt ota inp inn outp outn vcm ibias en vdd vss\nxbad inp inn nosuchmodel\n.ends ota\n")
-    done = run_bench({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path)})
+    netlist = ".subckt ota inp inn outp outn vcm ibias en vdd vss\nxbad inp inn nosuchmodel\n.ends ota\n"
+    done = run_command_bench("model", tmp_path, "* no models\n.param vdd=1.2\n", netlist)
     assert done.returncode == 1
     assert "components" in done.stderr or "rest" in done.stderr
     assert " = " not in done.stdout

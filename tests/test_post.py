@@ -4,34 +4,17 @@ import math
 
 import numpy as np
 import pytest
-from scipy.optimize import brentq
 
 from kudzu.raw import read_raw
 
-SCRIPTS = {"loop": "loop.raw", "slew": "slew.raw", "settle": "settle.raw"}
+SCRIPTS = {"slew": "slew.raw", "settle": "settle.raw", "hd3": "hd3.raw"}
+# Files a script reads beside its own, left in place while the main one is spoiled
+COMPANIONS = {"hd3": {"hd3_half.raw": "hd3_half.raw"}}
 
 
-def cm_exact():
-    """Crossover (MHz) and margin (deg) of T = 100 / ((1 + jf/100k)(1 + jf/5M)) (loop_nocross.raw)."""
-    t = lambda f: 100 / ((1 + 1j * f / 100e3) * (1 + 1j * f / 5e6))  # noqa: E731
-    fc = brentq(lambda f: abs(t(f)) - 1, 1e6, 1e8, xtol=1e-6)
-    pm = 180 - math.degrees(math.atan(fc / 100e3) + math.atan(fc / 5e6))
-    return fc / 1e6, pm
-
-
-def cm_rhp(f):
-    """T = 500 / ((jf/10k - 1)(1 + jf/5M)) of loop.raw: one right-half-plane pole."""
-    return 500 / ((1j * f / 10e3 - 1) * (1 + 1j * f / 5e6))
-
-
-def cm_rhp_exact():
-    """Crossover (MHz) and principal-angle margin (deg) of cm_rhp.
-
-    arg T = -180 + atan(f/10k) - atan(f/5M) deg, so PM = atan(f_c/10k) - atan(f_c/5M).
-    """
-    fc = brentq(lambda f: abs(cm_rhp(f)) - 1, 1e6, 1e8, xtol=1e-6)
-    pm = math.degrees(math.atan(fc / 10e3) - math.atan(fc / 5e6))
-    return fc / 1e6, pm
+def inputs(script, main):
+    """The run folder's files for a script: its raw file as given, with its companions intact."""
+    return {**COMPANIONS.get(script, {}), SCRIPTS[script]: main}
 
 
 def binary_without(cases, name, vector):
@@ -68,7 +51,8 @@ def column(names, vector):
 
 
 SLEW_FIGURES = [
-    "sr_vus", "sr_static_vus", "ratio", "tie_p_ua", "tie_n_ua", "tie_ua",
+    "sr_vus", "sr_static_vus", "ratio", "slope_boost_vus", "slope_tied_vus", "ratio_1090",
+    "overshoot_boost_pct", "overshoot_tied_pct", "tie_p_ua", "tie_n_ua", "tie_ua",
     "tied_rise_pct", "tied_idle_pct", "onset_ns", "step_cm_mv", "opposite_mv",
     "line_rise_mv", "settle_boost_ns", "settle_tied_ns", "settle_ratio",
 ]
@@ -117,25 +101,6 @@ def as_ascii(cases, name):
 # ------------------------------------------------------------ good cases
 
 
-def test_post_loop_prints_the_known_margins(run_post, cases):
-    run = run_post("loop", {"loop.raw": "loop.raw"})
-    assert run.returncode == 0, run.stderr
-    assert list(run.figures) == ["dm_ugb_mhz", "dm_pm_deg", "cm_dc_gain", "cm_ugb_mhz", "cm_pm_deg"]
-    # single pole, A0 = 1000 at 10 kHz: crossover 10 kHz * sqrt(A0^2 - 1)
-    assert run.figures["dm_ugb_mhz"] == pytest.approx(0.01 * math.sqrt(1000**2 - 1), rel=1e-5)
-    assert run.figures["dm_pm_deg"] == pytest.approx(
-        90 + math.degrees(math.atan(1 / math.sqrt(1000**2 - 1))), abs=0.005
-    )
-    # the rest of the common-mode loop is unstable: T(0) = -500 at the lowest frequency
-    f0 = read_raw(cases / "loop.raw")["frequency"][0]
-    assert run.figures["cm_dc_gain"] == pytest.approx(cm_rhp(f0).real, rel=1e-5)
-    assert run.figures["cm_dc_gain"] < 0
-    fc, pm = cm_rhp_exact()
-    assert run.figures["cm_ugb_mhz"] == pytest.approx(fc, rel=1e-3)
-    assert run.figures["cm_pm_deg"] == pytest.approx(pm, abs=0.05)
-    assert 45 < pm < 60
-
-
 def test_post_slew_prints_the_known_rates(run_post):
     run = run_post("slew", {"slew.raw": "slew.raw"})
     assert run.returncode == 0, run.stderr
@@ -152,6 +117,39 @@ def test_post_slew_prints_the_known_rates(run_post):
     assert run.figures["tied_rise_pct"] == pytest.approx(10, abs=0.01)
     # both loops idle at 100 uA
     assert run.figures["tied_idle_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_post_slew_prints_the_known_slopes(run_post):
+    """The 10 % and 90 % crossings lie on the ramps, so each slope is the ramp's.
+
+    The smaller slope comes after the second edge in the working loop
+    (12 then 10 V/us) and after the first in the tied one (2.5 then 3 V/us).
+    """
+    run = run_post("slew", {"slew.raw": "slew.raw"})
+    assert run.returncode == 0, run.stderr
+    assert run.figures["slope_boost_vus"] == pytest.approx(10, rel=1e-3)
+    assert run.figures["slope_tied_vus"] == pytest.approx(2.5, rel=1e-3)
+    assert run.figures["ratio_1090"] == pytest.approx(4, rel=2e-3)
+    # exponential tails never pass the final level
+    assert run.figures["overshoot_boost_pct"] == pytest.approx(0, abs=1e-6)
+    assert run.figures["overshoot_tied_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_post_slew_prints_the_known_overshoots(run_post):
+    """Late bursts of 5 % then 2 % (working loop) and 1 % then 3 % (tied loop).
+
+    The larger overshoot comes after the first edge in one loop and after the
+    second in the other, and the bursts leave the slopes as they were.
+    """
+    run = run_post("slew", {"slew.raw": "slew_burst.raw"})
+    assert run.returncode == 0, run.stderr
+    assert list(run.figures) == SLEW_FIGURES
+    assert run.figures["overshoot_boost_pct"] == pytest.approx(5, abs=1e-3)
+    assert run.figures["overshoot_tied_pct"] == pytest.approx(3, abs=1e-3)
+    assert run.figures["slope_boost_vus"] == pytest.approx(10, rel=1e-3)
+    assert run.figures["slope_tied_vus"] == pytest.approx(2.5, rel=1e-3)
+    assert run.figures["sr_vus"] == pytest.approx(10, rel=1e-3)
+    assert run.figures["sr_static_vus"] == pytest.approx(2.5, rel=1e-3)
 
 
 def test_post_slew_prints_the_known_onset(run_post):
@@ -238,10 +236,18 @@ def test_post_settle_prints_the_known_times(run_post):
     assert run.figures["settle_ns"] == pytest.approx(neg, abs=0.3)
 
 
+def test_post_hd3_prints_the_known_harmonics(run_post):
+    run = run_post("hd3", inputs("hd3", "hd3.raw"))
+    assert run.returncode == 0, run.stderr
+    expected = {"hd3_dbc": -60.0, "hd2_dbc": -90.0, "hd5_dbc": -80.0, "hd7_dbc": -100.0,
+                "gain_db": -0.1, "hd3_half_dbc": -60.3, "hd3_shift_db": -0.3}
+    assert run.figures == pytest.approx(expected, abs=0.01)
+
+
 @pytest.mark.parametrize("script", list(SCRIPTS))
 def test_ascii_files_give_the_same_figures(run_post, cases, script):
-    binary = run_post(script, {SCRIPTS[script]: SCRIPTS[script]})
-    ascii_ = run_post(script, {SCRIPTS[script]: as_ascii(cases, SCRIPTS[script])})
+    binary = run_post(script, inputs(script, SCRIPTS[script]))
+    ascii_ = run_post(script, inputs(script, as_ascii(cases, SCRIPTS[script])))
     assert ascii_.returncode == binary.returncode == 0, ascii_.stderr
     assert ascii_.figures == binary.figures
 
@@ -334,53 +340,19 @@ def test_post_slew_fails_without_a_vector(run_post, cases, vector, figures):
     assert list(run.figures) == [name for name in SLEW_FIGURES if name not in figures]
 
 
-def test_post_loop_fails_on_a_missing_crossing(run_post):
-    run = run_post("loop", {"loop.raw": "loop_nocross.raw"})
+def test_post_slew_fails_when_an_output_does_not_invert(run_post, cases):
+    def flip(table, names):
+        tied = column(names, "vod_tied")
+        table[:, tied] *= -1
+
+    run = run_post("slew", {"slew.raw": binary_with(cases, "slew.raw", flip)})
     assert run.returncode == 1
-    assert "dm_ugb_mhz" not in run.figures and "dm_pm_deg" not in run.figures
-    # a common-mode loop with a stable rest: T(0) = +100, the margin by the default rule
-    assert list(run.figures) == ["cm_dc_gain", "cm_ugb_mhz", "cm_pm_deg"]
-    assert run.figures["cm_dc_gain"] == pytest.approx(100, rel=1e-5)
-    fc, pm = cm_exact()
-    assert run.figures["cm_ugb_mhz"] == pytest.approx(fc, rel=1e-3)
-    assert run.figures["cm_pm_deg"] == pytest.approx(pm, abs=0.05)
-    assert "never falls through 1" in run.stderr
-
-
-@pytest.mark.parametrize("vector", ["ycm_vcm", "ycm_both"])
-def test_post_loop_fails_without_a_common_mode_ratio_vector(run_post, cases, tmp_path, vector):
-    data = binary_without(cases, "loop.raw", vector)
-    check = tmp_path / "check.raw"
-    check.write_bytes(data)
-    plot = read_raw(check)
-    assert vector not in plot.names and len(plot.names) == 4
-    np.testing.assert_array_equal(plot["hcm"], read_raw(cases / "loop.raw")["hcm"])
-    run = run_post("loop", {"loop.raw": data})
-    assert run.returncode == 1
-    assert run.figures == {}
-    assert vector in run.stderr
-
-
-def test_post_loop_fails_where_ycm_vcm_is_zero(run_post, cases):
-    def spoil(table, names):
-        column = 2 * names.index("ycm_vcm")
-        table[5, column : column + 2] = 0.0
-
-    run = run_post("loop", {"loop.raw": binary_with(cases, "loop.raw", spoil)})
-    assert run.returncode == 1
-    assert "cm_dc_gain" not in run.figures and "cm_pm_deg" not in run.figures
-    assert run.figures["dm_pm_deg"] == pytest.approx(90, abs=0.1)
-    assert "ycm_vcm = 0" in run.stderr
-
-
-def test_post_loop_fails_on_bad_frequencies(run_post, cases):
-    def spoil(table, names):
-        table[3, 0] = table[2, 0]
-
-    run = run_post("loop", {"loop.raw": binary_with(cases, "loop.raw", spoil)})
-    assert run.returncode == 1
-    assert run.figures == {}
-    assert "increasing" in run.stderr
+    for name in ("slope_tied_vus", "ratio_1090", "overshoot_tied_pct", "settle_tied_ns"):
+        assert name not in run.figures
+    assert run.figures["slope_boost_vus"] == pytest.approx(10, rel=1e-3)
+    assert run.figures["overshoot_boost_pct"] == pytest.approx(0, abs=1e-6)
+    assert "does not follow the input inverted" in run.stderr
+    assert "10 to 90 %" in run.stderr and "overshoot" in run.stderr
 
 
 def test_post_settle_fails_when_the_output_does_not_invert(run_post, cases):
@@ -398,11 +370,67 @@ def test_nan_in_the_data_fails(run_post, cases, script):
     def spoil(table, names):
         table[table.shape[0] // 2, 2] = np.nan
 
-    run = run_post(script, {SCRIPTS[script]: binary_with(cases, SCRIPTS[script], spoil)})
+    run = run_post(script, inputs(script, binary_with(cases, SCRIPTS[script], spoil)))
     assert run.returncode == 1
     assert "NaN" in run.stderr or "finite" in run.stderr
     for value in run.figures.values():
         assert math.isfinite(value)
+
+
+def third_added(level_dbc):
+    """An edit that adds a third harmonic at level_dbc of 0.4 V to vod, in phase with that of hd3.sp."""
+
+    def edit(table, names):
+        time = table[:, names.index("time")]
+        extra = -0.4 * 10 ** (level_dbc / 20) * np.sin(6 * np.pi * 1e6 * time + 1.1)
+        table[:, column(names, "outp")] += extra / 2
+        table[:, column(names, "outn")] -= extra / 2
+
+    return edit
+
+
+def test_post_hd3_fails_when_halving_the_step_moves_hd3(run_post, cases):
+    a1 = 0.4 * 10 ** (-0.1 / 20)
+    third = a1 * 10 ** (-60.3 / 20) + 0.4 * 10 ** (-66 / 20)
+    half = binary_with(cases, "hd3_half.raw", third_added(-66.0))
+    run = run_post("hd3", {"hd3.raw": "hd3.raw", "hd3_half.raw": half})
+    assert run.returncode == 1
+    assert run.figures["hd3_dbc"] == pytest.approx(-60.0, abs=0.01)
+    assert run.figures["hd3_half_dbc"] == pytest.approx(20 * math.log10(third / a1), abs=0.01)
+    assert run.figures["hd3_shift_db"] > 1.0
+    assert "halved" in run.stderr
+
+
+def test_post_hd3_fails_when_the_loop_has_gain(run_post, cases):
+    def double(table, names):
+        for name in ("outp", "outn"):
+            table[:, column(names, name)] = 0.6 + 2 * (table[:, column(names, name)] - 0.6)
+
+    run = run_post("hd3", inputs("hd3", binary_with(cases, "hd3.raw", double)))
+    assert run.returncode == 1
+    assert run.figures["gain_db"] == pytest.approx(-0.1 + 20 * math.log10(2), abs=0.01)
+    assert run.figures["hd3_dbc"] == pytest.approx(-60.0, abs=0.01)
+    assert "not unity" in run.stderr
+
+
+def test_post_hd3_fails_without_the_halved_run(run_post):
+    run = run_post("hd3", {"hd3.raw": "hd3.raw"})
+    assert run.returncode == 1
+    assert set(run.figures) == {"hd3_dbc", "hd2_dbc", "hd5_dbc", "hd7_dbc", "gain_db"}
+    assert "hd3_half.raw" in run.stderr and "no such raw file" in run.stderr
+
+
+def test_post_hd3_fails_on_a_record_too_short_for_eight_periods(run_post, cases):
+    data = (cases / "hd3.raw").read_bytes()
+    plot = read_raw(cases / "hd3.raw")
+    keep = int(np.searchsorted(plot["time"], 11.5e-6))
+    start = data.index(b"Binary:\n") + len(b"Binary:\n")
+    head = data[:start].replace(f"No. Points: {plot.npoints}".encode(), f"No. Points: {keep}".encode(), 1)
+    short = head + data[start : start + keep * len(plot.names) * 8]
+    run = run_post("hd3", inputs("hd3", short))
+    assert run.returncode == 1
+    assert run.figures == {}
+    assert "too short" in run.stderr
 
 
 # ------------------------------------------------------------ bad files
@@ -412,7 +440,7 @@ def test_nan_in_the_data_fails(run_post, cases, script):
 @pytest.mark.parametrize("cut", [8, 1000])
 def test_truncated_file_fails(run_post, cases, script, cut):
     data = (cases / SCRIPTS[script]).read_bytes()
-    run = run_post(script, {SCRIPTS[script]: data[:-cut]})
+    run = run_post(script, inputs(script, data[:-cut]))
     assert run.returncode != 0
     assert run.figures == {}
     assert "truncated" in run.stderr
@@ -422,7 +450,7 @@ def test_truncated_file_fails(run_post, cases, script, cut):
 @pytest.mark.parametrize("cut", [2, 30, 1000])
 def test_truncated_ascii_file_fails(run_post, cases, script, cut):
     data = as_ascii(cases, SCRIPTS[script]).rstrip(b"\n") + b"\n"
-    run = run_post(script, {SCRIPTS[script]: data[:-cut]})
+    run = run_post(script, inputs(script, data[:-cut]))
     assert run.returncode != 0
     assert run.figures == {}
     assert "truncated" in run.stderr
@@ -435,7 +463,7 @@ def test_more_points_announced_than_present_fails(run_post, cases, script):
     old = f"No. Points: {npoints}\n".encode()
     bad = data.replace(old, f"No. Points: {npoints + 1}\n".encode(), 1)
     assert bad != data
-    run = run_post(script, {SCRIPTS[script]: bad})
+    run = run_post(script, inputs(script, bad))
     assert run.returncode != 0
     assert run.figures == {}
     assert "truncated" in run.stderr
@@ -446,7 +474,7 @@ def test_garbled_header_fails(run_post, cases, script):
     data = (cases / SCRIPTS[script]).read_bytes()
     start = data.index(b"No. Variables:")
     end = data.index(b"\n", start) + 1
-    run = run_post(script, {SCRIPTS[script]: data[:start] + data[end:]})
+    run = run_post(script, inputs(script, data[:start] + data[end:]))
     assert run.returncode != 0
     assert run.figures == {}
     assert "No. Variables" in run.stderr
@@ -455,13 +483,13 @@ def test_garbled_header_fails(run_post, cases, script):
 @pytest.mark.parametrize(
     "script, source, missing",
     [
-        ("loop", "fmt_bin.raw", "tdm"),
         ("settle", "slew.raw", "vod"),
         ("slew", "settle.raw", "vod_boost"),
+        ("hd3", "settle.raw", "outp"),
     ],
 )
 def test_missing_vector_fails(run_post, script, source, missing):
-    run = run_post(script, {SCRIPTS[script]: source})
+    run = run_post(script, inputs(script, source))
     assert run.returncode != 0
     assert run.figures == {}
     assert missing in run.stderr
@@ -477,7 +505,7 @@ def test_missing_file_fails(run_post, script):
 
 @pytest.mark.parametrize("script", list(SCRIPTS))
 def test_unset_signoff_dir_fails(run_post, script):
-    run = run_post(script, {SCRIPTS[script]: SCRIPTS[script]}, signoff_dir=False)
+    run = run_post(script, inputs(script, SCRIPTS[script]), signoff_dir=False)
     assert run.returncode != 0
     assert run.figures == {}
     assert "SIGNOFF_DIR" in run.stderr

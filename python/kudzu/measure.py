@@ -5,14 +5,18 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 __all__ = [
     "MeasureError",
     "crossover",
     "phase_margin",
-    "cm_gain_ratio",
-    "cm_loop_gain",
+    "check_frequency",
+    "positive_gain",
     "slew_rate",
+    "rise_time_1090",
+    "averaged_slope",
+    "overshoot",
     "settling_time",
     "inverting_settling",
     "Step",
@@ -23,14 +27,25 @@ __all__ = [
     "tail_mean",
     "window_max",
     "onset_time",
+    "harmonics",
+    "harmonic_dbc",
 ]
 
 #: Part of the step over which slew_rate takes each slope.
 SLEW_FRACTION = 0.05
 #: Part of the step that the output must reach for slew_rate to be decided.
 SLEW_REACH = 0.95
+#: Parts of the output's own step between which rise_time_1090 runs.
+RISE_LOW = 0.1
+RISE_HIGH = 0.9
 #: Part of the window that the output must stay settled at its end.
 SETTLED_TAIL = 0.10
+#: Samples a period on the uniform grid that harmonics() projects.
+GRID_POINTS = 512
+#: Fewest samples of the record a period of the highest harmonic asked for.
+RECORD_POINTS = 20
+#: Smallest fundamental, over the largest magnitude of the wave, that counts as a tone.
+LEAST_TONE = 1e-9
 
 
 class MeasureError(ValueError):
@@ -87,16 +102,21 @@ def _same_length(a: np.ndarray, b: np.ndarray, names: str) -> None:
         raise ValueError(f"{names} have different lengths ({a.size} and {b.size})")
 
 
-def _frequency_and_gain(freq, loop_gain):
+def _frequency(freq) -> np.ndarray:
     f = _real(freq, "freq")
-    t = _complex(loop_gain, "loop_gain")
-    _same_length(f, t, "freq and loop_gain")
     if f.size < 2:
         raise ValueError("freq needs at least two points")
     if np.any(f <= 0):
         raise ValueError("freq must be positive")
     if np.any(np.diff(f) <= 0):
         raise ValueError("freq must increase strictly")
+    return f
+
+
+def _frequency_and_gain(freq, loop_gain):
+    f = _frequency(freq)
+    t = _complex(loop_gain, "loop_gain")
+    _same_length(f, t, "freq and loop_gain")
     return f, t
 
 
@@ -154,6 +174,11 @@ def _log_fraction(f: np.ndarray, t: np.ndarray, i: int) -> float:
     return float(y0 / (y0 - y1))
 
 
+def check_frequency(freq) -> None:
+    """Raises ValueError unless the frequencies are real, finite, positive and increasing."""
+    _frequency(freq)
+
+
 def crossover(freq, loop_gain) -> float:
     """Crossover frequency f_c of a loop gain T(f), in hertz.
 
@@ -171,50 +196,21 @@ def crossover(freq, loop_gain) -> float:
     return float(np.exp(np.log(f[i]) + x * (np.log(f[i + 1]) - np.log(f[i]))))
 
 
-def _principal_degrees(angle: float) -> float:
-    """An angle in degrees brought into (-180, 180]."""
-    return float(180.0 - (180.0 - angle) % 360.0)
-
-
-def phase_margin(freq, loop_gain, rest_unstable=False) -> tuple[float, float]:
+def phase_margin(freq, loop_gain) -> tuple[float, float]:
     """Crossover frequency and phase margin of a return ratio T(f).
 
         PM = 180 deg + arg T(f_c)
 
-    where f_c = crossover(freq, loop_gain).
-
-    Default (``rest_unstable=False``): arg T is unwrapped from the lowest
-    frequency up, then interpolated linearly in log f at f_c. T must be a
+    where f_c = crossover(freq, loop_gain), arg T is unwrapped from the lowest
+    frequency up and interpolated linearly in log f at f_c. T must be the
     return ratio of a negative feedback loop, positive real at DC: a
-    lowest-frequency point with Re T <= 0 (phase beyond +-90 deg) means the
-    loop gain has the wrong sign or the sweep starts too high, and raises
-    MeasureError.
-
-    ``rest_unstable=True``: the rest of the loop is unstable at DC, so T
-    is negative real there and the loop has one right-half-plane open-loop
-    pole; the closed loop is stable when the Nyquist plot of T encircles -1
-    once counter-clockwise. arg T is then the principal value, in
-    (-180, 180] deg: the phases of the two points around the crossover are
-    unwrapped against each other only, interpolated linearly in log f at
-    f_c, and PM = 180 deg + arg T(f_c) is brought into (-180, 180] deg.
-    Applied to a loop with a stable rest (T(0) > 0), this rule would give
-    the same margin as the default one; but Re T >= 0 at the lowest
-    frequency raises MeasureError here, since the rest is then not unstable
-    as claimed. A sign error (-T in place of T) gives PM = arg T(f_c) of the
-    true loop, which is negative for any real loop.
+    lowest-frequency point with Re T <= 0 means the loop gain has the wrong
+    sign or the sweep starts too high, and raises MeasureError.
 
     Returns (f_c in Hz, PM in degrees).
     """
-    if not isinstance(rest_unstable, (bool, np.bool_)):
-        raise TypeError(f"rest_unstable must be True or False, not {rest_unstable!r}")
     f, t = _frequency_and_gain(freq, loop_gain)
-    if rest_unstable and t[0].real >= 0.0:
-        raise MeasureError(
-            f"T is not negative real at the lowest frequency ({f[0]:.6g} Hz, "
-            f"phase {np.degrees(np.angle(t[0])):.1f} deg): the rest of the loop "
-            "is not unstable at DC, so rest_unstable=True does not apply"
-        )
-    if not rest_unstable and t[0].real <= 0.0:
+    if t[0].real <= 0.0:
         raise MeasureError(
             f"T is not positive real at the lowest frequency ({f[0]:.6g} Hz, "
             f"phase {np.degrees(np.angle(t[0])):.1f} deg): not the return ratio "
@@ -223,69 +219,21 @@ def phase_margin(freq, loop_gain, rest_unstable=False) -> tuple[float, float]:
     i = _first_fall_through_one(f, t)
     x = _log_fraction(f, t, i)
     fc = float(np.exp(np.log(f[i]) + x * (np.log(f[i + 1]) - np.log(f[i]))))
-    if rest_unstable:
-        pair = np.degrees(np.unwrap(np.angle(t[i : i + 2])))
-        phase_c = pair[0] + x * (pair[1] - pair[0])
-        return fc, _principal_degrees(180.0 + _principal_degrees(phase_c))
     phase = np.degrees(np.unwrap(np.angle(t)))
     phase_c = phase[i] + x * (phase[i + 1] - phase[i])
     return fc, float(180.0 + phase_c)
 
 
-def cm_gain_ratio(ycm_vcm, ycm_both) -> np.ndarray:
-    """Common-mode gain of the common-mode amplifier's pair against its mean gain.
+def positive_gain(loop_gain) -> float:
+    """Largest positive-feedback part of a return ratio over the sweep, max(-Re T), or 0.
 
-    The amplifier's output is gd (vcm - s) + gc (vcm + s)/2. With ycm_vcm
-    the output common mode for vcm driven and the sense input s held at AC
-    ground, and ycm_both the same with vcm and s driven by one unit signal,
-
-        k = ycm_both / ycm_vcm = gc / (gd + gc/2)
-
-    whatever the forward gain between the amplifier and the output.
-    Raises ValueError where ycm_vcm = 0 exactly.
+    A loop whose return ratio crosses the negative real axis beyond -1 puts
+    open-loop poles in the right half-plane, at whatever frequency it does so.
     """
-    alone = _complex(ycm_vcm, "ycm_vcm")
-    both = _complex(ycm_both, "ycm_both")
-    _same_length(alone, both, "ycm_vcm and ycm_both")
-    if np.any(alone == 0.0):
-        raise ValueError("ycm_vcm = 0 exactly: the ratio k is undefined there")
-    return both / alone
-
-
-def cm_loop_gain(h, k=0.0) -> np.ndarray:
-    """Common-mode loop gain T from the closed-loop transfer H = v(sense)/v(vcm).
-
-    The common-mode amplifier's output is gd (vcm - s) + gc (vcm + s)/2 and
-    the forward path gives s = Z times it. With u = Z (gd + gc/2) and
-    k = gc / (gd + gc/2) (see :func:`cm_gain_ratio`),
-
-        H = u / (1 + u (1 - k))
-
-    and the return ratio of the sense loop, T = u (1 - k) = Z (gd - gc/2), is
-
-        T = H (1 - k) / (1 - H (1 - k))
-
-    which is T = H / (1 - H) for a pair without common-mode gain (k = 0).
-    k is a scalar or an array as long as h; either may be complex.
-    Raises ValueError where 1 - H (1 - k) = 0 exactly (infinite loop gain).
-    """
-    hh = _complex(h, "h")
-    kk = np.asarray(k)
-    if kk.ndim == 0:
-        try:
-            kk = complex(kk)
-        except (TypeError, ValueError):
-            raise ValueError(f"k must be a number, not {k!r}") from None
-        if not np.isfinite(kk):
-            raise ValueError(f"k must be finite, not {kk}")
-    else:
-        kk = _complex(kk, "k")
-        _same_length(hh, kk, "h and k")
-    forward = hh * (1.0 - kk)
-    denominator = 1.0 - forward
-    if np.any(denominator == 0.0):
-        raise ValueError("H (1 - k) = 1 exactly: the loop gain is infinite there")
-    return forward / denominator
+    t = _complex(loop_gain, "loop_gain")
+    if t.size == 0:
+        raise ValueError("the return ratio is empty")
+    return float(max(0.0, np.max(-t.real)))
 
 
 # ------------------------------------------------------------- transient
@@ -356,6 +304,77 @@ def slew_rate(time, v, t0, t1, step) -> float:
     return float(np.max((upper - levels) * abs(size) / travel))
 
 
+def _progress(time, v, t0, t1, initial, final):
+    """Samples of v on [t0, t1] as parts of the step from initial to final."""
+    t, w = _time_and_wave(time, v)
+    start = _scalar(t0, "t0")
+    end = _scalar(t1, "t1")
+    low = _scalar(initial, "initial")
+    size = _scalar(final, "final") - low
+    if size == 0.0:
+        raise ValueError("initial and final are equal: there is no step")
+    tw, ww = _window(t, w, start, end)
+    return tw, (ww - low) / size, size
+
+
+def rise_time_1090(time, v, t0, t1, initial, final) -> float:
+    """Time from the first crossing of 10 % to the first crossing of 90 % of a step, s.
+
+    With the progress u(t) = (v(t) - initial) / (final - initial) over
+    [t0, t1], each crossing is the first time u reaches its level,
+    interpolated between samples. It works for either sign of step.
+    Raises MeasureError if u never reaches 10 % or 90 % in the window, or
+    is already at 10 % at t0, so that the crossing lies before the window.
+    """
+    tw, u, size = _progress(time, v, t0, t1, initial, final)
+    crossings = []
+    for level in (RISE_LOW, RISE_HIGH):
+        reached = np.flatnonzero(u >= level)
+        if reached.size == 0:
+            raise MeasureError(
+                f"the output reaches only {100 * np.max(u):.1f} % of its {size:.6g} step "
+                f"between {tw[0]:.6g} s and {tw[-1]:.6g} s, never {100 * level:.0f} %"
+            )
+        k = int(reached[0])
+        if k == 0:
+            raise MeasureError(
+                f"the output is already at {100 * u[0]:.1f} % of its {size:.6g} step at "
+                f"{tw[0]:.6g} s, so its {100 * level:.0f} % crossing lies before the window"
+            )
+        share = (level - u[k - 1]) / (u[k] - u[k - 1])
+        crossings.append(tw[k - 1] + share * (tw[k] - tw[k - 1]))
+    return float(crossings[1] - crossings[0])
+
+
+def averaged_slope(time, v, t0, t1, initial, final) -> float:
+    """Averaged slope of a step from 10 % to 90 %, in units/s.
+
+        slope = 0.8 |final - initial| / rise_time_1090
+
+    Returns the magnitude for either sign of step. Raises as rise_time_1090,
+    and MeasureError if both crossings fall at one time.
+    """
+    rise = rise_time_1090(time, v, t0, t1, initial, final)
+    if rise <= 0.0:
+        raise MeasureError(
+            "the output crosses 10 % and 90 % of its step at one time: the time "
+            "points are too coarse or repeated"
+        )
+    size = abs(float(final) - float(initial))
+    return float((RISE_HIGH - RISE_LOW) * size / rise)
+
+
+def overshoot(time, v, t0, t1, initial, final) -> float:
+    """Largest excursion of v beyond final over [t0, t1], as a part of the step.
+
+        overshoot = max(0, max over the window of (v - final) / (final - initial))
+
+    It is 0 when v never passes final, and works for either sign of step.
+    """
+    _, u, _ = _progress(time, v, t0, t1, initial, final)
+    return float(max(0.0, np.max(u) - 1.0))
+
+
 def settling_time(time, v, t_step, final, step, tolerance=0.005, t_end=None) -> float:
     """Settling time of v after a step at t_step, in seconds.
 
@@ -417,24 +436,34 @@ _LEVEL_NEAR = 0.05
 
 
 
-def inverting_settling(time, vin, vout, before, t0, t1, tolerance=0.005, follow=0.5) -> float:
-    """Settling time of an inverting unity-gain loop's output over one step, s.
+def inverting_levels(time, vin, vout, before, t0, t1, follow=0.5) -> tuple[float, float, float]:
+    """Ideal step, initial and final level of an inverting unity-gain loop's output over one step, V.
 
     The input step is the change of vin's tail mean from the window before
-    (``before``, a pair of times) to the step's window [t0, t1]; the ideal
-    output step is its negative, the final value is vout's tail mean in the
-    window, and the settling time is settling_time with that band. Raises
-    ValueError if the output moves the wrong way or less than ``follow`` of
-    the ideal step.
+    (``before``, a pair of times) to the step's window [t0, t1], and the ideal
+    output step is its negative. The levels are vout's tail means in the two
+    windows. Raises ValueError if the output moves the wrong way or less than
+    ``follow`` of the ideal step.
     """
     ideal = -(tail_mean(time, vin, t0, t1) - tail_mean(time, vin, *before))
+    initial = tail_mean(time, vout, *before)
     final = tail_mean(time, vout, t0, t1)
-    moved = final - tail_mean(time, vout, *before)
+    moved = final - initial
     if moved * ideal <= 0 or abs(moved) < follow * abs(ideal):
         raise ValueError(
             f"the output moves {moved:.6g} V for an ideal step of {ideal:.6g} V: "
-            "it does not follow the input"
+            "it does not follow the input inverted"
         )
+    return ideal, initial, final
+
+
+def inverting_settling(time, vin, vout, before, t0, t1, tolerance=0.005, follow=0.5) -> float:
+    """Settling time of an inverting unity-gain loop's output over one step, s.
+
+    The final value and the ideal step are those of inverting_levels, and the
+    settling time is settling_time with that band.
+    """
+    ideal, _, final = inverting_levels(time, vin, vout, before, t0, t1, follow)
     return settling_time(time, vout, t0, final, ideal, tolerance, t_end=t1)
 
 def settling_by_sign(time, vin, vout, tolerance=0.005) -> dict[int, float]:
@@ -655,3 +684,76 @@ def onset_time(time, v, t_step, baseline, fraction=0.9, t_end=None) -> float:
         return 0.0
     share = (level - ww[k - 1]) / (ww[k] - ww[k - 1])
     return float(tw[k - 1] + share * (tw[k] - tw[k - 1]) - start)
+
+
+# ------------------------------------------------------------ harmonics
+
+
+def harmonics(time, v, f0, periods, settle=0.0, orders=(1, 3)) -> dict[int, float]:
+    """Amplitudes of harmonics of f0 in v over the last ``periods`` whole periods of the record.
+
+    The window is resampled onto a uniform grid of GRID_POINTS samples a
+    period by a cubic spline through the samples, and each harmonic is the
+    projection of the window on the sine and cosine of its order. The window
+    must start at least ``settle`` seconds after the record does, and the
+    record must hold RECORD_POINTS samples a period of the highest order.
+    Returns a dict from each order to its amplitude.
+    """
+    t, w = _time_and_wave(time, v)
+    frequency = _scalar(f0, "f0")
+    wait = _scalar(settle, "settle")
+    if frequency <= 0:
+        raise ValueError("f0 must be positive")
+    if isinstance(periods, bool) or not isinstance(periods, (int, np.integer)) or periods < 1:
+        raise ValueError(f"periods must be a whole number of at least 1, not {periods!r}")
+    if wait < 0:
+        raise ValueError("settle must not be negative")
+    orders = [int(order) for order in orders]
+    if not orders or min(orders) < 1 or max(orders) >= GRID_POINTS // 2:
+        raise ValueError(f"the orders must lie between 1 and {GRID_POINTS // 2 - 1}")
+
+    # take the last whole periods
+    period = 1.0 / frequency
+    end = float(t[-1])
+    start = end - periods * period
+    if start < t[0] + wait:
+        raise MeasureError(
+            f"the record [{t[0]:.6g}, {end:.6g}] s is too short for {wait:.6g} s of "
+            f"settling and {periods} periods of {period:.6g} s"
+        )
+
+    # drop the first of two samples at one time, as at a breakpoint
+    keep = np.append(np.diff(t) > 0, True)
+    t, w = t[keep], w[keep]
+    first = max(int(np.searchsorted(t, start, side="right")) - 2, 0)
+    tw, ww = t[first:], w[first:]
+    coarsest = float(np.max(np.diff(tw)))
+    if coarsest > period / (RECORD_POINTS * max(orders)):
+        raise MeasureError(
+            f"the record has a step of {coarsest:.3g} s, too coarse for harmonic "
+            f"{max(orders)} of {frequency:.6g} Hz"
+        )
+
+    # resample onto a uniform grid and project
+    grid = start + np.arange(periods * GRID_POINTS) * period / GRID_POINTS
+    uniform = CubicSpline(tw, ww)(grid)
+    phase = 2 * np.pi * frequency * (grid - start)
+    found = {}
+    for order in orders:
+        cosine = 2 * np.mean(uniform * np.cos(order * phase))
+        sine = 2 * np.mean(uniform * np.sin(order * phase))
+        found[order] = float(np.hypot(cosine, sine))
+    return found
+
+
+def harmonic_dbc(time, v, f0, periods, settle=0.0, order=3) -> float:
+    """Level of one harmonic of v under its fundamental, dBc, by the rules of harmonics().
+
+    Raises MeasureError if v holds no fundamental.
+    """
+    found = harmonics(time, v, f0, periods, settle, (1, order))
+    if not found[1] > LEAST_TONE * float(np.max(np.abs(np.asarray(v, dtype=float)))):
+        raise MeasureError("the wave holds no fundamental")
+    if not found[order] > 0:
+        raise MeasureError(f"harmonic {order} is exactly zero, below any level in dBc")
+    return 20 * float(np.log10(found[order] / found[1]))

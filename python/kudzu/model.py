@@ -22,6 +22,7 @@ class Parameters:
     offset: float        # input-referred offset, V
     gm1: float           # pair transconductance at balance, S
     tail: float          # tail current at rest, A
+    pair_bend: float     # cubic term added to the argument of the pair's tanh law
     g1: float            # first-stage output conductance, S
     c1: float            # first-stage node capacitance, F
     # compensation
@@ -31,6 +32,13 @@ class Parameters:
     gm2: float           # common-source transconductance at rest, S
     iq2: float           # common-source current at rest, A
     g2: float            # output conductance, S
+    k30: float           # odd terms of the current drawn from the output, k_ij gate^i output^j about rest, A/V^(i+j)
+    k21: float
+    k12: float
+    k03: float
+    k05: float
+    gate_span: float     # gate range either side of rest that the odd terms were fitted over, V
+    output_span: float   # output range either side of rest that the odd terms were fitted over, V
     c2: float            # output node capacitance without the load, F
     cin: float           # input node capacitance, F
     # boost and clamp, in units of the push current at an output
@@ -68,9 +76,14 @@ class Network:
 
 
 POSITIVE = {
-    "gm1", "tail", "g1", "c1", "cc", "rz", "gm2", "iq2", "g2", "c2", "cin", "boost_gain", "clamp",
-    "replica_lag", "replica_range", "clamp_overshoot", "rise", "fall", "tcm", "idle", "noise_white", "noise_corner",
+    "gm1", "tail", "g1", "c1", "cc", "rz", "gm2", "iq2", "g2", "gate_span", "output_span", "c2", "cin", "boost_gain",
+    "clamp", "replica_lag", "replica_range", "clamp_overshoot", "rise", "fall", "tcm", "idle", "noise_white",
+    "noise_corner",
 }
+SIGNED = {"offset", "k30", "k21", "k12", "k03", "k05"}
+
+# Odd terms of the output stage, as (gate order, output order)
+OUTPUT_TERMS = {"k30": (3, 0), "k21": (2, 1), "k12": (1, 2), "k03": (0, 3), "k05": (0, 5)}
 
 
 def load_parameters(path) -> Parameters:
@@ -101,7 +114,7 @@ def check_parameters(data: dict, where: str = "parameters") -> Parameters:
             raise ModelError(f"{where}: {name} = {value!r} is not a finite number")
         if name in POSITIVE and value <= 0:
             raise ModelError(f"{where}: {name} = {value!r} must be positive")
-        if name not in POSITIVE and name != "offset" and value < 0:
+        if name not in POSITIVE and name not in SIGNED and value < 0:
             raise ModelError(f"{where}: {name} = {value!r} must not be negative")
         values[name] = float(value)
     return Parameters(**values)
@@ -121,15 +134,37 @@ def boost_curve(v, dead_zone, gain, clamp):
 
 
 
-def pair_current(v, gm1, tail):
-    """Current the pair moves from one side to the other, tanh law with gm1 at balance."""
-    return tail * math.tanh(gm1 * v / tail)
+def pair_current(v, gm1, tail, bend=0.0):
+    """Current the pair moves from one side to the other, tanh law with gm1 at balance.
+
+    The bend adds bend u^3 to the argument u = gm1 v / tail, so the cubic term
+    of the law is (bend - 1/3) gm1^3 / tail^2 while the current still saturates at the tail.
+    """
+    u = gm1 * v / tail
+    return tail * math.tanh(u + bend * u**3)
 
 
 def stage2_current(dv1, gm2, iq2):
     """Common-source current for a first-stage output dv1 from rest, square law cut off at zero."""
     overdrive = max(1.0 + gm2 * dv1 / (2.0 * iq2), 0.0)
     return iq2 * overdrive * overdrive
+
+
+def output_terms(dv1, dvout, p):
+    """Odd terms of the current the output stage draws, for a gate dv1 and an output dvout from rest.
+
+    Beyond the fitted range the arguments are held at its edge, because the
+    polynomial runs away outside it (the gate swings far while the loop slews).
+    """
+    gate = min(max(dv1, -p.gate_span), p.gate_span)
+    out = min(max(dvout, -p.output_span), p.output_span)
+    return (p.k30 * gate**3 + p.k21 * gate**2 * out + p.k12 * gate * out**2
+            + p.k03 * out**3 + p.k05 * out**5)
+
+
+def output_current(dv1, dvout, p):
+    """Current the output stage draws from its output: square law in the gate, output conductance, odd terms."""
+    return stage2_current(dv1, p.gm2, p.iq2) + p.g2 * dvout + output_terms(dv1, dvout, p)
 
 
 def replica_rate(vid, u, p, slope=0.0):
@@ -198,7 +233,7 @@ class Model:
 
         # first stage: the pair moves current from o1p to o1n as vid grows
         tail = p.tail + p.tail_share * (push_p + push_n)
-        moved = pair_current(vid + p.offset, p.gm1, tail)
+        moved = pair_current(vid + p.offset, p.gm1, tail, p.pair_bend)
         load = p.tail / 2 + p.load_share * (push_p + push_n) - icm
         izp = (v1p - (voutp + vcp)) / p.rz
         izn = (v1n - (voutn + vcn)) / p.rz
@@ -209,10 +244,10 @@ class Model:
 
         # output stage: source, common source, push on the rising side, sink on the other
         cout = p.c2 + n.cload
-        doutp = (self.isrc - stage2_current(v1p, p.gm2, p.iq2) + push_p - push_n + izp
-                 - p.g2 * (voutp - self.vout0) - (voutp - vinn) / n.rf) / cout
-        doutn = (self.isrc - stage2_current(v1n, p.gm2, p.iq2) + push_n - push_p + izn
-                 - p.g2 * (voutn - self.vout0) - (voutn - vinp) / n.rf) / cout
+        drawn_p = output_current(v1p, voutp - self.vout0, p)
+        drawn_n = output_current(v1n, voutn - self.vout0, p)
+        doutp = (self.isrc - drawn_p + push_p - push_n + izp - (voutp - vinn) / n.rf) / cout
+        doutn = (self.isrc - drawn_n + push_n - push_p + izn - (voutn - vinp) / n.rf) / cout
 
         # replica nodes, each pulled back by the other output's fall through its release capacitor
         dup = replica_rate(vid, up, p, doutn)
@@ -383,6 +418,67 @@ def fit_stage2(dv1, current, span=0.04):
     if not slope > 0 or not curve > 0:
         raise ModelError("the output stage's current does not rise as a square law with its gate")
     return slope, slope**2 / (4 * curve)
+
+
+def fit_pair_cubic(v, current, span=0.04):
+    """Slope and cubic term of the pair's differential current at balance.
+
+    A quintic through the points within span of balance gives both, with the
+    even terms of a slightly unequal pair kept apart.
+    """
+    v, current = np.asarray(v, dtype=float), np.asarray(current, dtype=float)
+    if v.shape != current.shape:
+        raise ModelError("the pair's curve needs matching voltage and current arrays")
+    near = np.abs(v) <= span
+    if near.sum() < 9:
+        raise ModelError("the pair's curve has fewer than 9 points near balance")
+    coefficients = np.polyfit(v[near], current[near], 5)
+    slope, cubic = coefficients[-2], coefficients[-4]
+    if not slope > 0:
+        raise ModelError("the pair's current does not rise with its input")
+    return slope, cubic
+
+
+def pair_bend(slope, cubic, gm1, tail):
+    """Bend of the model's tanh law that gives its pair the measured third-order distortion.
+
+    The loop sets the pair's current, so the distortion reaches the output
+    through the input voltage, whose cubic in the current is -cubic / slope^4.
+    The model's gm1 comes from the whole sweep and differs from the slope at
+    balance by a few percent, so the bend matches that ratio and not the
+    cubic alone.
+    """
+    return 1.0 / 3.0 + cubic * tail**2 * gm1 / slope**4
+
+
+def fit_output_terms(gate, output, current, even_order=6):
+    """Odd terms of the current an output stage draws, from points of its gate and output about rest.
+
+    The fit holds the linear terms, the terms of OUTPUT_TERMS and every even
+    term up to even_order, so that neither the square law nor the output's
+    even terms leak into the odd ones. Returns the odd terms and the rms
+    residual of the fit.
+    """
+    gate, output, current = (np.asarray(a, dtype=float) for a in (gate, output, current))
+    if not gate.shape == output.shape == current.shape:
+        raise ModelError("the output stage's plane needs matching gate, output and current arrays")
+    odd = [(1, 0), (0, 1)] + list(OUTPUT_TERMS.values())
+    even = [(i, order - i) for order in range(0, even_order + 1, 2) for i in range(order + 1)]
+    terms = odd + even
+    if gate.size < 2 * len(terms):
+        raise ModelError(f"the output stage's plane has {gate.size} points for {len(terms)} terms")
+
+    # scale both axes to one, so the columns are of one size
+    gate_scale, output_scale = np.max(np.abs(gate)), np.max(np.abs(output))
+    if not gate_scale > 0 or not output_scale > 0:
+        raise ModelError("the output stage's plane does not move the gate and the output")
+    matrix = np.column_stack([(gate / gate_scale) ** i * (output / output_scale) ** j for i, j in terms])
+    found, _, rank, _ = np.linalg.lstsq(matrix, current, rcond=None)
+    if rank < len(terms):
+        raise ModelError("the output stage's plane does not span the gate and the output")
+    rms = float(np.sqrt(np.mean((matrix @ found - current) ** 2)))
+    by_term = {(i, j): value / (gate_scale**i * output_scale**j) for (i, j), value in zip(terms, found)}
+    return {name: float(by_term[term]) for name, term in OUTPUT_TERMS.items()}, rms
 
 
 def fit_noise(freq, density):

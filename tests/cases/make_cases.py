@@ -2,7 +2,7 @@
 """Generates the ngspice raw files in tests/cases from the decks beside this script.
 
 Run from anywhere: python3 tests/cases/make_cases.py [--out DIR] [DECK ...]
-(needs ngspice on PATH). With deck names (for example ``loop.sp loop_nocross.sp``)
+(needs ngspice on PATH). With deck names (for example ``loop.sp slew.sp``)
 only those decks run; without, every deck does. The raw files go to DIR, by
 default this folder. The test session writes them to a temporary folder, so no
 raw file is kept in the repository.
@@ -26,11 +26,12 @@ DECKS = {
     "formats.sp": ([], [], ["fmt_bin.raw", "fmt_ascii.raw"]),
     "batch.sp": ([], ["-r", "batch.raw"], ["batch.raw"]),
     "loop.sp": ([], [], ["loop.raw"]),
-    "loop_nocross.sp": ([], [], ["loop_nocross.raw"]),
     "slew.sp": (["slew_body.inc"], [], ["slew.raw"]),
     "slew_notie.sp": (["slew_body.inc"], [], ["slew_notie.raw"]),
     "slew_idle.sp": (["slew_body.inc"], [], ["slew_idle.raw"]),
+    "slew_burst.sp": (["slew_body.inc"], [], ["slew_burst.raw"]),
     "settle.sp": ([], [], ["settle.raw"]),
+    "hd3.sp": ([], [], ["hd3.raw", "hd3_half.raw"]),
 }
 
 

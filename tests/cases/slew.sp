@@ -1,6 +1,7 @@
 * generated test input (tests/cases/make_cases.py): slew rates 12/10 V/us boosted, 2.5/3 V/us tied, ties 2 and 3 uA, tied supply +10 %, common mode -25 mV, lines 200/150 mV with 20 mV on the opposite line after the rising edge, writes slew.raw
 * Slew rates are per input edge: _pos after the rising edge, _neg after the falling one.
 .param sr_boost_pos=12e6 sr_boost_neg=10e6 sr_tied_pos=2.5e6 sr_tied_neg=3e6
+.param os_boost_pos=0 os_boost_neg=0 os_tied_pos=0 os_tied_neg=0
 .param tie_p_pk=2u tie_n_pk=3u tied_pk=110u q_tied=100u
 .param cm_fall=25m cm_rise=10m line_n=200m line_p=150m opp_p=20m opp_n=0
 .include slew_body.inc

@@ -1,14 +1,17 @@
-* generated test input (tests/cases/make_cases.py): body shared by the three slew decks
+* generated test input (tests/cases/make_cases.py): body shared by the four slew decks
 * Input: vid = v(inp) - v(inn), -0.4 V, +0.4 V from 200 ns (1 ns edge),
 * -0.4 V again from 1200 ns; edges (50 %) at 200.5 ns and 1200.5 ns.
 * Outputs (inverting; v(ob) is the boosted one, v(otp) - v(otn) the tied one): a ramp at the slew rate over 90 % of the 0.8 V step,
 * then an exponential tail whose slope at the joint equals the slew rate.
-.func resp(x, sr) {x < 0 ? 0 : (x < 0.72/sr ? sr*x : 0.8 - 0.08*exp(-(x - 0.72/sr)/(0.08/sr)))}
+* A late burst of os times the step, from 600 ns to 700 ns after the edge and flat from 640 ns to 660 ns,
+* overshoots the final level by os; the tail has decayed below 1e-5 of the step by then.
+.func burst(x) {x < 600n ? 0 : (x < 640n ? (x - 600n)/40n : (x < 660n ? 1 : (x < 700n ? (700n - x)/40n : 0)))}
+.func resp(x, sr, os) {(x < 0 ? 0 : (x < 0.72/sr ? sr*x : 0.8 - 0.08*exp(-(x - 0.72/sr)/(0.08/sr)))) + 0.8*os*burst(x)}
 vinp inp 0 pwl(0 0.4 200n 0.4 201n 0.8 1200n 0.8 1201n 0.4 2200n 0.4)
 vinn inn 0 pwl(0 0.8 200n 0.8 201n 0.4 1200n 0.4 1201n 0.8 2200n 0.8)
-bb ob 0 v = 0.4 - resp(time - 200.5n, {sr_boost_pos}) + resp(time - 1200.5n, {sr_boost_neg})
-btp otp 0 v = 0.6 + (0.4 - resp(time - 200.5n, {sr_tied_pos}) + resp(time - 1200.5n, {sr_tied_neg}))/2
-btn otn 0 v = 0.6 - (0.4 - resp(time - 200.5n, {sr_tied_pos}) + resp(time - 1200.5n, {sr_tied_neg}))/2
+bb ob 0 v = 0.4 - resp(time - 200.5n, {sr_boost_pos}, {os_boost_pos}) + resp(time - 1200.5n, {sr_boost_neg}, {os_boost_neg})
+btp otp 0 v = 0.6 + (0.4 - resp(time - 200.5n, {sr_tied_pos}, {os_tied_pos}) + resp(time - 1200.5n, {sr_tied_neg}, {os_tied_neg}))/2
+btn otn 0 v = 0.6 - (0.4 - resp(time - 200.5n, {sr_tied_pos}, {os_tied_pos}) + resp(time - 1200.5n, {sr_tied_neg}, {os_tied_neg}))/2
 * the working loop's output common mode: 0.65 V at the start, 0.6 V from 50 ns,
 * down by cm_fall after the rising edge and up by cm_rise after the falling one
 vcmb cmb 0 pwl(0 0.65 50n 0.6 210n 0.6 240n {0.6 - cm_fall} 400n 0.6 1210n 0.6 1240n {0.6 + cm_rise} 1400n 0.6 2200n 0.6)

@@ -1,6 +1,7 @@
 * generated test input (tests/cases/make_cases.py): the same as slew.sp, but no current in the negative tie and the tied supply +50 %, writes slew_notie.raw
 * Slew rates are per input edge: _pos after the rising edge, _neg after the falling one.
 .param sr_boost_pos=12e6 sr_boost_neg=10e6 sr_tied_pos=2.5e6 sr_tied_neg=3e6
+.param os_boost_pos=0 os_boost_neg=0 os_tied_pos=0 os_tied_neg=0
 .param tie_p_pk=2u tie_n_pk=0 tied_pk=150u q_tied=100u
 .param cm_fall=25m cm_rise=10m line_n=200m line_p=150m opp_p=20m opp_n=0
 .include slew_body.inc

@@ -2,9 +2,9 @@
 
 kudzu-tail is a fully differential two-stage Miller OTA hard block for the
 active-RC baseband filter of a low-power receiver, built from the 1.2 V
-`sg13_lv` devices of IHP SG13G2. On its extracted layout it idles at 0.43 mW
-with an untrimmed offset of 4.1 mV (3 sigma), both from `make signoff`. When a strong blocker drives a
-large error across its inputs, two replica pairs steer current through one
+`sg13_lv` devices of IHP SG13G2. It idles at under 0.48 mW with an untrimmed
+offset under 6 mV (3 sigma). When a strong blocker drives a large error
+across its inputs, two replica pairs steer current through one
 scaling-and-clamping nonlinear current mirror a sign. The mirror of the
 error's sign pushes current into the output that must rise, sinks as much
 from the other output, helps the first stage and boosts the input tail, and
@@ -13,12 +13,45 @@ clamps the boost at a level set by the reference current. The block runs from
 and is powered down by `en`.
 
 The circuit exists as schematics (hand-written SPICE, one block a file under
-`cells/`) and as a layout drawn by a script (see Layout below). A behavioural
-model in Python (`python/kudzu/model.py`), fitted to short runs of the
-extracted layout at each corner, predicts the settling of a full-scale step
-within 12.1 % of the extracted layout (`model` bench, `make signoff`), the distortion of the loop and the peak
-supply current. The datasheet, `doc/datasheet.rst`, gives every figure with
-its source and run, the error budget and the main curves.
+`cells/`) and as a layout drawn by a script (see Layout below). Every figure
+below comes from the netlist extracted from that layout unless its source
+says otherwise. A behavioural model in Python (`python/kudzu/model.py`),
+fitted to short runs of the extracted layout at each corner, predicts the
+settling of a full-scale step, the distortion of the loop and the peak supply
+current. The datasheet, `doc/datasheet.rst`, gives every figure with its
+source and run, the error budget and the main curves.
+
+## Results
+
+The specification's rows, from the last `make signoff`, written by
+`make datasheet`. The datasheet tables every row of the specification and of
+the project the same way.
+
+<!-- results: written by scripts/results.py --readme from the last make signoff; do not edit -->
+
+Run: `make signoff` (signoff 1.6c, verdict OPEN), finished 2026-12-25 14:42 UTC.
+
+| row | limit | worst | corner | source | bench |
+|---|---|---|---|---|---|
+| function_tt | -0.2 to 0.2 dB | -0.04163 dB | tt | extracted | function |
+| function | -0.2 to 0.2 dB | -0.05511 dB | ff_hot | extracted | function |
+| dc_gain | 60 dB min | 63.78 dB | ff_hot | extracted | openloop |
+| ugb | 15 MHz min | 18.6 MHz | ss_hot | extracted | loop |
+| pm_dm | 55 deg min | 69.28 deg | ff_cold | extracted | loop |
+| pm_cm | 45 deg min | 60.27 deg | ff_hot | extracted | loop |
+| offset | -6 to 6 mV | 4.926 mV | tt, 3sigma of 50 samples | extracted | offset |
+| slew_boost | 3 x min | 2.684 x | ss_cold | extracted | slew |
+| peak_current | 1.1 mA max | 0.9611 mA | ff_hot | extracted | overload |
+| quiescent | 0.48 mW max | 0.4454 mW | tt | extracted | quiescent |
+| model_settle | 15 % max | 13.97 % | ff_hot | model | model |
+| noise (stretch) | 20 nV/rtHz max | 29.92 nV/rtHz | ff_hot | extracted | noise |
+| hd3 (stretch) | -50 dBc max | -72.18 dBc | ss_hot | model | model |
+
+<!-- end of results -->
+
+What is not met or not built is listed in `signoff/pending`, which CI prints.
+`signoff` is the project's sign-off tool, and only a last line of
+`SIGNOFF PASS` is signed off.
 
 ## Block diagram
 
@@ -45,10 +78,10 @@ its source and run, the error budget and the main curves.
 | block | function |
 |---|---|
 | `ota_bias` | reference diode, `vbn`, `vbp`, wide-swing cascode bias `vbc`, the clamp reference `iclamp`, and the switches that put every bias at its rail when `en` is low |
-| `ota_input` | PMOS pair (4 x 10/0.5 a side), 30 uA tail, NMOS loads split into a fixed part and a CMFB part, a tail boost of 7.5 uA a sign and load sinks of 0.7 of its half |
+| `ota_input` | PMOS pair (4 x 10/0.5 a side), 30 uA tail regulated by a replica of itself and of the pair, NMOS loads split into a fixed part and a CMFB part, the CMFB's standing current, a tail boost of 7.5 uA a sign and load sinks of 0.7 of its half |
 | `ota_output` | cascoded NMOS common source, 100 uA PMOS source, Cc = 0.94 pF with Rz = 6.2 kOhm (rppd); while its output must rise, a push of up to 250 uA and a 12.5 uA share into each first-stage output; while the other output rises, an equal sink |
-| `ota_cmsense` | two 1.19 MOhm (ff_hot) rhigh resistors with 0.22 pF bypass capacitors |
-| `ota_cmfb` | NMOS pair comparing `sense` with `vcm`, mirror load, difference current into the `vcmfb` diode |
+| `ota_cmsense` | two rhigh resistors of 1.05 MOhm at ff_hot (the fewest squares above 1 MOhm) with 0.34 pF bypass capacitors |
+| `ota_cmfb` | NMOS pair comparing `sense` with `vcm`, PMOS diode loads at equal drain voltages, both halves copied and subtracted into the `vcmfb` diode on top of a standing current |
 | `ota_replica` | two degenerated replica pairs (15 uA tails), each with a rectified subtractor and a dead zone of 0.35 of its tail, one output a sign (`adapt_p`, `adapt_n`), and the release capacitors from the outputs |
 | `ota_clamp` | one scaling-and-clamping mirror a sign in the complementary weak-inversion form, with its keep-alive and input pre-bias, and one shared replica-biased clamp; lines `vboost_p` and `vboost_n` |
 
@@ -65,6 +98,20 @@ clamps the line at 25 uA (five times half of `iclamp`). The falling output
 draws current out of the pushing sign's replica through a 37 fF capacitor,
 which releases the boost before the pins, lagging the outputs through the
 input pole, show the error closing.
+
+The common-mode loop senses the outputs through the rhigh resistors of
+`ota_cmsense`, compares `sense` with `vcm` in `ota_cmfb`, and steers the
+common-mode loads of the first stage through `vcmfb`. In the application the
+outputs also set the input common mode through the feedback network, and a
+tail whose current followed the pair's common source would close a second,
+positive loop around the first stage. The tail is therefore regulated: a
+one-finger replica of the tail feeds a replica of the pair on the same
+inputs, so its drain follows the pair's common source, and two mirrors
+return its current to the tail gate against a cascoded sink on `vbn`. The
+tail copies the replica's current wherever its drain sits, even where it
+leaves saturation. The fixed loads and the CMFB's standing current are copies
+of the same replica current, so the common-mode loads sit at the centre of
+their range at every corner.
 
 ## Ports
 
@@ -92,7 +139,7 @@ feedback resistors. The driving stage's common mode must be 0.1 V, or the
 inputs must be brought to 0.35 V by other means, because the input tail has
 too little headroom at the slow, cold corner with its inputs at 0.6 V.
 
-## Results
+## Records
 
 Every row of the specification and of the project is tabled in the datasheet
 (`doc/datasheet.rst`) with its limit, typical value, worst corner and worst
@@ -103,35 +150,50 @@ printed it. The table is generated from the last `make signoff` run by
 
 What is not met or not built is listed in `signoff/pending`, which CI prints:
 the slew ratio, the boost onset and the boosted settling against the tied
-loop's, each after three or more recorded attempts. The design failures met
+loop's, each after three or more recorded attempts, and one test of the
+model's settling sensitivity that fails at ss_cold. The design failures met
 so far, with their causes and fixes, are in `doc/design_notes.rst`, and the
 reviews of the plan and of the circuit with the run that covers each finding
 are in `doc/design_review.rst`.
 
-`make mismatch` runs the held boost, the start-up and the burst with 30
-samples at each of the five corners on the extracted layout, outside CI. Its
-last run, on the present circuit, found no latch: with both mirrors held the
-output common mode stayed within 521 to 576 mV and the overshoot of a 20 mV
-step under 4.4 % (ff_cold), the start-up ended at 569 to 631 mV, and the
-burst moved the common mode by at most 94.7 mV (ss_cold). Peak currents over
-those samples reached 1.041 mA at ff_cold, which the `peak_current` row does
-not judge. CI runs each of those benches with 30 samples at one corner (rows
-`held_cm_samples`, `startup_samples` and `peak_samples`).
+Runs outside CI, each on the netlist extracted from the present layout:
+
+- `make crossings` runs the short benches at four crossings of the ranges
+  that CI does not run; every bench worked at every crossing
+  (`doc/crossings.rst`).
+- `make mismatch` runs the held boost, the start-up and the burst with 30
+  samples at each of the five corners. Its last run found no latch: with
+  both mirrors held the output common mode stayed within 513 to 594 mV and
+  the overshoot of a 20 mV step under 4.0 % (ff_cold), the start-up ended at
+  583 to 621 mV, and the burst moved the output common mode by at most
+  90.2 mV (tt). Peak currents over those samples reached 1.053 mA at
+  ff_cold, which the `peak_current` row does not judge. CI runs each of
+  those benches with 30 samples at one corner (rows `held_cm_samples`,
+  `startup_samples` and `peak_samples`).
+- `make hd3` applies the 0.8 Vpp differential 1 MHz tone to the transistors
+  in the unity-gain loop at every corner. Its last run gave HD3 of -73.7 dBc
+  at ss_hot (worst) to -97.4 dBc at ff_cold, within 3.8 dB of the model at
+  every corner; the datasheet tables both under Behavioural model.
 
 ## Layout
 
 `layout/ota.py` draws the whole OTA flat as cell `ota` into
 `build/gds/ota.gds`, from the kit's PCells (`nmos`, `pmos`, `rhigh`, `rppd`,
 `cmim`, `ptap1`, `ntap1`, `via_stack`) and explicit metal. The drawn block
-measures 186.6 x 203.8 um.
+measures 195.4 x 227.6 um.
 
 ![Layout of the OTA](doc/ota_layout.png)
 
-The input stage, the two replica pairs and the two clamping mirrors are
-stacked in a centre column. The two output stages, each with its Miller
-capacitor, nulling resistor and half of the sense network, are mirrored about
-the centre column's axis. The bias generator sits above the left output stage
-(`outp`) and the common-mode feedback above the right one (`outn`).
+The input stage with its tail regulation, the two replica pairs and the two
+clamping mirrors are stacked in a centre column. The two output stages, each
+with its Miller capacitor and nulling resistor, are mirrored about the centre
+column's axis. The bias generator sits above the left output stage (`outp`).
+The common-mode feedback and both halves of the sense network are stacked
+above the right one (`outn`), so that `sense` stays within one channel and
+needs no strap: its capacitance against the bypass capacitors sets how fast
+the output common mode settles. The CMFB's standing-current device sits in
+the CMFB block too, to keep `vcmfb` short, and takes its gate `re` from the
+input stage.
 
 The replica and the clamp are drawn about the axis of the centre column's
 devices. The half for the negative error (`xpair_na` and `xpair_nb` with their
@@ -168,7 +230,9 @@ free track, spine slot or strap apart to limit their coupling.
 | tail boost mirror (`xbtd`, `xbtc`) | ABBA |
 | push mirror (`xpd`, `xpc`, `xo1p`) | 25 fingers of 1.5/0.3, the diode and share fingers on the copy's centroid |
 | line copies of an output stage (`xpn`, `xo1s`, `xsk`) | one row on a common centroid |
-| output stages, sense resistors and capacitors | mirrored about one vertical axis |
+| output stages | mirrored about one vertical axis |
+| tail and its replica (`xtail`, `xrtail`) | one row of 2/2 fingers, the replica at the end |
+| sense resistors and capacitors | stacked above the right output stage, beside the CMFB |
 
 The copies of the boost lines sit in the blocks that use them, so each line
 diode is matched to the clamp replica's quarter diode in its own row, and the
@@ -179,14 +243,26 @@ The ports and the nets `adapt_p`, `adapt_n`, `vboost_p`, `vboost_n`, `sense`,
 so that benches reach the inner nets of the extracted netlist as `xdut.sense`
 and so on.
 
+`make lef` writes the LEF abstract of the block into `build/lef/ota.lef`
+(`layout/lef.py`, which reads the drawn GDS). Each port becomes a pin on the
+Metal3 spine under its label, `vdd` with USE POWER, `vss` with USE GROUND and
+the others as signals, and every other piece of metal from Metal1 to
+TopMetal1 lies under OBS. The block is not drawn from the origin, so the
+shapes keep their GDS coordinates and ORIGIN moves the lower left corner of
+the block (-86.1, 0.18 um in the GDS) to the placement point. The lef check
+of `signoff run signoff/ota_layout.toml` judges the size, the pins and the
+cover of the abstract. After `make layout` and `make lef` on the present
+layout, it passed with a block of 195.38 x 227.605 um and 9 pins.
+
 Results of `make layout` followed by `signoff run signoff/ota_layout.toml` and
 `make rules`:
 
 | check | result |
 |---|---|
 | DRC, kit's KLayout deck | 0 errors |
-| LVS | matched, 108 devices and 9 ports |
-| function_drawn, gain at 1 MHz (-0.2 to 0.2 dB) | -0.042 dB (tt), -0.034 dB (ss_cold), -0.054 dB (ff_hot) |
+| LVS | matched, 133 devices and 9 ports (netgen) |
+| LEF abstract | size, 9 pins and cover passed |
+| function_drawn, gain at 1 MHz (-0.2 to 0.2 dB) | -0.042 dB (tt), -0.033 dB (ss_cold), -0.055 dB (ff_hot) |
 | LU.b, farthest N+ point from a substrate tie (20 um allowed) | 7.8 um |
 | wide-metal spacing | no violation |
 
@@ -196,10 +272,13 @@ estimated 20 to 30 fF for each of them before the layout was drawn.
 
 | net | wiring |
 |---|---|
-| `o1p`, `o1n` | 73 fF, 73 fF |
-| `inp`, `inn` | 32 fF, 35 fF |
+| `o1p`, `o1n` | 73 fF, 74 fF |
+| `inp`, `inn` | 39 fF, 43 fF |
 | `adapt_p`, `adapt_n` | 34 fF, 31 fF |
-| `vboost_p`, `vboost_n` | 90 fF, 78 fF |
+| `vboost_p`, `vboost_n` | 95 fF, 85 fF |
+| `sense` | 27 fF |
+| `vcmfb` | 64 fF |
+| `tg` (the tail gate) | 34 fF |
 
 The first-stage outputs reach both output stages, because each drives the
 other side's first-stage share (`xo1p`), and each boost line reaches the input
@@ -207,10 +286,10 @@ stage and both output stages. The p and n nets differ because every track of
 the centre column leaves on its left.
 
 Each sense resistor is drawn with 13 bends, and the PCell's stripe length is
-chosen so that the centre line is the schematic's 560 um, which is what LVS
+chosen so that the centre line is the schematic's 497 um, which is what LVS
 compares. The kit's model counts each bend as shorter than its centre line, so
-the extracted resistor simulates 1.2 % below the schematic's (1.792 against
-1.814 MOhm at tt in a one-resistor ngspice run).
+the extracted resistor simulates slightly below the schematic's (1.2 % in a
+one-resistor ngspice run of the earlier 560 um resistor).
 
 ### Resizing
 
@@ -245,13 +324,14 @@ On a fresh machine, from the repository's root:
 make signoff      # signoff run on the OTA at the five corners
 make test         # the pytest suite of the measurement code
 make layout       # draw build/gds/ota.gds
-signoff run signoff/ota_layout.toml   # DRC, LVS and the extracted function row
+make lef          # write the LEF abstract build/lef/ota.lef
+signoff run signoff/ota_layout.toml   # DRC, LVS, the LEF and the extracted function row
 ```
 
 `make layout-image` renders the drawn OTA into `doc/ota_layout.png`, and
 `make datasheet` regenerates the datasheet's results table, error budget and
-curves from the last `make signoff` run (`make plots` and `make budget` do one
-part each).
+curves, and the results table at the top of this README, from the last
+`make signoff` run (`make plots` and `make budget` do one part each).
 
 `make results` prints the worst figure of every row from the last run
 (`scripts/results.py`, which reads `build/signoff/ota/spec/values.csv`).
@@ -262,15 +342,20 @@ printing each figure as `name = number` and failing on any violation.
 and `make crossings` runs the short benches at the crossings of the ranges
 that CI does not cover (results in `doc/crossings.rst`). `make mismatch` runs
 the held boost, the start-up and the burst with 30 mismatch samples at every
-corner, which CI does only at one corner each (results in
-`doc/design_review.rst`). `.ci/run` installs what it uses, runs `make test`,
-draws the layout, runs `make rules` and `signoff run` on every configuration
-in `signoff/`, and prints `signoff/pending`.
+corner, which CI does only at one corner each (results under Records
+below). `make hd3` runs the `hd3` bench
+(`records/hd3.toml`) at every corner, one corner at a time, and measures the
+harmonics of the 1 MHz tone on the extracted layout outside CI, to back the
+model's HD3 (results beside the model's in the datasheet under Behavioural
+model, log in `build/hd3.log`). `.ci/run` installs what it uses, runs
+`make test`, draws the layout and its LEF abstract, runs `make rules` and
+`signoff run` on every configuration in `signoff/`, and prints
+`signoff/pending`.
 
 ## Benches
 
-Each bench is a plain ngspice deck under `benches/`. Slew, settling and phase
-margin are read from ngspice raw files by `benches/post_*.py`, which use the
+Each bench is a plain ngspice deck under `benches/`, except `loop` and `model`,
+which are commands. Slew, settling and harmonics are read from ngspice raw files by `benches/post_*.py`, which use the
 `kudzu` package under `python/` (`kudzu.raw` reads the raw files,
 `kudzu.measure` takes the figures and `kudzu.post` prints them). A post script
 reads its raw file from the run folder that `$SIGNOFF_DIR` names. A vector
@@ -278,7 +363,7 @@ other than `time` or `frequency` can be saved under its own name or as
 `v(name)` or `i(name)`. The script prints each figure as `name = number` as
 soon as it has it. A missing crossing, a truncated file or a missing vector
 fails the script: it prints the figures it can still take, writes each fault
-on stderr behind its own name (for example `post_loop: ...`) and exits with 1.
+on stderr behind its own name (for example `post_slew: ...`) and exits with 1.
 
 The `model` bench is a command (`benches/model.py`) instead of a deck. In its
 run folder it writes and runs its own decks around the corner's header and
@@ -286,16 +371,17 @@ the extracted netlist (the runs that the datasheet lists under Behavioural
 model), fits the model's parameters into `model_parameters.json`, runs the
 model and the transistors on the same 0.8 V steps of both signs, and prints
 its figures. Any ngspice error, a missing raw file or a failed fit makes it
-exit with 1, and nothing is kept from one run to the next. It takes about three
+exit with 1, and nothing is kept from one run to the next. It takes a few
 minutes a corner on one core.
 
 | bench | figures |
 |---|---|
 | function | gain_db, vocm_mv |
 | openloop | gain_db, stage1_db, stage2_db, gbw_mhz |
-| loop | dm_ugb_mhz, dm_pm_deg, cm_dc_gain, cm_ugb_mhz, cm_pm_deg |
+| loop | dm_ugb_mhz, dm_pm_deg, cm_dc_gain, cm_pos_gain, cm_ugb_mhz, cm_pm_deg, and the common-mode figures again with `_low` and `_high` (vcm at 0.5 V and 0.7 V) |
+| cmstep | wake_cm_mv, wake_dm_mv, step_peak_mv, step_error_mv, step_final_mv |
 | offset | vos_mv (at the pins), vod_mv |
-| slew | sr_vus, sr_static_vus, ratio, tie_p_ua, tie_n_ua, tie_ua, tied_rise_pct, tied_idle_pct, onset_ns, step_cm_mv, opposite_mv, line_rise_mv, settle_boost_ns, settle_tied_ns, settle_ratio |
+| slew | sr_vus, sr_static_vus, ratio, slope_boost_vus, slope_tied_vus, ratio_1090, overshoot_boost_pct, overshoot_tied_pct, tie_p_ua, tie_n_ua, tie_ua, tied_rise_pct, tied_idle_pct, onset_ns, step_cm_mv, opposite_mv, line_rise_mv, settle_boost_ns, settle_tied_ns, settle_ratio |
 | overload | peak_ma, idle_ma, vocm_high_mv, vocm_low_mv, vocm_burst_mv, recover_ns |
 | quiescent | off_ua, idd_ua, power_mw |
 | noise | en_nv (input-referred, OTA alone) |
@@ -303,39 +389,54 @@ minutes a corner on one core.
 | clamp | rsense_mohm, knee_ua, clamp_ua, adapt_pos_ua, adapt_neg_ua, adapt_wrong_na, adapt_dead_na, adapt_asym_pct, rise_ns (blocks alone, from the schematic) |
 | held | boost_supply_ua, held_vocm_mv, held_vcmfb_mv, quiet_vcmfb_mv, quiet_overshoot_pct, held_overshoot_pct, held_step_mv (both mirrors held at the clamp) |
 | startup | vocm_end_mv, vod_end_mv |
+| hd3 (outside CI, `records/hd3.toml`) | hd3_dbc, hd2_dbc, hd5_dbc, hd7_dbc, gain_db, hd3_half_dbc, hd3_shift_db |
 | model | settle_error_pct, settle_model_rise_ns, settle_model_fall_ns, settle_transistor_rise_ns, settle_transistor_fall_ns, hd3_dbc, peak_ma (model), peak_transistor_ma, peak_error_pct, dc_gain_db (model, with the network's load), gbw_mhz, clamp_ua (push at the clamp), dead_zone_mv, offset_mv, noise_1mhz_nv (model's fit) |
 
 ### Loop figures
 
-`benches/post_loop.py` reads one AC plot with these vectors from `loop.raw`:
-
-| vector | meaning |
-|---|---|
-| `frequency` | sweep frequency, Hz |
-| `tdm` | differential loop gain, a return ratio that is positive real at DC |
-| `hcm` | H = v(sense)/v(vcm) of the common-mode loop |
-| `ycm_vcm` | output common mode with `vcm` driven and `sense` held at AC ground |
-| `ycm_both` | output common mode with `vcm` and `sense` driven by one unit signal |
-
-The common-mode loop is measured from `vcm`. The pair of the common-mode
-amplifier has a small common-mode gain k = `ycm_both` / `ycm_vcm`, so the
-return ratio of the loop is T = H (1 - k) / (1 - H (1 - k)). In the
-application a positive common-mode loop through the feedback network and the
-input tail makes the rest of the loop unstable at DC, so T is negative real at
-DC (`cm_dc_gain`) and the margin is read from the principal phase at the
-crossover.
+The `loop` bench is a command (`benches/loop.py`). It closes the application
+(20 kOhm rppd network, 2 pF loads, source common mode 0.1 V) around a copy of
+the netlist in which the gates of the first stage's common-mode loads leave
+`vcmfb` for a net of their own, `vcmfb_probe` (`kudzu.probe.split_gates`, on
+the hierarchical schematic and on the flat extracted netlist alike). A 0 V
+source between the two nets, with a current source into `vcmfb`, is a Tian
+probe in the `vcmfb` line, and a capacitor from `vcmfb_probe` to ground,
+1e-24 F normally and 1 F when asked, holds the loads' side at AC. Two more
+probes, in antiphase and in phase, sit in the output lines between the OTA and
+the network. Each probe takes two AC runs from 1 kHz to 1 GHz, a voltage
+injection and a current injection, and `kudzu.probe.tian` turns the four
+quantities into the return ratio T. The bench runs the common-mode probes at
+`vcm` of 0.6 V, 0.5 V (suffix `_low`) and 0.7 V (suffix `_high`), and the
+differential probe at 0.6 V.
 
 | figure | rule |
 |---|---|
-| dm_ugb_mhz | first frequency at which \|`tdm`\| falls through 1, MHz |
-| dm_pm_deg | 180 deg plus the phase of `tdm` there, unwrapped from the lowest frequency, deg |
-| cm_dc_gain | real part of T at the lowest frequency, with its sign |
-| cm_ugb_mhz | first frequency at which \|T\| falls through 1, MHz |
-| cm_pm_deg | phase margin of T, deg, from the principal phase when cm_dc_gain is negative and by the rule of dm_pm_deg otherwise |
+| dm_ugb_mhz | first frequency at which \|T\| of the differential probe falls through 1, MHz |
+| dm_pm_deg | 180 deg plus the phase of T there, unwrapped from the lowest frequency, deg |
+| cm_dc_gain | real part of T of the `vcmfb` probe at 1 kHz, with its sign; negative when the loop leans on an open-loop pole in the right half-plane |
+| cm_ugb_mhz, cm_pm_deg | crossover and margin of the `vcmfb` probe's T, by the rule of the differential loop |
+| cm_pos_gain | largest -Re T over the sweep of the in-phase probe in the output lines with the `vcmfb` line held: the positive loop through the network, the input common mode and the tail; 0 when it never feeds back positively |
 
-The script also fails if the plot is not complex, if the frequencies are not
-positive and increasing, if `tdm` is not positive real at the lowest
-frequency, or if a loop gain never falls through 1.
+The bench fails if a netlist cannot be split (no load gate on `vcmfb`
+draining into both `o1p` and `o1n`, or a split subcircuit used more than
+once), if ngspice reports an error or writes no raw file, if the frequencies
+are not positive and increasing, if a return ratio is not positive real at
+1 kHz, or if it never falls through 1.
+
+### Common-mode step and wake
+
+The `cmstep` deck holds the application with its inputs at rest. `en` falls
+at 0.5 us, stays low for 2 us and rises at 2.5 us, with 2 ns edges through
+1 kOhm, and at 9 us, once the wake has settled, `vcm` steps up by 20 mV with a
+1 ns edge through 1 kOhm.
+
+| figure | rule |
+|---|---|
+| wake_cm_mv | \|output common mode - 0.6 V\| 1 us after `en` rises, mV |
+| wake_dm_mv | \|differential output - its mean over 8.8 to 9 us\| 1 us after `en` rises, mV |
+| step_peak_mv | largest \|output common mode - its mean over 8.8 to 9 us\| from 9 to 11 us, mV |
+| step_error_mv | \|output common mode 200 ns after the `vcm` edge - its mean over 10.8 to 11 us\|, mV |
+| step_final_mv | output common mode's move from before the step to 10.8 to 11 us, mV |
 
 ### Slew figures
 
@@ -371,6 +472,9 @@ level before the step.
 | sr_vus | slew rate of `vod_boost` (largest slope over any 5 % of the step), the smaller of the two signs, V/us | |
 | sr_static_vus | the same for `vod_tied`, V/us | |
 | ratio | sr_vus / sr_static_vus | |
+| slope_boost_vus, slope_tied_vus | averaged slope of `vod_boost` and of `vod_tied` from 10 % to 90 % of the output's step, 0.8 times the step over the time between the first crossings of 10 % and 90 %, the smaller of the two signs, V/us | the output never reaches 10 % or 90 % in the window, or is past 10 % at the edge |
+| ratio_1090 | slope_boost_vus / slope_tied_vus | |
+| overshoot_boost_pct, overshoot_tied_pct | largest excursion of `vod_boost` and of `vod_tied` beyond the final level in the step's window, in % of the output's step, 0 when the output never passes it, the larger of the two signs | |
 | tie_p_ua, tie_n_ua | largest \|`i_tie_p`\| and \|`i_tie_n`\| during the steps, uA | either is below 0.1 uA, because that tie does not reach a real node |
 | tie_ua | the smaller of tie_p_ua and tie_n_ua | |
 | tied_rise_pct | largest rise of `i_tied` during the steps over its quiescent value, % | above 20 % |
@@ -382,6 +486,28 @@ level before the step.
 | settle_boost_ns, settle_tied_ns | slowest 0.5 % settling of `vod_boost` and of `vod_tied` over the steps of both signs, ns | |
 | settle_ratio | settle_boost_ns / settle_tied_ns | |
 
+The ratio scores the steepest 5 % of the step, which may lie in a late burst
+that overshoots, so the 10 to 90 % slopes and the overshoots are printed
+beside it. Their step runs from the output's level in the window before the
+step to its level in the step's window, and each crossing is interpolated
+between samples.
+
+The last `make signoff` (extracted layout) gave the figures below; each is
+the worse of the two signs.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| sr_vus, sr_static_vus (V/us) | 193.9, 41.5 | 147.8, 55.1 | 147.6, 35.4 | 223.6, 49.6 | 207.5, 32.1 |
+| ratio | 4.67 | 2.68 | 4.16 | 4.50 | 6.47 |
+| slope_boost_vus, slope_tied_vus (V/us) | 76.2, 25.9 | 61.2, 28.0 | 59.8, 22.9 | 91.5, 29.6 | 86.3, 25.3 |
+| ratio_1090 | 2.94 | 2.19 | 2.62 | 3.09 | 3.42 |
+| overshoot_boost_pct, overshoot_tied_pct | 34.0, 0.0 | 20.9, 0.0 | 26.1, 0.0 | 33.6, 0.0 | 44.5, 0.6 |
+
+The boosted step overshoots by a fifth (ss_cold) to nearly half (ff_hot) of
+the step at every corner. Where the largest-slope ratio exceeds ratio_1090,
+the working loop's steepest 5 % lies in the burst that carries the output
+past its final value.
+
 Settling follows the rule of the `settle` bench. The final value is the
 output's level over the step's window and the ideal step is minus the input
 step. The settling time runs from the edge until the output enters the band
@@ -391,8 +517,31 @@ output must stay in the band for at least the last 10 % of the window.
 The script also fails if the file or a vector is missing, if the input lacks
 a step of either sign, or if an output does not follow the input. An output
 follows when it moves at least half the input step (in the opposite
-direction, for settling) and reaches 95 % of its step. The script prints
+direction, for settling, the 10 to 90 % slopes and the overshoots) and
+reaches 95 % of its step. The script prints
 every figure it could before it exits with 1.
+
+### Harmonic figures
+
+The `hd3` deck runs the unity-gain loop with a 0.8 Vpp differential 1 MHz
+tone for 12 us, once with a 1 ns step (`hd3.raw`) and once with a 0.5 ns
+step (`hd3_half.raw`). `benches/post_hd3.py` reads `v(outp)`, `v(outn)`,
+`v(sp)` and `v(sn)` from both. `kudzu.measure.harmonics` takes the last eight
+whole periods of a record, which must start at least 4 us after it does,
+resamples them onto 512 points a period by a cubic spline, and projects
+them on the sine and cosine of each harmonic.
+
+| figure | rule |
+|---|---|
+| hd3_dbc, hd2_dbc, hd5_dbc, hd7_dbc | that harmonic of `v(outp)` - `v(outn)` over its fundamental, 1 ns record, dBc |
+| gain_db | fundamental of the output over that of `v(sp)` - `v(sn)`, dB |
+| hd3_half_dbc | HD3 of the 0.5 ns record, dBc |
+| hd3_shift_db | hd3_half_dbc - hd3_dbc, dB |
+
+The script fails if the gain is more than 1 dB from unity, if HD3 moves by
+more than 1 dB between the two records, if a record is too short for the
+eight periods or has a step longer than a twentieth of a period of the
+highest harmonic, or if a file or a vector is missing.
 
 ### Settling figures
 
