@@ -16,6 +16,8 @@ HALF_NAME = "hd3_half.raw"
 FREQUENCY = 1e6
 PERIODS = 8
 SETTLE = 4e-6
+#: Harmonics reported, HD3 first.
+ORDERS = (3, 2, 5, 7)
 #: Largest move of HD3 when the time step is halved.
 MAX_SHIFT_DB = 1.0
 #: Largest departure of the loop's gain from unity before its harmonics mean nothing.
@@ -31,27 +33,21 @@ def record(name):
     return plot["time"], plot.find("outp") - plot.find("outn"), plot.find("sp") - plot.find("sn")
 
 
-def level(time, vod, order):
-    return measure.harmonic_dbc(time, vod, FREQUENCY, PERIODS, SETTLE, order)
-
-
 def main() -> int:
     figures = Figures("post_hd3")
 
     # Take the harmonics of the record
     try:
         time, vod, vid = record(RAW_NAME)
-        hd3 = level(time, vod, 3)
-        others = {order: level(time, vod, order) for order in (2, 5, 7)}
-        output = measure.harmonics(time, vod, FREQUENCY, PERIODS, SETTLE, (1,))[1]
+        output, levels = measure.harmonics_dbc(time, vod, FREQUENCY, PERIODS, SETTLE, ORDERS)
         source = measure.harmonics(time, vid, FREQUENCY, PERIODS, SETTLE, (1,))[1]
         if not source > 0:
             raise measure.MeasureError("the source holds no fundamental")
     except ValueError as exc:
         return figures.abort(exc)
-    figures.report("hd3_dbc", hd3)
-    for order, value in others.items():
+    for order, value in levels.items():
         figures.report(f"hd{order}_dbc", value)
+    hd3 = levels[3]
     gain = 20 * math.log10(output / source)
     figures.report("gain_db", gain)
     if abs(gain) > MAX_GAIN_DB:
@@ -59,7 +55,8 @@ def main() -> int:
 
     # Compare the run at half the step
     try:
-        half_hd3 = level(*record(HALF_NAME)[:2], 3)
+        half_time, half_vod, _ = record(HALF_NAME)
+        half_hd3 = measure.harmonic_dbc(half_time, half_vod, FREQUENCY, PERIODS, SETTLE, 3)
     except ValueError as exc:
         return figures.abort(exc)
     figures.report("hd3_half_dbc", half_hd3)

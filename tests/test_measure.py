@@ -654,6 +654,17 @@ def test_harmonics_keep_each_order_apart():
     assert found[7] < 0.4e-9
 
 
+def test_harmonics_dbc_reads_every_order_from_one_record():
+    print("the fundamental and HD2, HD3 and HD5 in dBc from one call, on an uneven grid")
+    time = uneven_time(12e-6)
+    fundamental, levels = measure.harmonics_dbc(time, tone(time, -60.0), F0, 8, 4e-6, (3, 2, 5))
+    assert fundamental == pytest.approx(0.4, rel=1e-5)
+    assert list(levels) == [3, 2, 5]
+    assert levels[3] == pytest.approx(-60.0, abs=0.01)
+    assert levels[2] == pytest.approx(-90.0, abs=0.1)
+    assert levels[5] == pytest.approx(-80.0, abs=0.1)
+
+
 def test_harmonics_take_the_last_whole_periods():
     print("a third harmonic that stops before the last 8 periods is not seen")
     time = np.linspace(0, 12e-6, 12001)

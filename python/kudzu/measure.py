@@ -28,6 +28,7 @@ __all__ = [
     "window_max",
     "onset_time",
     "harmonics",
+    "harmonics_dbc",
     "harmonic_dbc",
 ]
 
@@ -746,14 +747,25 @@ def harmonics(time, v, f0, periods, settle=0.0, orders=(1, 3)) -> dict[int, floa
     return found
 
 
-def harmonic_dbc(time, v, f0, periods, settle=0.0, order=3) -> float:
-    """Level of one harmonic of v under its fundamental, dBc, by the rules of harmonics().
+def harmonics_dbc(time, v, f0, periods, settle=0.0, orders=(3,)) -> tuple[float, dict[int, float]]:
+    """Fundamental of v and the level of each harmonic of orders under it, dBc, by the rules of harmonics().
 
-    Raises MeasureError if v holds no fundamental.
+    One projection of the record serves every order. Returns the fundamental's
+    amplitude and a dict from each order to its level. Raises MeasureError if
+    v holds no fundamental or a harmonic is exactly zero.
     """
-    found = harmonics(time, v, f0, periods, settle, (1, order))
+    orders = [int(order) for order in orders]
+    found = harmonics(time, v, f0, periods, settle, [1] + orders)
     if not found[1] > LEAST_TONE * float(np.max(np.abs(np.asarray(v, dtype=float)))):
         raise MeasureError("the wave holds no fundamental")
-    if not found[order] > 0:
-        raise MeasureError(f"harmonic {order} is exactly zero, below any level in dBc")
-    return 20 * float(np.log10(found[order] / found[1]))
+    levels = {}
+    for order in orders:
+        if not found[order] > 0:
+            raise MeasureError(f"harmonic {order} is exactly zero, below any level in dBc")
+        levels[order] = 20 * float(np.log10(found[order] / found[1]))
+    return found[1], levels
+
+
+def harmonic_dbc(time, v, f0, periods, settle=0.0, order=3) -> float:
+    """Level of one harmonic of v under its fundamental, dBc, by the rules of harmonics_dbc()."""
+    return harmonics_dbc(time, v, f0, periods, settle, (order,))[1][order]
