@@ -164,15 +164,15 @@ Common-mode loop
 The output common mode rests within 5 mV of ``vcm`` at every corner on the
 extracted layout (``function``, under the 1 MHz tone). The loop's return
 ratio, measured by a Tian probe in the ``vcmfb`` line of the application, is
-321 to 456 at DC and at least 315 with ``vcm`` at 0.5 V or 0.7 V, with
-60 deg of margin or more (``loop``). Inside it, the positive loop that the
-network closes through the input common mode and the tail stays at or below
-0.26 at the rest point, and reaches 0.87 at ss_cold with ``vcm`` at 0.7 V,
-where the tail has least headroom. A 20 mV step on ``vcm`` moves the output
-common mode by 23.3 mV at most and leaves it within 1.6 mV of its final value
-200 ns later (``cmstep``). The sense network sets that tail: its resistors
-carry about 26 fF at each end, which the bypass capacitors do not fully
-cover.
+321 (ff_hot) to 748 (ss_cold) at DC and at least 315 with ``vcm`` at 0.5 V or
+0.7 V, with 60 deg of margin or more (``loop``). Inside it, the positive loop
+that the network closes through the input common mode and the tail stays at or
+below 0.26 at the rest point, and reaches 0.87 at ss_cold with ``vcm`` at
+0.7 V, where the tail has least headroom. A 20 mV step on ``vcm`` moves the
+output common mode by 23.3 mV at most and leaves it within 1.6 mV of its final
+value 200 ns later (``cmstep``). The sense network sets that tail: its
+resistors carry about 26 fF at each end, which the bypass capacitors do not
+fully cover.
 
 Power-down and wake
 ~~~~~~~~~~~~~~~~~~~

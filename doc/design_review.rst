@@ -393,7 +393,7 @@ column, runs named ``extracted`` are ``make signoff`` on the extracted layout.
        and a Tian probe in the ``vcmfb`` line of the application
        (Design notes, from "Common-mode loop held by a right-half-plane pole"
        to "Held boost pulled the output common mode to 456 mV").
-     - ``loop`` (extracted): ``cm_dc_gain`` 321 (ff_hot) to 456, and at
+     - ``loop`` (extracted): ``cm_dc_gain`` 321 (ff_hot) to 748 (ss_cold), and at
        least 315 with ``vcm`` at 0.5 V or 0.7 V; the positive loop at most
        0.26 at the rest point and 0.87 at ss_cold with ``vcm`` at 0.7 V;
        ``pm_cm`` 60.3 deg (ff_hot). ``cmstep``: largest move after a 20 mV

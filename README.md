@@ -267,7 +267,8 @@ Results of `make layout` followed by `signoff run signoff/ota_layout.toml` and
 | wide-metal spacing | no violation |
 
 The extracted wiring of the inner nets is listed below as the sum of every
-extracted capacitor on the net, coupling to other nets included. The schematic
+extracted capacitor on the net, coupling to other nets included, read from
+`signoff extract signoff/ota_layout.toml` on the present layout. The schematic
 estimated 20 to 30 fF for each of them before the layout was drawn.
 
 | net | wiring |
