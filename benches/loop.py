@@ -22,6 +22,12 @@ iprobe_cm 0 vcmfb dc 0 ac {cm_i}
 chold_cm vcmfb_probe 0 {cm_hold}
 """
 
+# The tail and its replica take their gates from tg through a probe of their own, so the
+# tail regulation opens between its drivers (return mirror, sink, off switch) and the gates.
+TAIL_PROBE = """vprobe_tg {tg} tg_probe dc 0 ac {{tg_v}}
+iprobe_tg 0 {tg} dc 0 ac {{tg_i}}
+"""
+
 APPLICATION = """xdut inp inn outp outn vcm ibias en vdd vss ota
 vdd vdd 0 {{vdd}}
 vss vss 0 0
@@ -44,7 +50,7 @@ idmp 0 outp dc 0 ac {{dm_i}}
 idmn 0 outn dc 0 ac {{dm_i}} 180
 iposp 0 outp dc 0 ac {{pos_i}}
 iposn 0 outn dc 0 ac {{pos_i}}
-.param dm_v=0 dm_i=0 pos_v=0 pos_i=0 cm_v=0 cm_i=0 cm_hold=1e-24
+.param dm_v=0 dm_i=0 pos_v=0 pos_i=0 cm_v=0 cm_i=0 cm_hold=1e-24 tg_v=0 tg_i=0
 """
 
 # Each probe: its runs' parameters, and the x-side voltage and probe current it reads
@@ -53,6 +59,22 @@ PROBES = {
     "cm": ("cm_v", "cm_i", "", "v(xdut.vcmfb)", "i(v.xdut.vprobe_cm)"),
     "pos": ("pos_v", "pos_i", "cm_hold=1", "(v(outp) + v(outn))/2", "(i(vposp) + i(vposn))/2"),
 }
+
+
+def split_tail(text):
+    """Open the tail regulation at tg; returns the netlist and the tail probe's entry in PROBES.
+
+    The extracted netlist is flat, with the net named xinput_tg; the schematic keeps tg
+    inside ota_input. Some extracted fingers have drain and source swapped, so every gate
+    on tg moves, and only those.
+    """
+    subckts, _ = probe.parse(text)
+    if "ota_input" in subckts:
+        top, net, path = "ota_input", "tg", "xdut.xinput."
+    else:
+        top, net, path = "ota", "xinput_tg", "xdut."
+    text = probe.split_gates(text, top, net, None, "tg_probe", TAIL_PROBE.format(tg=net))
+    return text, ("tg_v", "tg_i", "", f"v({path}{net})", f"i(v.{path}vprobe_tg)")
 
 
 def control(names, raw):
@@ -98,11 +120,13 @@ def margin(sim, freq, loop_gain, prefix, what):
 def main():
     sim = Simulator("loop")
     netlist = sim.folder / "loop_netlist.spice"
-    netlist.write_text(probe.split_gates(sim.netlist.read_text(), "ota", "vcmfb", ["o1p", "o1n"], "vcmfb_probe", PROBE))
+    text = probe.split_gates(sim.netlist.read_text(), "ota", "vcmfb", ["o1p", "o1n"], "vcmfb_probe", PROBE)
+    text, PROBES["tail"] = split_tail(text)
+    netlist.write_text(text)
     read = []
 
     for suffix, vcm in VCM.items():
-        names = ["dm", "cm", "pos"] if not suffix else ["cm", "pos"]
+        names = ["dm", "cm", "pos", "tail"] if not suffix else ["cm", "pos", "tail"]
         name = f"loop{suffix or '_rest'}"
         plots = sim.run(name, APPLICATION.format(vcm=vcm), control(names, f"{name}.raw"), netlist=netlist)
         freq, ratio = return_ratios(plots[-1], names)
@@ -116,6 +140,11 @@ def main():
         print(f"cm_pos_gain{suffix} = {measure.positive_gain(ratio['pos']):.6g}")
         figures = (f"cm_ugb_mhz{suffix}", f"cm_pm_deg{suffix}")
         read.append(margin(sim, freq, ratio["cm"], figures, f"common-mode loop at vcm = {vcm} V"))
+
+        # Report the tail regulation
+        print(f"tail_return{suffix} = {ratio['tail'][0].real:.6g}")
+        figures = (f"tail_ugb_mhz{suffix}", f"tail_pm_deg{suffix}")
+        read.append(margin(sim, freq, ratio["tail"], figures, f"tail regulation at vcm = {vcm} V"))
     return 0 if all(read) else 1
 
 

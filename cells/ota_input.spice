@@ -7,8 +7,8 @@ xtail cs tg vdd vdd sg13_lv_pmos w=24u l=2u ng=12 $ 0.2 V of saturation voltage 
 * tail regulation
 * A replica of the tail feeds a replica of the pair on the same inputs, so its
 * drain follows the pair's common source. Two mirrors return the replica's current
-* to tg against a fixed sink, which sets tg so that the replica carries the sink's
-* current wherever its drain sits. The tail copies it, so its current no longer
+* to tg against a fixed sink, which sets tg so that the replica carries twice the
+* sink's current wherever its drain sits. The tail copies it, so its current no longer
 * follows the input common mode, even where it leaves saturation.
 xrtail rcs tg vdd vdd sg13_lv_pmos w=2u l=2u $ one tail finger, 2.5 uA
 xrpairp rd inp rcs rcs sg13_lv_pmos w=3.3u l=0.5u $ 1/12 of a pair side, same density
@@ -16,17 +16,23 @@ xrpairn rd inn rcs rcs sg13_lv_pmos w=3.3u l=0.5u $ matches xrpairp
 xrdiode rd rd vss vss sg13_lv_nmos w=1.7u l=4u $ the density of the output common source, so rd sits near o1
 xrcopy rc rd vss vss sg13_lv_nmos w=1.7u l=4u $ 1:1
 xrcas re vbc rc vss sg13_lv_nmos w=4.8u l=1u $ cascode, keeps the copy's drain near the diode's as the supply moves
-xrpdiode re re vdd vdd sg13_lv_pmos w=4u l=4u ng=2 $ PMOS diode of the return mirror
-xrpush tg re vdd vdd sg13_lv_pmos w=4u l=4u ng=2 $ 1:1 into tg
+xrpdiode re re vdd vdd sg13_lv_pmos w=2u l=2u ng=2 $ PMOS diode of the return mirror, two fingers about the push, 2 um long so its pole sits far above the crossover
+xrpush tg re vdd vdd sg13_lv_pmos w=1u l=2u $ 1:2 into tg, halves the crossover for the pole at rd
 xrsink tg vbc rsink vss sg13_lv_nmos w=4.8u l=1u $ cascode on the output stages' bias, holds the sink as tg swings
-xrsinkl rsink vbn vss vss sg13_lv_nmos w=3.4u l=8u $ 2.5 uA from the vbn unit, the tail's reference
+xrsinkl rsink vbn rsinkm vss sg13_lv_nmos w=3.4u l=8u $ two 3.4/8 in series for 1.25 uA at the width of the vbn copies, doubled by the 1:2 push
+xrsinkm rsinkm vbn vss vss sg13_lv_nmos w=3.4u l=8u $ the lower half of the series pair
 xtgoff tg en vdd vdd sg13_lv_pmos w=1u l=0.13u $ switch only, tail off while en is low
 
 * standing current of the common-mode loop
 * A copy of the replica's current, so the common-mode loads are centred on half
 * the tail less the fixed loads at every corner, and the common-mode amplifier
-* balances there.
-xstand vcmfb re vdd vdd sg13_lv_pmos w=10.6u l=4u ng=5 $ 2.65 replica currents into the vcmfb diode, about five over the load ratio of 1.98
+* balances there. Its large gate hangs on a diode of its own, because on re it
+* put a pole under the crossover of the tail regulation.
+xscopy sc rd scm vss sg13_lv_nmos w=1.7u l=4u $ two of xrcopy in series, 1.25 uA at the copy's own width
+xscopym scm rd vss vss sg13_lv_nmos w=1.7u l=4u $ the lower half of the series pair
+xscas rs vbc sc vss sg13_lv_nmos w=2.4u l=1u $ half of xrcas, the same drain condition as xrcopy
+xsdiode rs rs vdd vdd sg13_lv_pmos w=2u l=4u $ the length of xstand, which copies it 5.3 times
+xstand vcmfb rs vdd vdd sg13_lv_pmos w=10.6u l=4u ng=5 $ 2.65 replica currents into the vcmfb diode, about five over the load ratio of 1.98
 
 * input pair, n-well at the common source
 xpairp o1p inp cs cs sg13_lv_pmos w=40u l=0.5u ng=4 $ 4 x 10/0.5, weak inversion for gm and 20 um2 for offset

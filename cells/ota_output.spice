@@ -18,7 +18,7 @@ xbooff bo en vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 $ switch only, parks the pu
 * While this output rises its own first-stage output is pulled down and the
 * other one pushed up, so the Miller capacitors take part of their charge at once.
 xo1s o1 vpush vss vss sg13_lv_nmos w=1.2u l=0.3u ng=1 $ half a line unit, 12.5 uA at the clamp
-xo1p o1x bo vdd vdd sg13_lv_pmos w=1.5u l=0.3u ng=1 $ a quarter of the push diode, 12.5 uA at the clamp
+xo1p o1x bo vdd vdd sg13_lv_pmos w=1.2u l=0.3u ng=1 $ a fifth of the push diode, 12.5 uA at the clamp with its drain 0.4 V below the diode's
 
 * sink while the other output rises
 xsk out vsink vss vss sg13_lv_nmos w=24u l=0.3u ng=16 $ ten line units, 250 uA at the clamp, equal to the push

@@ -5,8 +5,9 @@ The specification's ranges allow corners that CI does not run. ``make
 crossings`` runs the short benches at four of them, from
 ``crossings/ota.toml``, on the netlist extracted from the drawn layout (the
 ``clamp`` bench runs its blocks alone, from the schematic). The figures below
-are from that run on the circuit with the regulated input tail and the
-rebuilt common-mode loop, and every bench worked at every crossing.
+are from that run on the circuit with the tail regulation's return mirror
+redrawn, the standing current's copy drawn as two devices in series and the
+first-stage share trimmed, and every bench worked at every crossing.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -51,69 +52,94 @@ rebuilt common-mode loop, and every bench worked at every crossing.
      - -0.051
      - -0.035
    * - function vocm_mv
-     - 595
+     - 594
      - 599
-     - 597
+     - 596
      - 598
    * - loop dm_ugb_mhz
      - 33.6
      - 19.4
      - 19.9
-     - 32.5
+     - 32.6
    * - loop dm_pm_deg
-     - 71.2
-     - 68.7
-     - 67.1
-     - 75.1
+     - 71.1
+     - 68.6
+     - 67.0
+     - 75.0
    * - loop cm_dc_gain
-     - 748
-     - 291
-     - 353
-     - 632
+     - 761
+     - 295
+     - 357
+     - 640
    * - loop cm_dc_gain_low / _high
-     - 580 / 3724
-     - 294 / 269
-     - 308 / 420
-     - 627 / 627
+     - 584 / 4438
+     - 298 / 273
+     - 310 / 429
+     - 634 / 635
    * - loop cm_pos_gain
-     - 0.26
-     - 0.14
-     - 0.21
-     - 0.10
-   * - loop cm_pos_gain_high
-     - 0.87
+     - 0.27
+     - 0.07
      - 0.15
+     - 0.08
+   * - loop cm_pos_gain_high
+     - 0.89
+     - 0.09
      - 0.35
-     - 0.10
+     - 0.09
    * - loop cm_ugb_mhz
-     - 14.2
-     - 12.4
-     - 11.0
-     - 18.4
+     - 14.4
+     - 12.5
+     - 11.1
+     - 18.6
    * - loop cm_pm_deg
-     - 76.1
-     - 60.0
-     - 59.7
-     - 77.5
+     - 76.3
+     - 59.9
+     - 59.8
+     - 77.4
+   * - loop tail_return, least of the three vcm
+     - 163
+     - 121
+     - 116
+     - 149
+   * - loop tail_ugb_mhz, highest
+     - 3.39
+     - 2.57
+     - 2.64
+     - 3.22
+   * - loop tail_pm_deg, least
+     - 71.0
+     - 68.5
+     - 69.1
+     - 70.6
    * - cmstep wake_cm_mv
-     - 11.4
-     - 7.3
-     - 5.5
-     - 13.5
+     - 9.4
+     - 3.5
+     - 2.6
+     - 12.5
+   * - cmstep wake_dm_mv
+     - 0.0002
+     - 0.0001
+     - 0.0133
+     - 0.0008
+   * - cmstep wake_rest_mv
+     - -99.7
+     - -99.4
+     - -99.5
+     - -99.7
    * - cmstep step_peak_mv
-     - 21.8
-     - 23.3
-     - 23.3
-     - 21.7
+     - 21.5
+     - 23.4
+     - 23.5
+     - 21.5
    * - cmstep step_error_mv
-     - 1.44
-     - 1.50
-     - 1.58
-     - 1.32
+     - 1.27
+     - 1.24
+     - 1.22
+     - 1.29
    * - startup vocm_end_mv
      - 599
      - 599
-     - 597
+     - 596
      - 603
    * - clamp rsense_mohm
      - 2.34
@@ -136,23 +162,23 @@ rebuilt common-mode loop, and every bench worked at every crossing.
      - 1.19
      - 0.98
    * - held held_vocm_mv
-     - 568
-     - 556
-     - 554
-     - 551
+     - 587
+     - 584
+     - 582
+     - 575
    * - held held_overshoot_pct
      - 0.00
-     - 0.00
-     - 1.95
-     - 1.26
+     - 0.22
+     - 2.75
+     - 1.43
    * - held boost_supply_ua
-     - 543
-     - 715
-     - 638
-     - 811
+     - 537
+     - 707
+     - 630
+     - 804
 
 Every row of the specification that these benches carry holds at the
 crossings, and so do the project's own ``startup``, ``boost_rise``,
-``boost_held_cm``, ``held_overshoot``, common-mode loop, ``vcm`` step and
-wake rows. The slew, overload, offset and noise benches were not run at the
+``boost_held_cm``, ``held_overshoot``, common-mode loop, tail regulation,
+``vcm`` step and wake rows. The slew, overload, offset and noise benches were not run at the
 crossings.

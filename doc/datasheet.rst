@@ -104,7 +104,7 @@ corner) or "schematic, blocks alone". "bench" names the bench of
 
 Rows marked as missed are listed, with their best figures and the attempts
 made, in ``signoff/pending`` and ``doc/design_notes.rst``: the slew ratio
-(2.68 x at ss_cold against 3 x), the boost onset and the boosted
+(2.65 x at ss_cold against 3 x), the boost onset and the boosted
 settling against the tied loop's. The noise row is a stretch goal and is
 missed at three corners; the input diodes of the two boost mirrors are its
 largest contributors.
@@ -129,30 +129,30 @@ worse of the two signs (``make signoff``, extracted layout).
      - overshoot, boosted (%)
      - overshoot, tied (%)
    * - tt
-     - 4.67
+     - 4.63
      - 2.94
-     - 34.0
+     - 33.5
      - 0.0
    * - ss_cold
-     - 2.68
-     - 2.19
-     - 20.9
+     - 2.65
+     - 2.18
+     - 20.3
      - 0.0
    * - ss_hot
-     - 4.16
-     - 2.62
-     - 26.1
+     - 4.14
+     - 2.61
+     - 25.6
      - 0.0
    * - ff_cold
-     - 4.50
+     - 4.46
      - 3.09
-     - 33.6
+     - 32.9
      - 0.0
    * - ff_hot
-     - 6.47
+     - 6.44
      - 3.42
-     - 44.5
-     - 0.6
+     - 43.9
+     - 0.7
 
 The boosted step overshoots at every corner, so in a filter the boost shortens
 the climb but not the settling (``boost_settle``, pending). The next revision
@@ -161,18 +161,59 @@ of the boost addresses this.
 Common-mode loop
 ~~~~~~~~~~~~~~~~
 
-The output common mode rests within 5 mV of ``vcm`` at every corner on the
+The output common mode rests within 5.6 mV of ``vcm`` at every corner on the
 extracted layout (``function``, under the 1 MHz tone). The loop's return
 ratio, measured by a Tian probe in the ``vcmfb`` line of the application, is
-321 (ff_hot) to 748 (ss_cold) at DC and at least 315 with ``vcm`` at 0.5 V or
-0.7 V, with 60 deg of margin or more (``loop``). Inside it, the positive loop
-that the network closes through the input common mode and the tail stays at or
-below 0.26 at the rest point, and reaches 0.87 at ss_cold with ``vcm`` at
-0.7 V, where the tail has least headroom. A 20 mV step on ``vcm`` moves the
-output common mode by 23.3 mV at most and leaves it within 1.6 mV of its final
+325 (ff_hot) to 761 (ss_cold) at DC and at least 319 with ``vcm`` at 0.5 V or
+0.7 V, with 59.8 deg of margin or more (``loop``). Inside it, the positive
+loop that the network closes through the input common mode and the tail stays
+at or below 0.28 at the rest point, and reaches 0.89 at ss_cold with ``vcm``
+at 0.7 V, where the tail has least headroom. A 20 mV step on ``vcm`` moves the
+output common mode by 23.4 mV at most and leaves it within 1.5 mV of its final
 value 200 ns later (``cmstep``). The sense network sets that tail: its
 resistors carry about 26 fF at each end, which the bypass capacitors do not
 fully cover.
+
+Tail regulation
+~~~~~~~~~~~~~~~
+
+The input tail takes its gate from a loop of its own, which holds a
+one-finger replica of the tail at twice the current of a sink on ``vbn``
+whatever the replica's drain voltage, so the tail's current does not follow
+the input common mode. A Tian probe between the drivers of the tail's gate
+and the gates of the tail and its replica measures that loop in the
+application (``loop``, extracted layout):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - return ratio at DC
+     - crossover (MHz)
+     - phase margin (deg)
+   * - tt
+     - 154
+     - 2.90 to 2.91
+     - 69.5 to 69.6
+   * - ss_cold
+     - 163 to 172
+     - 3.14 to 3.39
+     - 71.0 to 73.9
+   * - ss_hot
+     - 116 to 121
+     - 2.53 to 2.64
+     - 69.0 to 70.7
+   * - ff_cold
+     - 149
+     - 3.21 to 3.22
+     - 70.7
+   * - ff_hot
+     - 125
+     - 2.59 to 2.60
+     - 68.3
+
+Each range covers ``vcm`` at 0.5, 0.6 and 0.7 V. The rows ask for a return
+ratio of at least 10 and 45 deg of margin, with 60 deg as the target.
 
 Power-down and wake
 ~~~~~~~~~~~~~~~~~~~
@@ -188,19 +229,21 @@ outside the supply):
    * - corner
      - supply current with ``en`` low (uA)
    * - tt
-     - 0.055
+     - 0.066
    * - ss_cold
-     - 0.036
+     - 0.037
    * - ss_hot
-     - 0.085
+     - 0.096
    * - ff_cold
-     - 0.043
+     - 0.053
    * - ff_hot
-     - 0.566
+     - 0.579
 
-After ``en`` has been low for 2 us and rises, the output common mode is
-within 14.5 mV of ``vcm`` 1 us later at every corner (worst at ss_hot), and
-the differential output within 0.03 mV of its rest value (``cmstep``).
+After ``en`` has been low for 2 us and rises, with a 0.1 V differential
+input held throughout, the output common mode stays within 9.9 mV of ``vcm``
+from 1.0 to 1.5 us later at every corner (worst at ss_hot), and the
+differential output is within 0.031 mV of its rest of about -100 mV 1 us
+after the edge (``cmstep``).
 
 Behavioural model
 -----------------
@@ -262,35 +305,35 @@ differential steps of both signs and compares their 0.5 % settling times
      - model, falling (ns)
      - larger difference (%)
    * - tt
-     - 58.6
-     - 57.7
-     - 58.8
-     - 58.8
-     - 1.9
+     - 59.7
+     - 60.0
+     - 59.1
+     - 59.1
+     - 1.6
    * - ss_cold
-     - 56.5
-     - 54.2
-     - 59.1
-     - 59.1
-     - 9.0
+     - 57.0
+     - 56.4
+     - 59.2
+     - 59.2
+     - 4.9
    * - ss_hot
-     - 70.0
-     - 68.4
-     - 70.6
-     - 70.6
-     - 3.3
+     - 71.0
+     - 70.9
+     - 70.9
+     - 70.9
+     - 0.2
    * - ff_cold
-     - 48.4
-     - 48.0
-     - 46.6
-     - 46.6
-     - 3.6
+     - 49.4
+     - 50.1
+     - 46.9
+     - 46.9
+     - 6.4
    * - ff_hot
-     - 56.2
-     - 55.6
-     - 63.3
-     - 63.3
-     - 14.0
+     - 57.9
+     - 58.8
+     - 63.6
+     - 63.6
+     - 9.8
 
 The model's HD3 for 0.8 Vpp differential at 1 MHz in the unity-gain loop is
 -72.2 dBc at worst (ss_hot) and -93.6 dBc at best (ff_cold). It comes from
@@ -324,68 +367,69 @@ transistors' from ``make hd3``, both on the present layout.
      - extracted layout HD5 (dBc)
    * - tt
      - -88.8
-     - -91.9
-     - 3.1
-     - -82.1
-     - -109.7
+     - -91.8
+     - 2.9
+     - -107.3
+     - -109.6
    * - ss_cold
-     - -87.9
+     - -88.0
      - -89.2
-     - 1.3
-     - -84.7
-     - -104.0
+     - 1.2
+     - -108.2
+     - -104.1
    * - ss_hot
-     - -72.2
+     - -72.3
      - -73.7
-     - 1.5
-     - -79.9
-     - -84.8
+     - 1.4
+     - -105.0
+     - -84.9
    * - ff_cold
      - -93.6
-     - -97.4
-     - 3.8
-     - -84.8
+     - -97.3
+     - 3.7
+     - -110.9
      - -125.1
    * - ff_hot
      - -82.6
      - -85.1
      - 2.5
-     - -80.6
-     - -100.3
+     - -104.6
+     - -100.2
 
 Halving the step moved HD3 by less than 0.002 dB at every corner, and HD7
 reaches down to -149.5 dBc (ff_cold), so the numerical floor lies far under
-every HD3 figure. The model lies within 3.8 dB of the transistors at every
+every HD3 figure. The model lies within 3.7 dB of the transistors at every
 corner, on the pessimistic side (Design notes, "HD3 of the extracted layout
 12.9 dB above the model at ss_hot", for the terms that closed the gap). The
 worst figure, -73.7 dBc at ss_hot, still meets the -50 dBc stretch row, which
-judges the model. HD2 of the extracted layout lies between -79.9 and
--84.8 dBc. It comes from a difference between the drawn halves: the same
-bench on the schematic at tt gives HD2 of -232 dBc. The symmetric model has
-none.
+judges the model. HD2 of the extracted layout lies between -104.6 and
+-110.9 dBc, against -79.9 to -84.8 dBc in the record taken before the tail
+regulation's devices were redrawn. It comes from differences between the
+drawn halves: the same bench on the schematic at tt gives HD2 of -232 dBc.
+The symmetric model has none.
 
 The model's peak supply current under the 1.6 Vpp overload, the idle current
 plus one sign's push at the clamp with the overshoot measured in the held
-step, is 0.921 mA at ff_hot against 0.961 mA on the transistors (4.2 %). The
+step, is 0.917 mA at ff_hot against 0.957 mA on the transistors (4.2 %). The
 bench runs the ``overload`` bench's 1.6 Vpp burst on the transistors itself at
 the same corner, because benches share no results; the ``overload`` bench
-gives the same 0.961 mA. With the clamp replica's copy at
+gives the same 0.957 mA. With the clamp replica's copy at
 1:1 instead of 2:1 (the planted fault ``iclamp_ratio``) the model predicts
-1.228 mA, and the ``peak_model`` row catches the slip in ``make signoff``. The
-transistors draw 1.131 mA under that fault (the model bench's own burst in
+1.222 mA, and the ``peak_model`` row catches the slip in ``make signoff``. The
+transistors draw 1.127 mA under that fault (the model bench's own burst in
 the fault's run of ``make signoff``).
 
 Know its limits before you lean on it. The model's first overshoot after a
 full-scale step is smaller than the transistors' (the output reaches
--0.44 V against -0.66 V at tt for a step to -0.40 V), because its boost starts
+-0.43 V against -0.67 V at tt for a step to -0.40 V), because its boost starts
 a few ns early and releases sooner; the ringing that follows and the final
 approach, which set the settling time, agree as the table shows. Above about
-200 MHz its closed-loop phase leads the transistors' (by 36 to 46 deg at
+200 MHz its closed-loop phase leads the transistors' (by 38 to 45 deg at
 1 GHz over the corners, ``ac_dm`` of the ``model`` bench against the fitted
 model), where the extracted layout has poles that the model lacks. It has no device noise
 in time, and its lines do not overshoot the clamp in time: that overshoot
 enters only the peak supply figure. Its noise is a white level with a
-flicker corner fitted from 10 kHz to 10 MHz, which reads 3 to 9 % under the
+flicker corner fitted from 10 kHz to 10 MHz, which reads 2 to 7 % under the
 transistors at 1 MHz (``noise`` against the model's fit, every corner), where
 the spectrum already turns up.
 
@@ -400,24 +444,24 @@ pair's. Their sum of squares is compared with the 50 fixed-seed mismatch
 samples of the ``offset`` bench. The common-mode loads are the devices through
 which the common-mode feedback acts on the first stage; the common-mode
 amplifier itself moves only the common mode. In the last ``make signoff`` the
-sum reads 1.31 mV at tt against 1.58 mV from the samples, 17 % under; devices
+sum reads 1.30 mV at tt against 1.56 mV from the samples, 17 % under; devices
 outside the four groups, such as the output stages referred through the first
 stage's gain, are not in the sum.
 
 .. include:: budget.rst
 
 Settling to 0.5 % of a 0.8 V step takes the times given under Behavioural
-model, at most 70.0 ns (ss_hot) on the transistors; after that,
+model, at most 71.0 ns (ss_hot) on the transistors; after that,
 the remaining error is the static gain error above.
 
 The supply table lists every branch that draws from ``vdd``, at rest and with
 one sign's boost held at the clamp (inputs 0.5 V apart, first-stage outputs
 and outputs held at rest). During a burst only one sign is active at a time. The
 peak under a burst adds the line's overshoot of the clamp and the current
-that charges the loads at each edge: 0.961 mA at ff_hot (``overload``). Each
+that charges the loads at each edge: 0.957 mA at ff_hot (``overload``). Each
 line's clamp spreads from 20.7 uA at ss_cold to 27.5 uA at ff_hot (``clamp``,
-blocks alone), 1.33 times, and mismatch takes the peak to 1.032 mA in the
-worst of 30 samples at ff_hot (``peak_samples``), 6 % under the 1.1 mA limit.
+blocks alone), 1.33 times, and mismatch takes the peak to 1.023 mA in the
+worst of 30 samples at ff_hot (``peak_samples``), 7 % under the 1.1 mA limit.
 
 Curves
 ------
@@ -453,4 +497,4 @@ folders of the ``make signoff`` run named under Performance.
 
 .. figure:: ota_layout.png
 
-   The drawn OTA, 186.6 x 203.8 um (``make layout-image``).
+   The drawn OTA, 195.4 x 230.0 um (``make layout-image``).

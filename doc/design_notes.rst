@@ -681,3 +681,136 @@ Fix: the script groups the fixed loads on ``xinput_rd`` and names the tail,
 its replica, the return mirror, the standing current of the common-mode loop
 and the common-mode amplifier's halves. At tt the sum of the groups reads
 1.31 mV against 1.58 mV from the 50 samples (``doc/budget.rst``).
+
+Tail regulation with 25 deg of margin
+-------------------------------------
+
+Run: ``signoff sim signoff/ota.toml loop`` with the new Tian probe at tg, which
+moves every gate on tg (the tail's twelve fingers and its replica) onto the
+probe's far side and leaves the return mirror's copy, the cascoded sink and
+the off switch on the driver's side. On the extracted layout of the landed
+circuit the tail regulation read a return ratio of 173, a crossover of
+3.9 MHz and 25.3 deg of margin at ff_hot, alike at ``vcm`` of 0.5, 0.6 and
+0.7 V. A 50 mV step of both sources (scratch deck on the same extracted
+netlist, ff_hot) rang tg at 4.3 MHz, each half-cycle 0.52 of the one before.
+
+Cause: an operating point of the closed loop (scratch, schematic, ff_hot)
+puts the regulation's crossover at ``gm`` of the replica tail (17 uS) over
+the 0.42 pF on tg, and two poles close above it. The return mirror's node
+``re`` carried its diode, its copy and the standing-current copy of the
+common-mode loop, 74 um2 of gate at 17 uS. The replica's diode node ``rd``
+carries its diode, the copy, both fixed loads and 225 fF in all at 19.6 uS,
+a pole near 14 MHz.
+
+Attempt 1: the standing-current copy ``xstand`` takes its gate from a PMOS
+diode of its own (``rs``), fed by a half-size cascoded copy of ``rd``. On the
+schematic at ff_hot the margin rose from 26.3 to 38.7 deg and the crossover
+from 4.2 to 5.1 MHz: the pole at ``re`` moved up, but the one at ``rd`` was
+left.
+
+Attempt 2: the return mirror's diode and copy drawn at 2/2 instead of 4/4,
+the same density with a quarter of the gate, which puts the pole at ``re``
+near 40 MHz by hand. Margin 56.8 to 61.4 deg over the corners (schematic), still
+short of the 60 deg target at three corners with the pole at ``rd`` in
+place.
+
+Attempt 3, kept: the copy into tg is half the diode (1/2 at 2 um), and the
+sink is halved, so the replica still carries 2.5 uA and the crossover halves.
+The pole at ``rd`` is left alone, because shortening the fixed loads would
+cost first-stage gain. Schematic: 72.6 to 76.0 deg at 2.9 to 3.6 MHz. No
+capacitance was added at tg. The sink's halving went wrong first (next
+entry). With it and the copy of the standing current mended (the entry
+after next), ``make signoff`` on the extracted layout reads a return ratio of
+116 to 172, a crossover of 2.5 to 3.4 MHz and 68.3 (ff_hot) to 73.9 deg of
+margin over the corners and the three ``vcm`` levels. The same 50 mV step of
+both sources (scratch deck on the extracted netlist of that run, every
+corner) moves tg by one excursion of 0.7 to 1.9 mV with an undershoot of at
+most 0.01 mV, and the output common mode's rebound after its first excursion
+is 0.09 (ff_cold) to 0.20 (ss_hot) of it. The positive common-mode loop at
+ss_cold with ``vcm`` at 0.7 V reads 0.89, against 0.87 on the landed layout;
+it read 0.77 while the narrow copy starved the standing current.
+
+The standing-current branch adds 1.25 uA and the halved sink and copy take
+1.25 uA away, so the supply is about where it was: 0.4451 mW at tt against
+0.4454 mW. ``quiescent_samples`` (30 samples, tt, extracted) reads 0.462 mW at
+the worst sample (sample 9), against 0.459 mW on the landed layout, with a
+mean of 0.446 mW and a sigma of 6.1 uW. The new devices change which draw each
+device takes, so the samples are not the landed ones. An operating point of
+sample 9 against the nominal circuit (scratch, extracted netlist) shows
+14.3 uA more from the supply, with the output stages' bias ``vbp`` 4.8 mV
+lower and the output common mode 10 mV higher; tg moved by 4.8 mV and the
+regulation's inner nodes by 9 mV at most. The room under 0.48 mW at the worst sample is 14.8 uA.
+
+Tail current 13 % low at ss_cold with a narrow sink
+---------------------------------------------------
+
+Run: ``make signoff``, extracted layout, after attempt 3 above with the sink
+drawn 1.7/8 (half the width of the 3.4/8 before). The tied loop's 10 to 90 %
+slope at ss_cold fell from 28.0 to 24.0 V/us (``signoff sim signoff/ota.toml
+slew --corner ss_cold`` on the landed layout, against the same run here),
+and the slew ratio rose to 3.02 because its reference had slowed. An
+operating point of the closed loop (scratch, schematic) showed the sink at
+1.06 uA instead of 1.21 uA, so the tail carried 26.8 uA instead of 30.7 uA at
+ss_cold: the narrow device sat further into the kit's narrow-width effect
+than the 3.4 um one it halved. A single 3.4/16 device went the other way
+(1.46 uA at ss_cold), because the long device has a lower threshold than the
+8 um ones of the ``vbn`` mirror.
+
+Fix: the sink is two 3.4/8 devices in series, drawn on one active area. The
+tail current is within 0.4 % of the landed circuit's at every corner
+(schematic operating points): 28.5 uA at tt, 30.7 uA at ss_cold and 27.1 uA at
+ff_hot.
+
+Output common mode 16 mV low at ss_cold from a narrow copy
+----------------------------------------------------------
+
+Run: ``make crossings`` and ``signoff sim signoff/ota.toml function``,
+extracted layout, with the standing current on its own diode. Under the 1 MHz
+tone the output common mode sat at 583.6 mV at ss_cold against 595.2 mV on
+the landed layout, and 590.2 mV against 597.6 mV at ss_hot. The standing
+current's half-size copy of ``rd`` was drawn 0.85/4, and, as with the sink
+above, the narrow device carried less than half of the 1.7/4 copy. The
+common-mode amplifier then balanced off its centre, which moved the output
+common mode with the corner.
+
+Fix: the copy is two 1.7/4 devices in series, the width of the copy it
+halves. On the schematic the output common mode under the tone is then
+594.3 to 598.7 mV over the corners, against 595.0 to 598.7 mV for the landed
+circuit (``signoff sim`` of ``function`` on a configuration without the
+layout). ``make signoff`` on the extracted layout then reads 594.5 mV at
+ss_cold, 596.8 mV at ss_hot and 594.5 to 598.7 mV over the corners.
+
+Held common mode of 490 mV over 30 samples
+------------------------------------------
+
+Run: ``make signoff``, extracted layout, with the tail regulation above.
+``held_cm_samples`` read 490.4 mV at ff_hot (sample 27) against at least
+500 mV. The 30 samples had a mean of 536.2 mV and a sigma of 13.7 mV, against
+513.1 to 564.1 mV and 13.1 mV on the landed layout (``signoff sim
+signoff/ota.toml held --corner ff_hot --samples 30``). The new devices change
+which draw each device takes, so the samples are not the landed ones. The
+landed samples had a mean of 537.8 mV, so their mean less three sigma
+(498.6 mV) already lay below 500 mV.
+
+Cause: the branch currents of sample 27 against the nominal circuit, with
+both mirrors held (scratch, extracted netlist of the run): the first-stage
+shares of the push carried 35.7 uA against 31.2 uA, and the tail boost
+21.8 uA against 18.4 uA, while the NMOS halves of the share grew by only
+1.7 uA. The common-mode loads took the rest, 5.6 uA more, and ``vcmfb``
+rose to 439 mV. The standing current moved by 0.24 uA. So the spread comes
+from the boost's clamp level and the two halves of the share. Even in the
+nominal circuit the PMOS half, its drain at ``o1`` 0.39 V below its diode's,
+read 15.6 uA against the NMOS half's 12.4 uA. With the tail boost's 2.8 uA a
+side above its load sinks, that left about 6 uA a side of surplus for the
+common-mode loop to absorb before any mismatch.
+
+Fix: the PMOS half is drawn a fifth of the push diode (1.2/0.3 instead of
+1.5/0.3), which balances the two halves at ff_hot. This trims the ratio and
+leaves the drain condition as it is, so the halves still part at other
+corners and with the clamp's spread. With it, and with the copy of the
+standing current mended (the entry before), ``make signoff`` reads the held
+common mode at 568.4 to 586.7 mV over the corners, and 534.7 to 598.3 mV over
+the 30 samples at ff_hot (mean 569.6 mV, sigma 13.4 mV). The slew ratio at
+ss_cold reads 2.65 against 2.68, and the boosted loop settles 1.10 to 1.30
+times slower than the tied one, against 1.09 to 1.26 before, worst at
+ff_hot.

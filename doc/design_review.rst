@@ -209,11 +209,12 @@ outside CI on patched copies and are not repeated by CI.
        because it lowered the common-mode feedback's gain as much as the
        positive loop's (design notes). The loop is kept, and runs show that
        no held-boost, burst or start-up state latches.
-     - Answered later by G3, the regulated tail: ``loop`` (extracted) now
-       gives a positive return ratio at DC of at least 315 at every corner
-       and the positive loop at most 0.87. ``mismatch``: output common
-       mode with both mirrors held 513 to 594 mV, start-up 583 to 621 mV, burst
-       excursion at most 90.2 mV, over 30 samples at each of the five corners.
+     - Answered later by G3, the regulated tail: ``loop`` (extracted, last
+       ``make signoff``) gives a positive return ratio at DC of at least 319
+       at every corner and the positive loop at most 0.89. ``make mismatch``
+       (extracted, present layout): output common mode with both mirrors held
+       534.7 to 615.9 mV, start-up 575.2 to 617.0 mV, burst excursion at most
+       94.9 mV, over 30 samples at each of the five corners.
    * - F5
      - The bias reference chain (2 to 4 um2 devices) moved every current by
        4 % per sigma, and 4 of 30 samples exceeded 0.48 mW.
@@ -249,11 +250,11 @@ outside CI on patched copies and are not repeated by CI.
        with an instant boost.
      - high
      - Steered boost with an equal sink; a small tail boost.
-     - ``slew`` (extracted, last ``make signoff``): 2.68 x at ss_cold and
-       4.16 x at ss_hot (2.84 x at ss_cold before the pre-bias stack was
+     - ``slew`` (extracted, last ``make signoff``): 2.65 x at ss_cold and
+       4.14 x at ss_hot (2.84 x at ss_cold before the pre-bias stack was
        shortened, 2.75 x before the input tail was regulated);
        ``slew_boost`` stays pending with three recorded attempts.
-       ``overload`` at ff_hot: 0.961 mA.
+       ``overload`` at ff_hot: 0.957 mA.
    * - S1
      - A held tail boost of six times raises gm1 about 3.6 times and leaves
        the loop near 28 deg.
@@ -369,8 +370,9 @@ column, runs named ``extracted`` are ``make signoff`` on the extracted layout.
      - high
      - The next revision of the boost (a push within 3 ns of the pin error,
        a rate release), with a row of its own on the overshoot.
-     - ``slew`` (extracted) now prints the overshoot of both loops:
-       20.9 % (ss_cold) to 44.5 % (ff_hot) boosted, under 0.7 % tied. The
+     - ``slew`` (extracted, last ``make signoff``) prints the overshoot of
+       both loops: 20.3 % (ss_cold) to 43.9 % (ff_hot) boosted, under 0.7 %
+       tied. The
        rows ``slew_boost``, ``boost_onset`` and ``boost_settle`` stay pending.
    * - G2
      - The slew figure, the largest slope over any 5 % of the step, scores
@@ -380,8 +382,9 @@ column, runs named ``extracted`` are ``make signoff`` on the extracted layout.
        averaged 10 to 90 % slope, their ratio and each loop's overshoot, with
        tests on a known ramp, on an exponential (tau ln 9) and on steps that
        overshoot.
-     - ``slew`` (extracted): ``ratio_1090`` 2.19 (ss_cold) to 3.42 (ff_hot)
-       against ``ratio`` 2.68 to 6.47; the datasheet tables both.
+     - ``slew`` (extracted, last ``make signoff``): ``ratio_1090`` 2.18
+       (ss_cold) to 3.42 (ff_hot) against ``ratio`` 2.65 to 6.44; the
+       datasheet tables both.
    * - G3
      - At ff_hot the common-mode loop's return ratio is about -3 at DC, a
        20 mV step on ``vcm`` moves the output common mode by 44 mV and takes
@@ -393,12 +396,12 @@ column, runs named ``extracted`` are ``make signoff`` on the extracted layout.
        and a Tian probe in the ``vcmfb`` line of the application
        (Design notes, from "Common-mode loop held by a right-half-plane pole"
        to "Held boost pulled the output common mode to 456 mV").
-     - ``loop`` (extracted): ``cm_dc_gain`` 321 (ff_hot) to 748 (ss_cold), and at
-       least 315 with ``vcm`` at 0.5 V or 0.7 V; the positive loop at most
-       0.26 at the rest point and 0.87 at ss_cold with ``vcm`` at 0.7 V;
-       ``pm_cm`` 60.3 deg (ff_hot). ``cmstep``: largest move after a 20 mV
-       step 23.3 mV, error after 200 ns 1.54 mV, wake 14.5 mV from ``vcm``
-       (ss_hot).
+     - ``loop`` (extracted, last ``make signoff``): ``cm_dc_gain`` 325
+       (ff_hot) to 761 (ss_cold), and at least 319 with ``vcm`` at 0.5 V or
+       0.7 V; the positive loop at most 0.28 at the rest point and 0.89 at
+       ss_cold with ``vcm`` at 0.7 V; ``pm_cm`` 60.1 deg (ff_hot). ``cmstep``:
+       largest move after a 20 mV step 23.4 mV, error after 200 ns 1.42 mV,
+       wake at most 9.9 mV from ``vcm`` over its window (ss_hot).
    * - G4
      - With ``en`` low the supply draws 4.9 uA at ff_hot while README and
        datasheet say below 1 uA, and the row is judged at tt only.
@@ -462,3 +465,83 @@ column, runs named ``extracted`` are ``make signoff`` on the extracted layout.
        ``make mismatch`` (30 samples, five corners): no latch; held output
        common mode 546 to 594 mV at ss_cold, start-up ending at 585 to
        621 mV there, burst moving the common mode by at most 84 mV there.
+
+Review of the common-mode revision
+----------------------------------
+
+The regulated input tail, the common-mode amplifier with subtracted halves
+and the plan for the next boost were read by a reviewer who had no part in
+them (C1 to C5). C1 and C2 were fixed in this revision, and C5 in part,
+because its trim was needed to keep ``held_cm_samples`` met. C3, C4 and the
+rest of C5 concern the boost's next revision and its clamp-steering loop. In
+the last column, runs named ``extracted`` are ``make signoff`` on the
+extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and its figure
+   * - C1
+     - The tail-regulation loop (tg) has 25 to 32 deg of margin at every
+       corner, a crossover of 3.8 to 5 MHz, and no row shows it. A 50 mV
+       input common-mode step rings tg at 4.4 to 5 MHz.
+     - high
+     - ``loop`` opens the loop with a Tian probe at tg (every gate on tg
+       moves to the probe's far side). The standing-current copy takes its
+       gate from a diode of its own, the return mirror is drawn at 2/2, and
+       the copy into tg is half its diode against a halved sink, so the
+       crossover halves under the pole at ``rd`` (Design notes, "Tail
+       regulation with 25 deg of margin"). Rows ``tail_return`` and
+       ``tail_pm`` at ``vcm`` of 0.5, 0.6 and 0.7 V.
+     - ``loop`` (extracted, last ``make signoff``): ``tail_return`` 116 to
+       172, crossover 2.5 to 3.4 MHz, ``tail_pm`` 68.3 (ff_hot) to 73.9 deg
+       over the corners and ``vcm`` levels. A 50 mV step of both sources
+       (scratch, extracted netlist of that run, every corner): one excursion
+       of tg with an undershoot of at most 0.01 mV, and a rebound of the
+       output common mode of 0.09 to 0.20 of its first excursion, against
+       0.52 a half-cycle at 4.3 MHz on the landed layout (ff_hot).
+   * - C2
+     - ``wake_dm`` cannot fail, because the wake runs with equal inputs, and
+       ``wake_cm`` is one sample.
+     - high
+     - ``cmstep`` holds a 0.1 V differential input through the whole run
+       (sources at 0.15 V and 0.05 V), judges the differential output 1 us
+       after ``en`` rises against its rest and prints that rest as
+       ``wake_rest_mv``. ``wake_cm`` is the largest distance of the output
+       common mode from ``vcm`` over 1.0 to 1.5 us after ``en`` rises. The
+       limits are unchanged.
+     - ``cmstep`` (extracted, last ``make signoff``): ``wake_rest_mv`` -99.4
+       to -99.7 mV, ``wake_dm`` 0.0002 to 0.031 mV, ``wake_cm`` 3.3 to
+       9.9 mV.
+   * - C3
+     - The quiescent room at the 30-sample worst is 17.5 uA, not 32.5 uA,
+       so the steering loop cannot be added beside the clamp replica.
+     - high
+     - The next revision of the boost: the steering loop replaces the clamp
+       replica and its reference.
+     - Not yet run. ``quiescent_samples`` (extracted, 30 samples, last
+       ``make signoff``) reads 0.462 mW at the worst sample, which leaves
+       14.8 uA under 0.48 mW.
+   * - C4
+     - The steering integrator has no defined state after a long sleep.
+     - medium
+     - The next revision of the boost, with the integrator parked on
+       ``enb``.
+     - Not yet built.
+   * - C5
+     - With both mirrors held at ff_hot the common mode is 513 mV at the
+       30-sample worst, and the two halves of the first-stage share differ
+       by 3.2 uA.
+     - medium
+     - In part: the PMOS half is drawn a fifth of the push diode, which
+       balances the halves at ff_hot (Design notes, "Held common mode of
+       490 mV over 30 samples"). Deriving both halves under one drain
+       condition is left to the next revision of the boost.
+     - ``held`` (extracted, last ``make signoff``): 568.4 to 586.7 mV over
+       the corners; ``held_cm_samples`` 534.7 to 598.3 mV at ff_hot, where
+       the first run of this revision read 490.4 mV before the trim.

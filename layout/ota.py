@@ -21,7 +21,7 @@ import sg13g2_pycell_lib  # noqa: E402, F401  (registers SG13_dev)
 OUTPUT = "build/gds/ota.gds"
 PORTS = "inp inn outp outn vcm ibias en vdd vss".split()
 PROBES = "adapt_p adapt_n vboost_p vboost_n sense o1p o1n vcmfb".split()
-SHARED = set(PORTS + PROBES + "vbn vbp vbc iclamp enb re".split())
+SHARED = set(PORTS + PROBES + "vbn vbp vbc iclamp enb rs".split())
 PARTNERS = [("inp", "inn"), ("o1p", "o1n"), ("adapt_p", "adapt_n"), ("vboost_p", "vboost_n")]
 
 # Devices of each block: kind, w and l (um), fingers drawn, nets "drain gate source body".
@@ -52,10 +52,15 @@ DEVICES = {
         "rdiode": ("n", 1.7, 4, 1, "rd rd vss vss"),
         "rcopy": ("n", 1.7, 4, 1, "rc rd vss vss"),
         "rcas": ("n", 4.8, 1, 1, "re vbc rc vss"),
-        "rpdiode": ("p", 4, 4, 2, "re re vdd vdd"),
-        "rpush": ("p", 4, 4, 2, "tg re vdd vdd"),
+        "rpdiode": ("p", 2, 2, 2, "re re vdd vdd"),
+        "rpush": ("p", 1, 2, 1, "tg re vdd vdd"),
         "rsink": ("n", 4.8, 1, 1, "tg vbc rsink vss"),
-        "rsinkl": ("n", 3.4, 8, 1, "rsink vbn vss vss"),
+        "rsinkl": ("n", 3.4, 8, 1, "rsink vbn rsinkm vss"),
+        "rsinkm": ("n", 3.4, 8, 1, "rsinkm vbn vss vss"),
+        "scopy": ("n", 1.7, 4, 1, "sc rd scm vss"),
+        "scopym": ("n", 1.7, 4, 1, "scm rd vss vss"),
+        "scas": ("n", 2.4, 1, 1, "rs vbc sc vss"),
+        "sdiode": ("p", 2, 4, 1, "rs rs vdd vdd"),
         "tgoff": ("p", 1, 0.13, 1, "tg en vdd vdd"),
         "pairp": ("p", 40, 0.5, 4, "o1p inp cs cs"),
         "pairn": ("p", 40, 0.5, 4, "o1n inn cs cs"),
@@ -82,7 +87,7 @@ DEVICES = {
         "pd": ("p", 6, 0.3, 4, "bo bo vdd vdd"),
         "pc": ("p", 30, 0.3, 20, "out bo vdd vdd"),
         "o1s": ("n", 1.2, 0.3, 1, "o1 vpush vss vss"),
-        "o1p": ("p", 1.5, 0.3, 1, "o1x bo vdd vdd"),
+        "o1p": ("p", 1.2, 0.3, 1, "o1x bo vdd vdd"),
         "sk": ("n", 24, 0.3, 16, "out vsink vss vss"),
         "booff": ("p", 0.3, 0.5, 1, "bo en vdd vdd"),
     },
@@ -98,7 +103,7 @@ DEVICES = {
         "nd": ("n", 3, 2, 2, "nd nd vss vss"),
         "nm": ("n", 3, 2, 2, "vcmfb nd vss vss"),
         "diode": ("n", 1.5, 1.5, 1, "vcmfb vcmfb vss vss"),
-        "stand": ("p", 10.6, 4, 5, "vcmfb re vdd vdd"),
+        "stand": ("p", 10.6, 4, 5, "vcmfb rs vdd vdd"),
     },
     "replica": {
         "tail_{s}": ("p", 6, 1, 1, "common_{s} vbp vdd vdd"),
@@ -154,10 +159,10 @@ ROWS = {
         "ndummy cmp cmn fixp fixn cmn cmp ndummy",
         "pdummy pairp pairn pairn pairp pdummy",
         "pdummy pairn pairp pairp pairn pdummy",
-        "rdiode rcopy rcas rsinkl rsink",
+        "rdiode rcopy rcas rsinkl+rsinkm rsink scopy+scopym scas",
         "rpairp rpairn",
         "rtail tail*12",
-        "btc btd btd btc rpdiode rpush rpush rpdiode tgoff",
+        "btc btd btd btc rpdiode rpush rpdiode sdiode tgoff",
     ],
     "output": [
         "cs*2 cas*2",

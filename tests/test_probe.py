@@ -65,6 +65,35 @@ def test_hierarchy_takes_the_new_net_up_through_the_ports():
     assert lines_of(out, "xdiode")[0][2] == "vcmfb"
 
 
+TAIL = """* extracted, tail fingers written both ways round
+.subckt ota inp inn vdd vss en
+X1 vdd xinput_tg xinput_cs vdd sg13_lv_pmos w=2u l=2u
+X2 xinput_cs xinput_tg vdd vdd sg13_lv_pmos w=2u l=2u
+X3 xinput_rcs xinput_tg vdd vdd sg13_lv_pmos w=2u l=2u
+X4 xinput_tg xinput_re vdd vdd sg13_lv_pmos w=1u l=2u
+X5 xinput_tg en vdd vdd sg13_lv_pmos w=1u l=0.13u
+X6 xinput_tg vbc xinput_rsink vss sg13_lv_nmos w=4.8u l=1u
+C1 xinput_tg vdd 10f
+.ends
+"""
+
+
+def test_every_gate_on_a_net_moves_whatever_its_drain():
+    print("splitting every gate on the tail's gate net")
+    out = probe.split_gates(TAIL, "ota", "xinput_tg", None, "tg_probe", "vprobe_tg xinput_tg tg_probe 0")
+    for name in ("X1", "X2", "X3"):
+        assert lines_of(out, name)[0][2] == "tg_probe"
+    for name in ("X4", "X5", "X6"):
+        assert lines_of(out, name)[0][1] == "xinput_tg"
+        assert "tg_probe" not in lines_of(out, name)[0]
+    assert lines_of(out, "C1")[0][1] == "xinput_tg"
+
+
+def test_a_net_with_no_gate_fails():
+    with pytest.raises(NetlistError, match="no MOS gate on xinput_rd"):
+        probe.split_gates(TAIL, "ota", "xinput_rd", None, "rd_probe")
+
+
 def test_a_missing_drain_fails():
     one_sided = FLAT.replace("X2 o1n", "X2 o1x")
     with pytest.raises(NetlistError, match="o1n"):
@@ -174,4 +203,12 @@ def test_loop_bench_on_a_netlist_without_load_gates_fails(tmp_path):
     run = run_command_bench("loop", tmp_path, "* empty header\n", FLAT.replace("vcmfb", "other"), timeout=120)
     assert run.returncode == 1
     assert "no MOS gate on vcmfb" in run.stderr
+    assert " = " not in run.stdout
+
+
+def test_loop_bench_on_a_netlist_without_a_tail_gate_fails(tmp_path):
+    print("loop bench on a netlist whose tail regulation cannot be opened")
+    run = run_command_bench("loop", tmp_path, "* empty header\n", FLAT, timeout=120)
+    assert run.returncode == 1
+    assert "no MOS gate on xinput_tg" in run.stderr
     assert " = " not in run.stdout

@@ -89,7 +89,7 @@ def _matches(subckts: dict, name: str, nets, net: str, drains: set[str], found: 
             if len(nodes) != 4:
                 raise NetlistError(f"{name}: {tokens[0]} has {len(nodes)} nodes, not 4")
             drain, gate = (named(node) for node in nodes[:2])
-            if gate == net and drain in drains:
+            if gate == net and (drains is None or drain in drains):
                 found.append((name, index, drain))
         elif model in subckts:
             ports = subckts[model]["ports"]
@@ -99,23 +99,27 @@ def _matches(subckts: dict, name: str, nets, net: str, drains: set[str], found: 
             _matches(subckts, model, inner, net, drains, found)
 
 
-def split_gates(text: str, top: str, net: str, drains: list[str], new_net: str, extra: str = "") -> str:
+def split_gates(text: str, top: str, net: str, drains: list[str] | None, new_net: str, extra: str = "") -> str:
     """Move the gates on `net` of the MOS devices draining into `drains` onto `new_net`.
 
     The devices may lie anywhere below the subcircuit `top`, with every net
     named as at its ports. `new_net` is taken up through the ports of each
     subcircuit between them and `top`, where it stays an inner net, and
     `extra` (elements that join `net` and `new_net`) is placed inside `top`.
-    Every drain must be found at least once. A subcircuit that holds such a
-    device must be used exactly once, since its other uses would be split too.
+    Every drain must be found at least once. With `drains` None every MOS gate
+    on `net` moves, and at least one must be found. A subcircuit that holds
+    such a device must be used exactly once, since its other uses would be
+    split too.
     """
     subckts, order = parse(text)
     top = top.lower()
     if top not in subckts:
         raise NetlistError(f"no subcircuit {top}")
     found = []
-    _matches(subckts, top, None, net, set(drains), found)
-    missing = [drain for drain in drains if drain not in {drain for *_, drain in found}]
+    _matches(subckts, top, None, net, None if drains is None else set(drains), found)
+    if drains is None and not found:
+        raise NetlistError(f"no MOS gate on {net}")
+    missing = [drain for drain in drains or [] if drain not in {drain for *_, drain in found}]
     if missing:
         raise NetlistError(f"no MOS gate on {net} drains into {', '.join(missing)}")
 

@@ -29,23 +29,30 @@ the project the same way.
 
 <!-- results: written by scripts/results.py --readme from the last make signoff; do not edit -->
 
-Run: `make signoff` (signoff 1.6c, verdict OPEN), finished 2026-12-25 14:42 UTC.
+Run: `make signoff` (signoff 1.6c, verdict OPEN), finished 2026-12-25 23:11 UTC.
 
 | row | limit | worst | corner | source | bench |
 |---|---|---|---|---|---|
-| function_tt | -0.2 to 0.2 dB | -0.04163 dB | tt | extracted | function |
-| function | -0.2 to 0.2 dB | -0.05511 dB | ff_hot | extracted | function |
-| dc_gain | 60 dB min | 63.78 dB | ff_hot | extracted | openloop |
+| function_tt | -0.2 to 0.2 dB | -0.0412 dB | tt | extracted | function |
+| function | -0.2 to 0.2 dB | -0.05441 dB | ff_hot | extracted | function |
+| dc_gain | 60 dB min | 63.83 dB | ff_hot | extracted | openloop |
 | ugb | 15 MHz min | 18.6 MHz | ss_hot | extracted | loop |
-| pm_dm | 55 deg min | 69.28 deg | ff_cold | extracted | loop |
-| pm_cm | 45 deg min | 60.27 deg | ff_hot | extracted | loop |
-| offset | -6 to 6 mV | 4.926 mV | tt, 3sigma of 50 samples | extracted | offset |
-| slew_boost | 3 x min | 2.684 x | ss_cold | extracted | slew |
-| peak_current | 1.1 mA max | 0.9611 mA | ff_hot | extracted | overload |
-| quiescent | 0.48 mW max | 0.4454 mW | tt | extracted | quiescent |
-| model_settle | 15 % max | 13.97 % | ff_hot | model | model |
-| noise (stretch) | 20 nV/rtHz max | 29.92 nV/rtHz | ff_hot | extracted | noise |
-| hd3 (stretch) | -50 dBc max | -72.18 dBc | ss_hot | model | model |
+| pm_dm | 55 deg min | 69.18 deg | ff_cold | extracted | loop |
+| pm_cm | 45 deg min | 60.12 deg | ff_hot | extracted | loop |
+| offset | -6 to 6 mV | -4.891 mV | tt, 3sigma of 50 samples | extracted | offset |
+| slew_boost | 3 x min | 2.655 x | ss_cold | extracted | slew |
+| peak_current | 1.1 mA max | 0.9567 mA | ff_hot | extracted | overload |
+| quiescent | 0.48 mW max | 0.4451 mW | tt | extracted | quiescent |
+| model_settle | 15 % max | 9.839 % | ff_hot | model | model |
+| noise (stretch) | 20 nV/rtHz max | 28.22 nV/rtHz | ff_hot | extracted | noise |
+| hd3 (stretch) | -50 dBc max | -72.26 dBc | ss_hot | model | model |
+| startup | 550 to 650 mV | 596.8 mV | ff_cold | extracted | startup |
+| cm_return | 10  min | 325  | ff_hot | extracted | loop |
+| cm_return_low | 10  min | 321.1  | ff_hot | extracted | loop |
+| cm_return_high | 10  min | 319.1  | ff_hot | extracted | loop |
+| cm_positive | 1  max | 0.2704  | ss_cold | extracted | loop |
+| cm_positive_low | 1  max | 0.1259  | ss_cold | extracted | loop |
+| cm_positive_high | 1  max | 0.8884  | ss_cold | extracted | loop |
 
 <!-- end of results -->
 
@@ -109,9 +116,12 @@ one-finger replica of the tail feeds a replica of the pair on the same
 inputs, so its drain follows the pair's common source, and two mirrors
 return its current to the tail gate against a cascoded sink on `vbn`. The
 tail copies the replica's current wherever its drain sits, even where it
-leaves saturation. The fixed loads and the CMFB's standing current are copies
-of the same replica current, so the common-mode loads sit at the centre of
-their range at every corner.
+leaves saturation. This regulation is a loop of its own, with a crossover of
+2.5 to 3.4 MHz and 68 to 74 deg of margin. The fixed loads and the CMFB's
+standing current are copies of the same replica current, so the common-mode
+loads sit at the centre of their range at every corner. The standing current
+takes its gate from a diode of its own, off the return mirror, to keep that
+mirror's pole far above the regulation's crossover.
 
 ## Ports
 
@@ -162,17 +172,18 @@ Runs outside CI, each on the netlist extracted from the present layout:
   that CI does not run; every bench worked at every crossing
   (`doc/crossings.rst`).
 - `make mismatch` runs the held boost, the start-up and the burst with 30
-  samples at each of the five corners. Its last run found no latch: with
-  both mirrors held the output common mode stayed within 513 to 594 mV and
-  the overshoot of a 20 mV step under 4.0 % (ff_cold), the start-up ended at
-  583 to 621 mV, and the burst moved the output common mode by at most
-  90.2 mV (tt). Peak currents over those samples reached 1.053 mA at
-  ff_cold, which the `peak_current` row does not judge. CI runs each of
+  samples at each of the five corners. Its last run, on the present
+  layout, found no latch: with both mirrors held the output common mode
+  stayed within 534.7 (ff_hot) to 615.9 mV (ss_cold) and the overshoot of
+  a 20 mV step under 3.9 % (ff_cold), the start-up ended at 575.2 to
+  617.0 mV, and the burst moved the output common mode by at most 94.9 mV
+  (ss_cold). Peak currents over those samples reached 1.051 mA at ff_cold,
+  which the `peak_current` row does not judge. CI runs each of
   those benches with 30 samples at one corner (rows `held_cm_samples`,
   `startup_samples` and `peak_samples`).
 - `make hd3` applies the 0.8 Vpp differential 1 MHz tone to the transistors
-  in the unity-gain loop at every corner. Its last run gave HD3 of -73.7 dBc
-  at ss_hot (worst) to -97.4 dBc at ff_cold, within 3.8 dB of the model at
+  in the unity-gain loop at every corner. Its last run, on the present layout, gave HD3 of -73.7 dBc
+  at ss_hot (worst) to -97.3 dBc at ff_cold, within 3.7 dB of the model at
   every corner; the datasheet tables both under Behavioural model.
 
 ## Layout
@@ -180,7 +191,7 @@ Runs outside CI, each on the netlist extracted from the present layout:
 `layout/ota.py` draws the whole OTA flat as cell `ota` into
 `build/gds/ota.gds`, from the kit's PCells (`nmos`, `pmos`, `rhigh`, `rppd`,
 `cmim`, `ptap1`, `ntap1`, `via_stack`) and explicit metal. The drawn block
-measures 195.4 x 227.6 um.
+measures 195.4 x 230.0 um.
 
 ![Layout of the OTA](doc/ota_layout.png)
 
@@ -192,8 +203,8 @@ The common-mode feedback and both halves of the sense network are stacked
 above the right one (`outn`), so that `sense` stays within one channel and
 needs no strap: its capacitance against the bypass capacitors sets how fast
 the output common mode settles. The CMFB's standing-current device sits in
-the CMFB block too, to keep `vcmfb` short, and takes its gate `re` from the
-input stage.
+the CMFB block too, to keep `vcmfb` short, and takes its gate `rs` from its
+diode in the input stage.
 
 The replica and the clamp are drawn about the axis of the centre column's
 devices. The half for the negative error (`xpair_na` and `xpair_nb` with their
@@ -228,10 +239,12 @@ free track, spine slot or strap apart to limit their coupling.
 | series devices (`xseries`) and their replica (`xrseries`) | one row, the replica on the axis |
 | tail boost copies and load sinks (`xbtnp`, `xbtnn`, `xbs*`) | one row, the `vboost_n` copies mirroring the `vboost_p` copies, the `o1p` and `o1n` sinks on a common centroid |
 | tail boost mirror (`xbtd`, `xbtc`) | ABBA |
-| push mirror (`xpd`, `xpc`, `xo1p`) | 25 fingers of 1.5/0.3, the diode and share fingers on the copy's centroid |
+| push mirror (`xpd`, `xpc`, `xo1p`) | 24 fingers of 1.5/0.3 and the 1.2/0.3 share finger, the diode and share fingers on the copy's centroid |
 | line copies of an output stage (`xpn`, `xo1s`, `xsk`) | one row on a common centroid |
 | output stages | mirrored about one vertical axis |
 | tail and its replica (`xtail`, `xrtail`) | one row of 2/2 fingers, the replica at the end |
+| tail return mirror (`xrpdiode`, `xrpush`) | the copy between the diode's two 1/2 fingers |
+| tail sink (`xrsinkl`, `xrsinkm`) | two 3.4/8 devices in series on one active area |
 | sense resistors and capacitors | stacked above the right output stage, beside the CMFB |
 
 The copies of the boost lines sit in the blocks that use them, so each line
@@ -252,7 +265,7 @@ shapes keep their GDS coordinates and ORIGIN moves the lower left corner of
 the block (-86.1, 0.18 um in the GDS) to the placement point. The lef check
 of `signoff run signoff/ota_layout.toml` judges the size, the pins and the
 cover of the abstract. After `make layout` and `make lef` on the present
-layout, it passed with a block of 195.38 x 227.605 um and 9 pins.
+layout, it passed with a block of 195.38 x 230.005 um and 9 pins.
 
 Results of `make layout` followed by `signoff run signoff/ota_layout.toml` and
 `make rules`:
@@ -260,9 +273,9 @@ Results of `make layout` followed by `signoff run signoff/ota_layout.toml` and
 | check | result |
 |---|---|
 | DRC, kit's KLayout deck | 0 errors |
-| LVS | matched, 133 devices and 9 ports (netgen) |
+| LVS | matched, 132 devices and 9 ports (netgen) |
 | LEF abstract | size, 9 pins and cover passed |
-| function_drawn, gain at 1 MHz (-0.2 to 0.2 dB) | -0.042 dB (tt), -0.033 dB (ss_cold), -0.055 dB (ff_hot) |
+| function_drawn, gain at 1 MHz (-0.2 to 0.2 dB) | -0.041 dB (tt), -0.033 dB (ss_cold), -0.054 dB (ff_hot) |
 | LU.b, farthest N+ point from a substrate tie (20 um allowed) | 7.8 um |
 | wide-metal spacing | no violation |
 
@@ -274,12 +287,14 @@ estimated 20 to 30 fF for each of them before the layout was drawn.
 | net | wiring |
 |---|---|
 | `o1p`, `o1n` | 73 fF, 74 fF |
-| `inp`, `inn` | 39 fF, 43 fF |
+| `inp`, `inn` | 39 fF, 44 fF |
 | `adapt_p`, `adapt_n` | 34 fF, 31 fF |
 | `vboost_p`, `vboost_n` | 95 fF, 85 fF |
 | `sense` | 27 fF |
 | `vcmfb` | 64 fF |
-| `tg` (the tail gate) | 34 fF |
+| `tg` (the tail gate) | 44 fF |
+| `re`, `rd` (the tail regulation's return mirror and replica diode) | 26 fF, 49 fF |
+| `rs` (the standing current's gate, input stage to CMFB) | 79 fF |
 
 The first-stage outputs reach both output stages, because each drives the
 other side's first-stage share (`xo1p`), and each boost line reaches the input
@@ -379,8 +394,8 @@ minutes a corner on one core.
 |---|---|
 | function | gain_db, vocm_mv |
 | openloop | gain_db, stage1_db, stage2_db, gbw_mhz |
-| loop | dm_ugb_mhz, dm_pm_deg, cm_dc_gain, cm_pos_gain, cm_ugb_mhz, cm_pm_deg, and the common-mode figures again with `_low` and `_high` (vcm at 0.5 V and 0.7 V) |
-| cmstep | wake_cm_mv, wake_dm_mv, step_peak_mv, step_error_mv, step_final_mv |
+| loop | dm_ugb_mhz, dm_pm_deg, cm_dc_gain, cm_pos_gain, cm_ugb_mhz, cm_pm_deg, tail_return, tail_ugb_mhz, tail_pm_deg, and the common-mode and tail figures again with `_low` and `_high` (vcm at 0.5 V and 0.7 V) |
+| cmstep | wake_cm_mv, wake_dm_mv, wake_rest_mv, step_peak_mv, step_error_mv, step_final_mv |
 | offset | vos_mv (at the pins), vod_mv |
 | slew | sr_vus, sr_static_vus, ratio, slope_boost_vus, slope_tied_vus, ratio_1090, overshoot_boost_pct, overshoot_tied_pct, tie_p_ua, tie_n_ua, tie_ua, tied_rise_pct, tied_idle_pct, onset_ns, step_cm_mv, opposite_mv, line_rise_mv, settle_boost_ns, settle_tied_ns, settle_ratio |
 | overload | peak_ma, idle_ma, vocm_high_mv, vocm_low_mv, vocm_burst_mv, recover_ns |
@@ -404,11 +419,15 @@ source between the two nets, with a current source into `vcmfb`, is a Tian
 probe in the `vcmfb` line, and a capacitor from `vcmfb_probe` to ground,
 1e-24 F normally and 1 F when asked, holds the loads' side at AC. Two more
 probes, in antiphase and in phase, sit in the output lines between the OTA and
-the network. Each probe takes two AC runs from 1 kHz to 1 GHz, a voltage
-injection and a current injection, and `kudzu.probe.tian` turns the four
-quantities into the return ratio T. The bench runs the common-mode probes at
-`vcm` of 0.6 V, 0.5 V (suffix `_low`) and 0.7 V (suffix `_high`), and the
-differential probe at 0.6 V.
+the network. A fourth probe opens the tail regulation at `tg`: every gate on
+`tg` (the tail's fingers and its replica, whichever way round the extraction
+wrote a finger's drain and source) moves to `tg_probe`, and the probe's
+source joins it to `tg`, which keeps the return mirror's copy, the cascoded
+sink and the off switch. Each probe takes two AC runs from 1 kHz to 1 GHz, a
+voltage injection and a current injection, and `kudzu.probe.tian` turns the
+four quantities into the return ratio T. The bench runs the common-mode and
+tail probes at `vcm` of 0.6 V, 0.5 V (suffix `_low`) and 0.7 V (suffix
+`_high`), and the differential probe at 0.6 V.
 
 | figure | rule |
 |---|---|
@@ -417,24 +436,29 @@ differential probe at 0.6 V.
 | cm_dc_gain | real part of T of the `vcmfb` probe at 1 kHz, with its sign; negative when the loop leans on an open-loop pole in the right half-plane |
 | cm_ugb_mhz, cm_pm_deg | crossover and margin of the `vcmfb` probe's T, by the rule of the differential loop |
 | cm_pos_gain | largest -Re T over the sweep of the in-phase probe in the output lines with the `vcmfb` line held: the positive loop through the network, the input common mode and the tail; 0 when it never feeds back positively |
+| tail_return | real part of T of the `tg` probe at 1 kHz, with its sign |
+| tail_ugb_mhz, tail_pm_deg | crossover and margin of the `tg` probe's T, by the rule of the differential loop |
 
 The bench fails if a netlist cannot be split (no load gate on `vcmfb`
 draining into both `o1p` and `o1n`, or a split subcircuit used more than
-once), if ngspice reports an error or writes no raw file, if the frequencies
+once, or no gate on `tg`), if ngspice reports an error or writes no raw file, if the frequencies
 are not positive and increasing, if a return ratio is not positive real at
 1 kHz, or if it never falls through 1.
 
 ### Common-mode step and wake
 
-The `cmstep` deck holds the application with its inputs at rest. `en` falls
+The `cmstep` deck holds the application with a 0.1 V differential input
+throughout (sources at 0.15 V and 0.05 V), so the output rests near -100 mV
+and a first stage that fails to wake shows in the differential output. `en` falls
 at 0.5 us, stays low for 2 us and rises at 2.5 us, with 2 ns edges through
 1 kOhm, and at 9 us, once the wake has settled, `vcm` steps up by 20 mV with a
 1 ns edge through 1 kOhm.
 
 | figure | rule |
 |---|---|
-| wake_cm_mv | \|output common mode - 0.6 V\| 1 us after `en` rises, mV |
+| wake_cm_mv | largest \|output common mode - 0.6 V\| from 1.0 to 1.5 us after `en` rises, mV |
 | wake_dm_mv | \|differential output - its mean over 8.8 to 9 us\| 1 us after `en` rises, mV |
+| wake_rest_mv | differential output's mean over 8.8 to 9 us, the rest that wake_dm_mv is judged against, mV |
 | step_peak_mv | largest \|output common mode - its mean over 8.8 to 9 us\| from 9 to 11 us, mV |
 | step_error_mv | \|output common mode 200 ns after the `vcm` edge - its mean over 10.8 to 11 us\|, mV |
 | step_final_mv | output common mode's move from before the step to 10.8 to 11 us, mV |
@@ -498,11 +522,11 @@ the worse of the two signs.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| sr_vus, sr_static_vus (V/us) | 193.9, 41.5 | 147.8, 55.1 | 147.6, 35.4 | 223.6, 49.6 | 207.5, 32.1 |
-| ratio | 4.67 | 2.68 | 4.16 | 4.50 | 6.47 |
-| slope_boost_vus, slope_tied_vus (V/us) | 76.2, 25.9 | 61.2, 28.0 | 59.8, 22.9 | 91.5, 29.6 | 86.3, 25.3 |
-| ratio_1090 | 2.94 | 2.19 | 2.62 | 3.09 | 3.42 |
-| overshoot_boost_pct, overshoot_tied_pct | 34.0, 0.0 | 20.9, 0.0 | 26.1, 0.0 | 33.6, 0.0 | 44.5, 0.6 |
+| sr_vus, sr_static_vus (V/us) | 192.2, 41.5 | 146.4, 55.1 | 146.5, 35.4 | 221.2, 49.7 | 205.9, 32.0 |
+| ratio | 4.63 | 2.65 | 4.14 | 4.46 | 6.44 |
+| slope_boost_vus, slope_tied_vus (V/us) | 76.1, 25.9 | 61.1, 28.1 | 59.8, 22.9 | 91.2, 29.5 | 86.1, 25.2 |
+| ratio_1090 | 2.94 | 2.18 | 2.61 | 3.09 | 3.42 |
+| overshoot_boost_pct, overshoot_tied_pct | 33.5, 0.0 | 20.3, 0.0 | 25.6, 0.0 | 32.9, 0.0 | 43.9, 0.7 |
 
 The boosted step overshoots by a fifth (ss_cold) to nearly half (ff_hot) of
 the step at every corner. Where the largest-slope ratio exceeds ratio_1090,
