@@ -1,6 +1,7 @@
 ota clamp: transfer and step of the scaling-and-clamping mirrors and the replica
 .include $ROOT/cells/ota_bias.spice
 .include $ROOT/cells/ota_clamp.spice
+.include $ROOT/cells/ota_steer.spice
 .include $ROOT/cells/ota_replica.spice
 .include $ROOT/cells/ota_cmsense.spice
 * mirrors alone, fed by the bias block, with a unit copy and the line load
@@ -8,7 +9,9 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
 ib vdd ibias 10u
-xbias ibias en enb vbn vbp vbc iclamp vdd vss ota_bias
+xbias ibias en enb vbn vbp vbc vdd vss ota_bias
+vcm vcm 0 0.6
+xsteer iclamp iclamp vbp vbn vcm en enb vdd vss ota_steer
 xclamp adapt_p adapt_n vboost_p vboost_n iclamp vbp vbn enb vdd vss ota_clamp
 iin adapt_n 0 dc 0 pulse(0 5.2u 1u 1n 1n 1u 2u)
 xunit dunit vboost_n vss vss sg13_lv_nmos w=2.4u l=0.3u ng=2

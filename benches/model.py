@@ -120,14 +120,17 @@ def held_plane(sim, at):
 
 
 def held_boost(sim, at):
-    # steps of either sign and a reversal, then the outputs swept apart while the boost is on its ramp
+    # steps of either sign and a reversal, then the outputs swept apart while the boost is on its ramp.
+    # The outputs also move apart and back under each full boost, at the slope of a boosted step, so
+    # that the release is seen cutting part of a full key and not only the whole of a small one.
     levels = ("0 0 100n 0 101n 0.4 400n 0.4 401n 0 700n 0 701n -0.4 1000n -0.4 1001n 0.4 1300n 0.4 "
               "1301n 0.14 1700n 0.14 1701n 0 2u 0")
-    apart = "0 0 1400n 0 1410n {0} 1500n {0} 1510n 0 2u 0"
+    apart = ("0 0 250n 0 255n {0} 340n {0} 345n 0 850n 0 855n {1} 940n {1} 945n 0 "
+             "1400n 0 1410n {0} 1500n {0} 1510n 0 2u 0")
     return sim.run(
         "held_boost",
-        FIXTURE.format(vcm_ac="") + HELD.format(vd=f"pwl({levels})", outp_wave=f"pwl({apart.format(0.2)})",
-                                                outn_wave=f"pwl({apart.format(-0.2)})", **at),
+        FIXTURE.format(vcm_ac="") + HELD.format(vd=f"pwl({levels})", outp_wave=f"pwl({apart.format(0.2, -0.2)})",
+                                                outn_wave=f"pwl({apart.format(-0.2, 0.2)})", **at),
         "save v(d) v(outp) v(outn) i(vhop) i(vhon)\ntran 0.1n 2u 0 0.1n\n"
         "write held_boost.raw v(d) v(outp) v(outn) i(vhop) i(vhon)",
     )
@@ -176,6 +179,22 @@ vsn sn 0 pulse(0.3 -0.1 1.5u 1n 1n 1.5u 10u)
         "let vod = v(outp) - v(outn)\nwrite step.raw vid vod",
     )
     return vector(plots, 0, "time"), vector(plots, 0, "vid"), vector(plots, 0, "vod")
+
+
+def transistor_records(sim):
+    """A small step, inside the dead zone, and a 1.0 V step, larger than the judged one, for the step fit."""
+    records = []
+    for name, low, high in (("small_step", 0.09, 0.11), ("large_step", -0.15, 0.35)):
+        body = FIXTURE.format(vcm_ac="") + f"""vsp sp 0 pulse({low:g} {high:g} 1.5u 1n 1n 1.5u 10u)
+vsn sn 0 pulse({high:g} {low:g} 1.5u 1n 1n 1.5u 10u)
+""" + NETWORK + ".options method=gear reltol=1e-5"
+        plots = sim.run(
+            name, body,
+            f"save v(sp) v(sn) v(outp) v(outn)\ntran 0.2n 4.5u 1u 0.2n\nlet vid = v(sp) - v(sn)\n"
+            f"let vod = v(outp) - v(outn)\nwrite {name}.raw vid vod",
+        )
+        records.append((2 * (high - low), vector(plots, 0, "time"), vector(plots, 0, "vod")))
+    return records
 
 
 def transistor_overload(sim):
@@ -324,6 +343,38 @@ def dynamic_fit(fixed, network, freq, h_dm, h_cm):
     return dict(c1=c1, c2=c2, cin=cin, gcm=gcm, tcm=tcm), rms
 
 
+def step_fit(fixed, network, records):
+    """The output capacitance and the boost's lags and share, fitted to the transistors' steps.
+
+    The AC runs leave the output node's own capacitance undecided under the 2 pF load, and the held
+    boost shows the release only against a held output. Both are taken from the closed loop: a small
+    step and a 1.0 V step, with the approach to the final value weighed five times, so that the
+    model's settling of the judged 0.8 V step is a prediction and not a fit.
+    """
+    names = ("c2", "release", "replica_lag", "rise", "fall", "o1_share")
+    t_points = np.arange(1e-6, 4.5e-6, 0.2e-9)
+    after = np.arange(0, 100e-9, 0.5e-9)
+    grid = np.concatenate([STEP_TIMES[0] + after, STEP_TIMES[1] + after])
+    weight = np.where(np.concatenate([after, after]) > 15e-9, 5.0, 1.0)
+    goals = [(size, np.interp(grid, time, vod)) for size, time, vod in records]
+
+    def build(x):
+        return model.Model(model.check_parameters({**fixed, **dict(zip(names, np.exp(x)))}), network)
+
+    def residual(x):
+        m = build(x)
+        misses = []
+        for size, goal in goals:
+            _, vod, _ = model.step_response(m, STEP_TIMES, (-size / 2, size / 2, -size / 2), 4.5e-6, t_points)
+            misses.append(weight * (np.interp(grid, t_points, vod) - goal) / size)
+        return np.concatenate(misses)
+
+    start = np.log([100e-15, 2e-9, fixed["replica_lag"], fixed["rise"], fixed["fall"], fixed["o1_share"]])
+    low, high = np.log([1e-14, 1e-10, 1e-10, 1e-10, 1e-10, 0.01]), np.log([2e-12, 1e-7, 1e-7, 1e-7, 1e-7, 2.0])
+    found = least_squares(residual, np.clip(start, low, high), bounds=(low, high), diff_step=1e-2, max_nfev=40)
+    return dict(zip(names, np.exp(found.x))), math.sqrt(np.mean(found.fun**2))
+
+
 # Model runs
 
 def model_steps(m):
@@ -353,6 +404,9 @@ def fit(sim, data):
                  noise_corner=corner, c1=1e-13, c2=1e-13, cin=1e-13, gcm=1e-5, tcm=1e-8)
     dynamic, rms = dynamic_fit(fixed, network, *data["ac"])
     sim.log(f"AC fit residual {rms:.3g} (rms of the log ratio)")
+    stepped, rms = step_fit({**fixed, **dynamic}, network, data["records"])
+    sim.log(f"step fit residual {rms:.3g} of the step (rms, weighed)")
+    dynamic.update(stepped)
     model.save_parameters(model.check_parameters({**fixed, **dynamic}), sim.folder / "model_parameters.json")
     return model.Model(model.load_parameters(sim.folder / "model_parameters.json"), network)
 
@@ -365,6 +419,7 @@ def extract(sim):
     data["held_boost"] = held_boost(sim, data["rest"])
     data["ac"] = ac_runs(sim)
     data["noise"] = noise_run(sim)
+    data["records"] = transistor_records(sim)
     return data
 
 
@@ -383,6 +438,16 @@ def compare(sim, m):
     figures["settle_model_fall_ns"] = model_ns[-1]
     figures["settle_transistor_rise_ns"] = transistor_ns[1]
     figures["settle_transistor_fall_ns"] = transistor_ns[-1]
+
+    # first overshoot of each step, in % of the step, transistors and model
+    for name, time, vid, vod in (("transistor", t_time, t_vid, t_vod), ("model", m_time, m_vid, m_vod)):
+        found = measure.steps(time, vid)
+        passes = []
+        for before, (t0, t1) in measure.step_windows(time, found):
+            _, initial, final = measure.inverting_levels(time, vid, vod, before, t0, t1)
+            passes.append(measure.first_overshoot(time, vod, t0, t1, initial, final))
+        figures[f"overshoot_{name}_pct"] = 100 * max(passes)
+    figures["overshoot_error_pct"] = abs(figures["overshoot_model_pct"] - figures["overshoot_transistor_pct"])
 
     # distortion, with a check that doubling the record does not move it
     coarse = model.hd3_dbc(m, cycles=8, points=256)

@@ -1,5 +1,5 @@
 * ota bias generator
-.subckt ota_bias ibias en enb vbn vbp vbc iclamp vdd vss
+.subckt ota_bias ibias en enb vbn vbp vbc vdd vss
 
 * enable inverter
 xinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u $ minimum length, logic only
@@ -18,9 +18,6 @@ xvbnoff vbn enb vss vss sg13_lv_nmos w=1u l=0.13u $ switch only
 xnp vbp vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 $ matches xref, 10 uA into the vbp diode
 xpd vbp vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2 $ 16 um2, W/L of the PMOS unit at the length of the output sources
 xvbpoff vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u $ switch only
-
-* clamp reference
-xicl iclamp vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2 $ copy of the vbp diode at its own length, so iclamp stays at 10 uA over the corners
 
 * wide-swing cascode bias for the output stages
 * The lower device has the current density of the output common-source device, so

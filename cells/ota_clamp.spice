@@ -10,8 +10,8 @@ xin adapt adapt vdd vdd sg13_lv_pmos w=1.2u l=0.3u ng=2 $ short and narrow, adap
 xcopy drain adapt vdd vdd sg13_lv_pmos w=10.8u l=0.3u ng=18 $ gain 9, the knee near 2.2 uA
 
 * Series device and line diode
-xseries drain vclamp vboost vss sg13_lv_nmos w=25u l=0.5u ng=5 $ five replica series devices, clamps at 25 uA
-xdiode vboost vboost vss vss sg13_lv_nmos w=2.4u l=0.3u ng=2 $ line unit, W/L 8, four replica diodes
+xseries drain vclamp vboost vss sg13_lv_nmos w=25u l=0.5u ng=5 $ eight steering replicas, clamps near 25 uA
+xdiode vboost vboost vss vss sg13_lv_nmos w=2.4u l=0.3u ng=2 $ line unit, W/L 8, eight steering replicas
 
 * Keep-alive from vbp
 xkeep1 keep vbp vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ two long devices in series, 20 to 40 nA
@@ -34,14 +34,4 @@ xprebias3 prebias2 vbn vss vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack device 3
 .subckt ota_clamp adapt_p adapt_n vboost_p vboost_n iclamp vbp vbn enb vdd vss
 xmirror_p adapt_p vboost_p iclamp vbp vbn enb vdd vss ota_clamp_mirror
 xmirror_n adapt_n vboost_n iclamp vbp vbn enb vdd vss ota_clamp_mirror
-
-* Clamp replica at a fifth of a series device
-* The replica's drain sits at vdd, as the series device's drain does in clamp.
-* Its current is compared with iclamp by a cascoded 2:1 copy whose drain is the
-* gate line (the iclamp pin), so each line clamps at five times iclamp / 2.
-xrseries vdd iclamp rsource vss sg13_lv_nmos w=5u l=0.5u ng=1 $ a fifth of a series device, 5 uA
-xrdiode rsource rsource vss vss sg13_lv_nmos w=0.6u l=0.3u ng=1 $ a quarter of a line diode, so the line clamps at five times its current
-xcascode iclamp iclamp compare vss sg13_lv_nmos w=4u l=1u ng=2 $ diode-connected, drops the copies to the diode's level
-xcompare1 compare rsource vss vss sg13_lv_nmos w=0.6u l=0.3u ng=1 $ first unit of the 2:1 copy
-xcompare2 compare rsource vss vss sg13_lv_nmos w=0.6u l=0.3u ng=1 $ second unit of the 2:1 copy
 .ends ota_clamp

@@ -17,8 +17,8 @@ xbooff bo en vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 $ switch only, parks the pu
 * first-stage share of the push
 * While this output rises its own first-stage output is pulled down and the
 * other one pushed up, so the Miller capacitors take part of their charge at once.
-xo1s o1 vpush vss vss sg13_lv_nmos w=1.2u l=0.3u ng=1 $ half a line unit, 12.5 uA at the clamp
-xo1p o1x bo vdd vdd sg13_lv_pmos w=1.2u l=0.3u ng=1 $ a fifth of the push diode, 12.5 uA at the clamp with its drain 0.4 V below the diode's
+xo1s o1 vpush vss vss sg13_lv_nmos w=2.4u l=0.3u ng=1 $ one line unit, 25 uA at the clamp
+xo1p o1x bo vdd vdd sg13_lv_pmos w=2.4u l=0.3u ng=1 $ two fifths of the push diode, 25 uA at the clamp with its drain 0.4 V below the diode's
 
 * sink while the other output rises
 xsk out vsink vss vss sg13_lv_nmos w=24u l=0.3u ng=16 $ ten line units, 250 uA at the clamp, equal to the push

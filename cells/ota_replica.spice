@@ -25,25 +25,43 @@ xdiode_p side_p side_p vss vss sg13_lv_nmos w=2u l=1u ng=2 $ 1 um long, the copy
 xsink_p sub_p side_p vss vss sg13_lv_nmos w=2u l=1u ng=2 $ 1:1 copy of the inn side
 
 * Dead-zone current
-xdead_n sub_n vbp vdd vdd sg13_lv_pmos w=2.1u l=1u ng=1 $ 5.3 uA, 0.35 of the tail
-xdead_p sub_p vbp vdd vdd sg13_lv_pmos w=2.1u l=1u ng=1 $ matches dead_n
+* The release copies below add about 1.3 uA a sign at rest, so the dead zone is
+* about 5.6 uA at tt.
+xdead_n sub_n vbp vdd vdd sg13_lv_pmos w=1.7u l=1u ng=1 $ 4.3 uA, with the release's rest 0.37 of the tail
+xdead_p sub_p vbp vdd vdd sg13_lv_pmos w=1.7u l=1u ng=1 $ matches dead_n
+
+* Catch diodes
+* The dead-zone surplus at rest holds each subtractor here, about 0.1 V above its
+* rectifier's turn-on, instead of letting it rise to vdd. A step then moves the node
+* about 0.25 V before the rectifier conducts, not 0.58 V.
+xcatch_n sub_n sub_n vss vss sg13_lv_nmos w=1u l=1u ng=1 $ wide enough for 0.5 V at ss_cold, so the rectifier keeps its drain-source voltage
+xcatch_p sub_p sub_p vss vss sg13_lv_nmos w=1u l=1u ng=1 $ matches catch_n
 
 * Rectifying cascodes
 * Each conducts only while its subtractor sinks more than it is fed, and pulls
-* the excess out of its mirror input. An idle subtractor rises and its cascode
-* turns off.
+* the excess out of its mirror input.
 xcascode_n adapt_n cascode sub_n vss sg13_lv_nmos w=2u l=0.5u ng=1 $ short for a small node at sub_n
 xcascode_p adapt_p cascode sub_p vss sg13_lv_nmos w=2u l=0.5u ng=1 $ matches cascode_n
 
 * Cascode bias
+* A catch diode and a rectifier in series, each a scaled copy, so the rectifier's
+* rest current tracks the catch level: 0.5 nA at ss_cold to 3.3 nA at ff_hot.
 xcbias cascode vbp vdd vdd sg13_lv_pmos w=0.4u l=1u ng=1 $ 0.1 vbp unit, 1 uA
-xcupper cascode cascode cmid vss sg13_lv_nmos w=0.5u l=0.5u ng=1 $ a quarter cascode at a quarter of its current
-xclower cmid cmid vss vss sg13_lv_nmos w=2u l=1u ng=1 $ wider than the side diodes, the cascodes stay off at idle
+xcupper cascode cascode cmid vss sg13_lv_nmos w=1u l=0.5u ng=1 $ half a rectifier at a fifth of the catch current, sets the rest current
+xclower cmid cmid vss vss sg13_lv_nmos w=8u l=1u ng=1 $ eight catch diodes, 8 um2 for the match of the rest current
 
-* Release ahead of the output
-* The falling output draws current out of the side diode of the sign that is
-* pushing, which cuts that boost before the pins, lagging behind the outputs
-* through the input pole, show the error closing.
-xrate_p outn side_p cap_cmim w=5u l=5u $ 37 fF, about 3 uA at 90 V/us
-xrate_n outp side_n cap_cmim w=5u l=5u $ matches rate_p
+* Rate release
+* The falling output draws current through a small capacitor out of a PMOS
+* diode, and a 1:3 copy feeds it into the subtractor of the sign that is pushing,
+* which cuts that boost before the pins, lagging behind the outputs through the
+* input pole, show the error closing. A rising output only turns the diode off,
+* so the release cannot fire the other sign.
+xrate_p outn rel_p cap_cmim w=5.2u l=5.2u $ 40 fF, 3.6 uA at 90 V/us
+xrate_n outp rel_n cap_cmim w=5.2u l=5.2u $ matches rate_p
+xreld_p rel_p rel_p vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 $ small, its pole near 0.5 ns stays under a quarter of the release time
+xreld_n rel_n rel_n vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 $ matches reld_p
+xrelc_p sub_p rel_p vdd vdd sg13_lv_pmos w=1.8u l=0.3u ng=3 $ gain 3, the release time near 2 ns
+xrelc_n sub_n rel_n vdd vdd sg13_lv_pmos w=1.8u l=0.3u ng=3 $ matches relc_p
+xrelb_p rel_p vbn vss vss sg13_lv_nmos w=0.32u l=4u ng=1 $ about 0.4 uA at tt, narrow, keeps the diode on
+xrelb_n rel_n vbn vss vss sg13_lv_nmos w=0.32u l=4u ng=1 $ matches relb_p
 .ends ota_replica

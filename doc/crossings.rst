@@ -7,7 +7,9 @@ crossings`` runs the short benches at four of them, from
 ``clamp`` bench runs its blocks alone, from the schematic). The figures below
 are from that run on the circuit with the tail regulation's return mirror
 redrawn, the standing current's copy drawn as two devices in series and the
-first-stage share trimmed, and every bench worked at every crossing.
+first-stage share trimmed, and every bench worked at every crossing. They have
+not been repeated since the boost was rebuilt (catch diodes, clipped release,
+doubled share, clamp steering).
 
 .. list-table:: Crossings
    :header-rows: 1

@@ -83,9 +83,12 @@ corner with its inputs at 0.6 V. Hold ``vcm`` at 0.6 V, feed 10 uA into
 at every corner on the extracted layout.
 
 The boost needs no setting. It starts once the error across the pins passes
-its dead zone (92 to 113 mV over the corners, fitted to the ``model`` bench's DC run
-on the extracted layout), and each line clamps at five times half of
-``iclamp``, which follows ``ibias``.
+its dead zone (92 to 118 mV over the corners, fitted to the ``model`` bench's DC run
+on the extracted layout). The clamp-steering loop sets the clamp so that the
+push into a rising output at the clamp is 250 uA at tt and 230 to 269 uA over
+the corners (``steer``, blocks alone). Its gate is held at ``vss`` while ``en``
+is low, so the first burst after a wake can only be boosted less, and it
+reaches its final value 320 to 561 ns after ``en`` rises.
 
 Performance
 -----------
@@ -263,7 +266,8 @@ boost of each sign is a replica node that follows the pin error with a lag
 within a range, and a line that follows the piecewise boost-and-clamp
 curve of that node (dead zone, linear ramp, clamp) with its own rise and
 fall time constants. The other output's slope reaches the replica node through
-the release capacitor. The line pushes into one output, sinks from the other,
+the release while that output falls; a rising output does not reach it, as in
+the circuit. The line pushes into one output, sinks from the other,
 shares into the first stage and boosts the tail. A single lagging current
 stands for the common-mode loop.
 
@@ -274,10 +278,14 @@ the first-stage outputs and the outputs held (the pair's current and its
 cubic at balance, the boost curve, the supply current, the common-source
 law and both output conductances); a plane of held DC points, each side's
 gate swept over 30 mV and its output over 0.2 V either side of rest (the
-odd terms); a held step of the boost and a sweep of the outputs with the
-boost on its ramp (the lags and the release); AC runs of the closed loop,
-differential and common mode (the node capacitances and the common-mode
-loop); and a noise run (white level and flicker corner). The parameters are
+odd terms); a held step of the boost and sweeps of the outputs under a full
+and a partial boost (first values of the lags and the release); AC runs of the
+closed loop, differential and common mode (the node capacitances and the
+common-mode loop); a noise run (white level and flicker corner); and two
+closed-loop steps of 40 mV and 1.0 V, to which the output node's capacitance,
+the release, the lags and the dynamic first-stage share are fitted last, the
+approach to the final value weighed five times. The judged step below is
+0.8 V, so its settling is a prediction of the model. The parameters are
 written to ``model_parameters.json`` in the bench's run folder, which
 ``kudzu.model.load_parameters`` reads back.
 
@@ -305,43 +313,43 @@ differential steps of both signs and compares their 0.5 % settling times
      - model, falling (ns)
      - larger difference (%)
    * - tt
-     - 59.7
-     - 60.0
-     - 59.1
-     - 59.1
-     - 1.6
+     - 43.4
+     - 43.4
+     - 47.2
+     - 47.2
+     - 8.8
    * - ss_cold
-     - 57.0
-     - 56.4
-     - 59.2
-     - 59.2
-     - 4.9
+     - 43.8
+     - 44.0
+     - 47.1
+     - 47.1
+     - 7.6
    * - ss_hot
-     - 71.0
-     - 70.9
-     - 70.9
-     - 70.9
-     - 0.2
+     - 52.8
+     - 52.9
+     - 57.6
+     - 57.6
+     - 9.0
    * - ff_cold
-     - 49.4
-     - 50.1
-     - 46.9
-     - 46.9
-     - 6.4
+     - 35.1
+     - 35.0
+     - 39.5
+     - 39.5
+     - 12.9
    * - ff_hot
-     - 57.9
-     - 58.8
-     - 63.6
-     - 63.6
-     - 9.8
+     - 39.7
+     - 39.6
+     - 37.6
+     - 37.6
+     - 5.4
 
 The model's HD3 for 0.8 Vpp differential at 1 MHz in the unity-gain loop is
--72.2 dBc at worst (ss_hot) and -93.6 dBc at best (ff_cold). It comes from
+-71.8 dBc at worst (ss_hot) and -92.7 dBc at best (ff_cold). It comes from
 the pair's law, bent to the pair's measured cubic, and from the odd terms of
 the output stage, whose conductance and transconductance change across the
 output swing. The boost stays off at this level: in a scratch run of the
 model with 20 kOhm resistors the error across the pins peaks at 12 mV at
-ss_hot, against a dead zone of 113 mV.
+ss_hot, against a dead zone of 113 mV then (118 mV in the present fit).
 Doubling the record (16 periods of 512 points against 8 of 256) moves it by
 less than 0.01 dB, and the bench fails if it moves by more than 1 dB.
 
@@ -353,8 +361,10 @@ differential output over the last eight periods of a 12 us record, resampled
 onto a uniform grid (``kudzu.measure.harmonics``). The deck runs at
 reltol = 1e-6 with a 1 ns step and again with a 0.5 ns step, and the bench
 fails if HD3 moves by more than 1 dB between the two. The model's figures
-below come from ``make signoff`` (the ``model`` bench at each corner), the
-transistors' from ``make hd3``, both on the present layout.
+below come from the last ``make signoff`` (the ``model`` bench at each corner,
+present layout). The transistors' come from ``make hd3`` on the layout before
+the boost was rebuilt; it has not been re-run since, so the two columns are
+not from the same circuit.
 
 .. list-table::
    :header-rows: 1
@@ -366,39 +376,39 @@ transistors' from ``make hd3``, both on the present layout.
      - extracted layout HD2 (dBc)
      - extracted layout HD5 (dBc)
    * - tt
-     - -88.8
+     - -87.9
      - -91.8
-     - 2.9
+     - 3.9
      - -107.3
      - -109.6
    * - ss_cold
-     - -88.0
+     - -87.5
      - -89.2
-     - 1.2
+     - 1.7
      - -108.2
      - -104.1
    * - ss_hot
-     - -72.3
+     - -71.8
      - -73.7
-     - 1.4
+     - 1.9
      - -105.0
      - -84.9
    * - ff_cold
-     - -93.6
+     - -92.7
      - -97.3
-     - 3.7
+     - 4.6
      - -110.9
      - -125.1
    * - ff_hot
-     - -82.6
+     - -81.3
      - -85.1
-     - 2.5
+     - 3.8
      - -104.6
      - -100.2
 
 Halving the step moved HD3 by less than 0.002 dB at every corner, and HD7
 reaches down to -149.5 dBc (ff_cold), so the numerical floor lies far under
-every HD3 figure. The model lies within 3.7 dB of the transistors at every
+every HD3 figure. The model lies within 4.6 dB of those records at every
 corner, on the pessimistic side (Design notes, "HD3 of the extracted layout
 12.9 dB above the model at ss_hot", for the terms that closed the gap). The
 worst figure, -73.7 dBc at ss_hot, still meets the -50 dBc stretch row, which
@@ -410,28 +420,29 @@ The symmetric model has none.
 
 The model's peak supply current under the 1.6 Vpp overload, the idle current
 plus one sign's push at the clamp with the overshoot measured in the held
-step, is 0.917 mA at ff_hot against 0.957 mA on the transistors (4.2 %). The
+step, is 0.790 mA at ff_hot against 0.761 mA on the transistors (3.9 %). The
 bench runs the ``overload`` bench's 1.6 Vpp burst on the transistors itself at
 the same corner, because benches share no results; the ``overload`` bench
-gives the same 0.957 mA. With the clamp replica's copy at
-1:1 instead of 2:1 (the planted fault ``iclamp_ratio``) the model predicts
-1.222 mA, and the ``peak_model`` row catches the slip in ``make signoff``. The
-transistors draw 1.127 mA under that fault (the model bench's own burst in
-the fault's run of ``make signoff``).
+gives the same 0.761 mA. The model holds the push at its clamp, while in the
+circuit the release cuts it below the clamp during the burst. With the steering
+amplifier's inputs swapped (the planted fault ``steer_swapped``) the clamp
+gate runs to a rail and the push at the clamp reads 0.4 to 3.6 uA, which the
+``steer_push`` row catches in ``make signoff``.
 
-Know its limits before you lean on it. The model's first overshoot after a
-full-scale step is smaller than the transistors' (the output reaches
--0.43 V against -0.67 V at tt for a step to -0.40 V), because its boost starts
-a few ns early and releases sooner; the ringing that follows and the final
-approach, which set the settling time, agree as the table shows. Above about
-200 MHz its closed-loop phase leads the transistors' (by 38 to 45 deg at
+Know its limits before you lean on it. The model does not overshoot a
+full-scale step as the transistors do (the output reaches -0.399 V against
+-0.454 V at tt for a step to -0.40 V): its first overshoot is at most 2.4 %
+where the transistors' reaches 7.0 to 8.3 % at tt, ff_cold and ff_hot, so the
+``model_overshoot`` row (5 % of the step) is missed and pending. The final
+approach, which sets the settling time, agrees as the table shows. Above
+about 200 MHz its closed-loop phase leads the transistors' (by 36 to 45 deg at
 1 GHz over the corners, ``ac_dm`` of the ``model`` bench against the fitted
-model), where the extracted layout has poles that the model lacks. It has no device noise
-in time, and its lines do not overshoot the clamp in time: that overshoot
-enters only the peak supply figure. Its noise is a white level with a
-flicker corner fitted from 10 kHz to 10 MHz, which reads 2 to 7 % under the
-transistors at 1 MHz (``noise`` against the model's fit, every corner), where
-the spectrum already turns up.
+model), where the extracted layout has poles that the model lacks. It has no
+device noise in time, and its lines do not overshoot the clamp in time: that
+overshoot enters only the peak supply figure. Its noise is a white level with
+a flicker corner fitted from 10 kHz to 10 MHz, which reads 5 to 13 % under the
+transistors at 1 MHz (``noise`` of the ``model`` bench against the model's
+fit, every corner), where the spectrum already turns up.
 
 Error budget
 ------------
@@ -451,17 +462,21 @@ stage's gain, are not in the sum.
 .. include:: budget.rst
 
 Settling to 0.5 % of a 0.8 V step takes the times given under Behavioural
-model, at most 71.0 ns (ss_hot) on the transistors; after that,
+model, at most 52.9 ns (ss_hot) on the transistors; after that,
 the remaining error is the static gain error above.
 
 The supply table lists every branch that draws from ``vdd``, at rest and with
 one sign's boost held at the clamp (inputs 0.5 V apart, first-stage outputs
 and outputs held at rest). During a burst only one sign is active at a time. The
 peak under a burst adds the line's overshoot of the clamp and the current
-that charges the loads at each edge: 0.957 mA at ff_hot (``overload``). Each
-line's clamp spreads from 20.7 uA at ss_cold to 27.5 uA at ff_hot (``clamp``,
-blocks alone), 1.33 times, and mismatch takes the peak to 1.023 mA in the
-worst of 30 samples at ff_hot (``peak_samples``), 7 % under the 1.1 mA limit.
+that charges the loads at each edge: 0.761 mA at ff_hot (``overload``), where
+the release cuts each push below its clamp. The steering loop holds the push at
+the clamp at 230 to 269 uA over the corners (``steer``, blocks alone), while
+each line's own clamp current spreads from 20.0 uA at ff_hot to 30.5 uA at
+ss_cold (``clamp``, blocks alone), because the loop steers the whole chain to
+the push. Its replica's mismatch spreads the push at the clamp over 172 to
+322 uA in 30 samples at ff_hot, and the peak reaches 0.817 mA in the worst of
+30 samples (``peak_samples``), 26 % under the 1.1 mA limit.
 
 Curves
 ------
@@ -497,4 +512,4 @@ folders of the ``make signoff`` run named under Performance.
 
 .. figure:: ota_layout.png
 
-   The drawn OTA, 195.4 x 230.0 um (``make layout-image``).
+   The drawn OTA, 214.3 x 228.7 um (``make layout-image``).

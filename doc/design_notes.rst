@@ -814,3 +814,515 @@ the 30 samples at ff_hot (mean 569.6 mV, sigma 13.4 mV). The slew ratio at
 ss_cold reads 2.65 against 2.68, and the boosted loop settles 1.10 to 1.30
 times slower than the tied one, against 1.09 to 1.26 before, worst at
 ff_hot.
+
+Boost delay, node by node, before the timing rework
+---------------------------------------------------
+
+Run: the ``slew`` deck of the last ``make signoff`` at ss_cold and ff_hot, on
+its extracted netlist, with the tied copy removed, the inner nodes of the
+negative sign saved and the drain currents of the rectifier, the mirror input,
+the line diode and the push mirror summed over their fingers (scratch decks).
+Each node's capacitance is read at the rest point from a 1 A AC current
+injected into it, at 1 GHz. The same deck on the schematic, without wiring,
+gives the figures in parentheses. Each step is the time between the 50 %
+points of successive nodes' excursions, after the 0.8 V input edge at 0 ns.
+
+.. list-table:: ss_cold
+   :header-rows: 1
+
+   * - node
+     - swing (V)
+     - capacitance (fF)
+     - peak current (uA)
+     - 50 % point (ns)
+     - step (ns)
+   * - pin error
+     - 0.321
+     -
+     -
+     - 1.65 (1.50)
+     -
+   * - subtractor ``sub_n``
+     - 0.578
+     - 57 (23)
+     - 5.9, charging
+     - 4.25 (2.40)
+     - 2.60 (0.90)
+   * - rectifier into ``adapt_n``
+     -
+     -
+     - 4.9
+     - 7.05
+     - 2.80
+   * - mirror input ``adapt_n``
+     - 0.196
+     - 45 (17)
+     - 3.6, input diode
+     - 7.60 (3.80)
+     - 0.55
+   * - line ``vboost_n``
+     - 0.182
+     - 227 (129)
+     - 22.4, line diode
+     - 9.45 (4.75)
+     - 1.85 (0.95)
+   * - push mirror ``bo``
+     - 0.221
+     - 88 (61)
+     - 39.6, push diode
+     - 10.20 (5.25)
+     - 0.75 (0.50)
+   * - push into ``outn``
+     -
+     -
+     - 187
+     - 10.60 (5.40)
+     - 0.40 (0.15)
+
+.. list-table:: ff_hot
+   :header-rows: 1
+
+   * - node
+     - swing (V)
+     - capacitance (fF)
+     - peak current (uA)
+     - 50 % point (ns)
+     - step (ns)
+   * - pin error
+     - 0.351
+     -
+     -
+     - 1.60 (1.45)
+     -
+   * - subtractor ``sub_n``
+     - 0.562
+     - 53 (17)
+     - 6.7, charging
+     - 3.55 (2.05)
+     - 1.95 (0.60)
+   * - rectifier into ``adapt_n``
+     -
+     -
+     - 5.9
+     - 5.40
+     - 1.85
+   * - mirror input ``adapt_n``
+     - 0.261
+     - 45 (18)
+     - 4.2, input diode
+     - 6.20 (3.40)
+     - 0.80
+   * - line ``vboost_n``
+     - 0.241
+     - 224 (122)
+     - 28.9, line diode
+     - 8.05 (4.40)
+     - 1.85 (1.00)
+   * - push mirror ``bo``
+     - 0.295
+     - 97 (71)
+     - 63.0, push diode
+     - 8.70 (4.80)
+     - 0.65 (0.40)
+   * - push into ``outn``
+     -
+     -
+     - 314
+     - 9.10 (4.95)
+     - 0.40 (0.15)
+
+The push reaches 90 % 11.4 ns after the edge at ss_cold and 10.1 ns at ff_hot
+on the extracted netlist, 9.8 and 8.5 ns after the pin error's 50 % point,
+against the budget of 3 ns (5.95 and 5.60 ns after the edge on the schematic).
+The subtractor's swing before its rectifier conducts takes the largest share,
+5.4 ns at ss_cold from the pin error to the rectifier's 50 % point. The
+wiring roughly doubles the chain: it adds 34 fF at the subtractor, 28 fF at the mirror
+input and 99 fF on the line against the schematic's devices, where the budget
+allows about 15, 15 and 40 fF in all. The current charging the subtractor,
+5.9 uA at ss_cold, is the replica's net current, and the mirror input carries
+at most 3.6 uA of the 4.9 uA that the rectifier delivers while its node
+charges. The push mirror already meets its 0.5 ns.
+
+At rest the push into each output is 3.3 uA at ss_cold and 13.1 uA at ff_hot,
+from the lines' idle current, and the rectifier carries under 5 pA.
+
+A first look at the subtractor's idle level on the schematic without wiring
+(scratch, ss_cold):
+an NMOS diode of 0.3/2 from each subtractor to ``vss`` holds it at 0.67 V
+instead of 0.92 V, with 6 pA through the rectifier at rest, and moves the push's
+90 % point from 5.95 to 5.50 ns after the edge. A 1/1 diode holds it at 0.49 V
+and gives 4.75 ns, but passes 46 nA through the rectifier at rest, above the
+10 nA a sign that the supply allows. Both raise the schematic's overshoot of
+the 0.8 V step from 5.2 % to 6.2 % and 8.1 %, because the release still waits
+for the pins. Neither is in the circuit.
+
+Slow boost on the drawn wiring
+------------------------------
+
+Runs: ``slew`` at ss_cold and ff_hot on the extracted netlist (``signoff sim
+signoff/ota.toml slew``), before and after the redrawing below. The boost
+reached 90 % 11.8 ns (ss_cold) and 10.5 ns (ff_hot) after the edge, against
+10 ns. Summing the extracted capacitors on each node of the boost (tt) gave
+85 and 95 fF on the lines, 31 and 34 fF on the mirror inputs, 39 and 44 fF on
+the subtractor nodes and 32 and 33 fF on the push diodes. Each line ran the
+height of the centre column and out to both output stages, and every track of
+the right half of the replica and the clamp crossed the left half to reach the
+channel.
+
+Fix: every device gated by a line is drawn next to its line diode, in the
+clamp half of that line, and carries its drain current to ``outp``, ``outn``,
+``o1p``, ``o1n`` and ``bt`` instead. The right halves of the replica and the
+clamp have a channel of their own, and the boost's nodes take the spine slots
+nearest the devices. The same sums read 23 and 27 fF on the lines, 12 fF on
+the mirror inputs, 13 and 14 fF on the subtractor nodes and 23 fF on the push
+diodes, while ``o1p`` and ``o1n`` grew from 73 to 87 and 90 fF. The boost
+onset reads 7.7 ns (ss_cold) and 7.0 ns (ff_hot), the slew ratio 3.13 and
+7.81 against 2.65 and 6.44, and the overshoot 14.5 % and 36.5 % against
+20.3 % and 43.9 %. The boosted settling stays 1.10 and 1.23 times the tied
+loop's, and the output common mode moves by 62 mV at ss_cold during the
+steps against 42 mV before. The other corners were not run.
+
+Subtractor held near its rectifier's turn-on
+--------------------------------------------
+
+Runs: scratch copies of ``slew`` on the schematic, with 15 fF on each
+subtractor and mirror input, 40 fF on each line and 20 fF on each push diode
+(the wiring budgets), at ss_cold. An idle subtractor rose to 0.92 V, so a step
+had to swing it 0.58 V before its rectifier conducted.
+
+Fix: a 1/1 NMOS catch diode on each subtractor takes the dead-zone surplus at
+rest and holds the node at 0.49 V (ss_cold) to 0.39 V (ff_hot). The rectifier's
+gate bias is a series pair of a catch copy (8/1) and a rectifier copy (1/0.5)
+at 1 uA, so the rectifier's rest current follows the catch level: 0.5 nA at
+ss_cold, 1.7 nA at tt and 3.3 nA at ff_hot on the schematic. A DC check of
+the bias alone (scratch) gave 0.3, 1.1 and 2.1 nA. The subtractor's 50 % point
+moved from 3.1 to 2.1 ns after the edge, the mirror input's from 5.5 to 3.5 ns,
+and the push's 90 % point from 8.3 to 6.3 ns. With the catch diode at 0.3/2
+the node sat at 0.73 V, within 70 mV of the mirror input's rest level, which
+left the rectifier no drain-source voltage at ss_cold.
+
+Rate release into the subtractor
+--------------------------------
+
+The release capacitors (37 fF) ran from the outputs into the replica's side
+diodes, so a rising output fed the other sign's key and the capacitor loaded
+the side node. Each sign now has a 40 fF capacitor from its falling output
+into a small PMOS diode held on by about 0.4 uA, and a 1:k copy into its
+subtractor. A
+rising output turns the diode off, so the release can only cut the sign that
+is pushing, and the diode's pole stays near 0.5 ns. Its rest current (1.3 uA at tt
+with k = 3) is part of the dead zone, so the dead-zone source shrank from 5.3
+to 4.3 uA.
+
+Attempts, on the same scratch schematic runs (ratio, overshoot of the 0.8 V
+step, boosted settling over the tied loop's):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - ss_cold
+     - ff_hot
+   * - k = 1
+     - 3.42, 9.7 %, 1.02
+     - 6.14, 19.6 %, 1.26
+   * - k = 3
+     - 2.81, 0.03 %, 0.98
+     - 4.24, 0.03 %, 1.21
+   * - k = 5
+     - 1.22, 0.03 %, 0.98 (with the first catch diode, 0.3/2)
+     - 2.67, 0.03 %, 1.17
+   * - k = 1, the copy into the mirror input instead
+     - 3.30, 5.6 %, 0.98
+     - 5.95, 11.6 %, 9.43
+
+Into the mirror input, the release left the input diode above its rest level
+after each step, and the push drifted back over the next microsecond. With no
+overshoot left, the boosted loop at ff_hot still settled 1.2 times slower. The
+push's tail was not the cause: the Miller capacitors dragged the first-stage
+outputs along with the boosted outputs (with k = 3 at ff_hot, ``o1p`` fell to
+0.28 V and ``o1n`` rose to 0.42 V 15 ns after the edge, against 0.38 and 0.24 V
+in the tied loop), and after the release the
+first stage had to walk them back, so the outputs retreated by 7 % of the step
+before they settled.
+
+Fix: the first-stage share doubles to 25 uA a half at the clamp (50 uA in
+all), which holds the first-stage outputs while the push acts, with k = 3.
+Three times the share with k = 3 settled ss_cold at 0.66 but overshot ff_hot
+by 12.5 % (1.79). Twice the share gave, on the scratch schematic runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ratio
+     - overshoot
+     - settling ratio
+     - push 90 % after the edge
+   * - ss_cold
+     - 2.14
+     - 0.16 %
+     - 0.82
+     - 7.1 ns
+   * - ss_hot
+     - 3.52
+     - 0.32 %
+     - 0.83
+     - 8.9 ns
+   * - tt
+     - 4.15
+     - 1.83 %
+     - 0.81
+     - 7.1 ns
+   * - ff_cold
+     - 4.12
+     - 1.48 %
+     - 0.77
+     - 5.7 ns
+   * - ff_hot
+     - 4.50
+     - 4.36 %
+     - 0.89
+     - 8.3 ns
+
+The share is twice the 25 uA in all that the plan holds to, because at 25 uA
+the settling row is missed at ff_hot by 20 % on the schematic. Its two halves
+keep their drain conditions, and the held common mode over 30 samples is given
+below.
+
+On the extracted layout of the redrawn OTA (single-corner ``slew`` runs),
+k = 3 gave 2.40 x, 0.15 % and 0.83 at ss_cold and 4.59 x, 8.7 % and 1.09 at
+ff_hot. k = 4 gave 1.70 x at ss_cold and 3.77 x, 1.5 % and 1.065 at ff_hot,
+so the settling at ff_hot is not the overshoot's, and k stays at 3. The
+steered clamp changed neither figure, because the release cuts the push at
+ss_cold near 130 uA on the schematic, below the clamp: the boosted slope settles where the
+replica's key equals the release current, about 10 uA against
+3 x 40 fF x the output's slope, near 80 V/us. That is what holds the ratio at
+ss_cold under 3.
+
+Clamp steering loop
+-------------------
+
+A replica of one push chain at an eighth of its current (series device 3.12/0.5
+on the clamp gate, line diode 0.3/0.3, push NMOS 0.3/0.3, push diode and copy
+0.38/0.3) drives its copy's drain into ``compare``, where a 3.0 uA sink from
+``vbn`` takes it. An NMOS pair holds ``compare`` at ``vcm``, so the copy drains
+at the output common mode, and drives the clamp gate through a 0.7 pF Miller
+capacitor with a 30 kOhm zero resistor. A 2 uA load from ``vbp`` and a 5 uA tail
+from ``vbn`` set the gate's slew. While ``en`` is low the gate is held at
+``vss``, so a wake starts at the low end of the clamp range and can only
+under-boost. It replaces the clamp reference (10 uA) and the clamp replica
+(5 uA).
+
+Failure 1: a single comparison node on the clamp gate lost its loop gain at
+ss_cold, where the gate sits within 60 mV of vdd and the PMOS reference leaves
+saturation (return ratio 0.9). The two-stage form lets the load leave
+saturation while the currents are still compared on ``compare`` (return ratio
+23 at ss_cold).
+
+Failure 2: the steering replica's mismatch. Over 30 samples at ff_hot the push
+at the clamp spread 188 to 346 uA (sigma 38.3 uA, 15.4 %) with a 270 uA target,
+and the overload run's worst sample drew 1.158 mA against 1.1 mA. The two
+0.09 um2 NMOS devices dominate (sigma Vt 13 mV). Replica devices four times the
+area at the same W/L (0.6/0.6 and 0.76/0.6) no longer tracked the 0.3 um long
+devices of the real chain: the push spread 147.6 to 192.3 uA over the corners.
+Fix: the target is 250 uA (reference 2.37/4), the areas stay, and the mismatch
+target is 50 % of the target over 30 samples (3 sigma of 15.9 %). ``steer``
+(block alone, schematic, every corner): push at the clamp 230.0 (ff_hot) to
+269.2 uA (ss_cold) against 250 uA, -8.0 to +7.7 %; return ratio 27.7 to 643;
+phase margin 60.6 (ff_hot) to 98.8 deg; start-up from ``en`` 320 to 561 ns;
+13.1 to 13.5 uA. Over 30 samples at ff_hot: 172.1 to 322.3 uA (sigma 36.5 uA,
+15.9 %). The old clamp, on the same bench, spread 182.7 (ss_cold) to
+292.1 uA (ff_hot).
+
+Quiescent budget of the rebuilt boost at tt, branch by branch, from the
+supply table of the last ``make signoff`` (``doc/budget.rst``, extracted
+layout, nominal) against the branches that it removed. The worst of 30 samples
+before the rebuild drew 0.462 mW, 14.8 uA under 0.48 mW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch
+     - change (uA)
+   * - clamp reference ``xicl``, removed
+     - -10.0
+   * - clamp replica ``xrseries``, removed
+     - -5.0
+   * - steering replica: series device, push diode and push copy
+     - +8.5
+   * - steering amplifier: vcm side and load
+     - +4.8
+   * - dead-zone sources, 5.3 to 4.3 uA a sign (design values)
+     - -2.0
+   * - release diodes, 0.4 uA a sign
+     - +0.8
+   * - release copies at rest, 1.3 uA a sign
+     - +2.6
+   * - catch diodes and rectifier bias
+     - 0
+   * - sum of the lines above
+     - -0.3
+
+The quiescent row reads 0.4459 mW at tt against 0.4451 mW before the rebuild
+(+0.7 uA), and the worst of 30 samples 0.4573 mW (``quiescent_samples``),
+18.9 uA under the limit. The 1 uA that the table does not place is mostly the
+doubled first-stage share, which carries the lines' idle current.
+
+Model of the rebuilt boost
+--------------------------
+
+Run: ``model`` at every corner on the extracted layout of the rebuilt OTA.
+Fitted as before, the model missed ``model_settle`` at four corners, settling the
+0.8 V step 17.9 to 26.4 % slower than the transistors. Two causes:
+
+- The held boost showed the release only once, against a small key that any
+  release larger than about 2 ns cuts whole, so the fit wandered to 67 ns and
+  the model's boost never acted. Sweeping the held outputs apart under each
+  full key as well brought it to 4.3 ns and the error at ss_cold to 21.8 %.
+- The AC runs leave the output node's own capacitance undecided under the
+  2 pF load, and the fit put it on its floor (0.1 fF). With it the model
+  settled a small step in 52.3 ns against 42.3 ns for the transistors
+  (ss_cold); 150 fF gave 41.6 ns.
+
+Fix: after the AC fit, the output capacitance, the release, the replica lag,
+the line's rise and fall and the first-stage share are fitted to two closed-loop
+steps of the transistors, 40 mV and 1.0 V, with the approach to the final value
+weighed five times. The judged step is 0.8 V, so its settling stays a
+prediction. The release comes out at 2.3 to 3.8 ns, where 3 x 40 fF over the
+replica's transconductance (47 to 67 uS) gives 1.8 to 2.6 ns, and the dynamic
+share at 0.24 to 0.33 of the push, above the 0.11 of the DC sweep. The output
+capacitance is still poorly held: it comes out at 180 and 241 fF at ff_cold and
+ss_cold and on its floor (10 fF) at the other three corners. A fit to a 0.5 V
+step instead put the dead zone at 0.56 to 1.1 V and switched the boost off, and a joint fit to 0.6 V and
+1.0 V steps missed ff_cold by 22.4 %. The model's release is now clipped as
+the circuit's is: only a falling output cuts the boost.
+
+The model does not overshoot: its first overshoot after the 0.8 V step is at
+most 2.4 % where the transistors' reaches 7.0 % (tt), 7.6 % (ff_cold) and
+8.3 % (ff_hot), so ``model_overshoot`` is missed and pending.
+
+Boost delay, node by node, after the rebuild
+--------------------------------------------
+
+Run: the ``slew`` deck of the last ``make signoff`` on its extracted netlist,
+at ss_cold and ff_hot, with the inner nodes of the negative sign saved (scratch
+copies, one per corner). Each node's capacitance is read at the rest point from
+a 1 A AC current injected into it at 1 GHz, and its peak current is that
+capacitance times the node's fastest slope. Times are the 50 % points of each
+node's excursion after the 0.8 V input edge at 0 ns, with the figures before
+the rebuild (the earlier entry "Boost delay, node by node, before the timing
+rework") in parentheses.
+
+.. list-table:: ss_cold
+   :header-rows: 1
+
+   * - node
+     - swing (V)
+     - capacitance (fF)
+     - peak charging current (uA)
+     - 50 % point (ns)
+     - step (ns)
+   * - subtractor ``sub_n``
+     - 0.231 (0.578)
+     - 41 (57)
+     - 4.2
+     - 2.37 (4.25)
+     -
+   * - mirror input ``adapt_n``
+     - 0.174 (0.196)
+     - 30 (45)
+     - 2.5
+     - 4.02 (7.60)
+     - 1.65
+   * - line ``vboost_n``
+     - 0.163 (0.182)
+     - 167 (227)
+     - 13.2
+     - 5.47 (9.45)
+     - 1.45
+   * - push mirror ``bo``
+     - 0.195 (0.221)
+     - 81 (88)
+     - 9.5
+     - 6.17 (10.20)
+     - 0.70
+   * - output ``outn``
+     - 0.411
+     -
+     -
+     - 8.47
+     - 2.30
+
+.. list-table:: ff_hot
+   :header-rows: 1
+
+   * - node
+     - swing (V)
+     - capacitance (fF)
+     - peak charging current (uA)
+     - 50 % point (ns)
+     - step (ns)
+   * - subtractor ``sub_n``
+     - 0.258 (0.562)
+     - 40 (53)
+     - 4.4
+     - 2.27 (3.55)
+     -
+   * - mirror input ``adapt_n``
+     - 0.199 (0.261)
+     - 31 (45)
+     - 2.0
+     - 4.37 (6.20)
+     - 2.10
+   * - line ``vboost_n``
+     - 0.184 (0.241)
+     - 165 (224)
+     - 10.0
+     - 6.27 (8.05)
+     - 1.90
+   * - push mirror ``bo``
+     - 0.223 (0.295)
+     - 90 (97)
+     - 7.8
+     - 6.97 (8.70)
+     - 0.70
+   * - output ``outn``
+     - 0.461
+     -
+     -
+     - 9.57
+     - 2.60
+
+The push mirror reaches its 50 % point 6.2 ns (ss_cold) and 7.0 ns (ff_hot)
+after the edge, against 10.2 and 8.7 ns before, and the supply current reaches
+90 % of its boost 6.6 to 8.8 ns after the edge (``boost_onset``, every corner).
+From the pin error's 50 % point, about 1.6 ns after the edge, that is about
+4.5 to 5.4 ns to the push mirror's 50 % point against the 3 ns budget. The
+subtractor and the mirror input now take 1.8 and 1.7 to 2.1 ns, the line 1.5
+to 1.9 ns and the push mirror 0.7 ns, against budgets of 1, 0.7, 1 and
+0.5 ns. The line still carries 165 fF, its devices' gates for the most part
+(the sink copies are 7.2 um2 of gate a line), and the mirror input is driven
+by 2 to 2.5 uA while the copy's gate still sits on it: the replica feeding a
+low-swing input (T1 in the review) was not built. The B1 bound was not re-run
+at this delay.
+
+Results of the rebuilt boost
+----------------------------
+
+The last ``make signoff`` (extracted layout, every corner) holds every row
+but three: ``slew_boost`` 2.40 x at ss_cold (3.77 x at ss_hot),
+``boost_settle`` 1.069 at ff_hot (0.82 to 0.86 elsewhere) and
+``model_overshoot`` 7.6 % at ff_cold, all three in ``signoff/pending``. The
+boosted step overshoots by 0.15 % (ss_cold) to 8.35 % (ff_hot), against
+20.3 to 43.9 % before, under the new ``step_overshoot`` row of 10 %. The boost
+reaches 90 % 6.6 to 8.8 ns after the edge (``boost_onset`` met, against 8.7
+to 13.4 ns). The peak supply under the 1.6 Vpp burst fell from 0.957 to
+0.761 mA at ff_hot and from 1.023 to 0.817 mA over 30 samples, because the
+release now cuts the push below its clamp. The held common mode over 30
+samples at ff_hot reads 572.4 mV at its lowest (534.7 mV before), with the
+doubled share.
+
+The lines' idle current reaches the first-stage outputs through the doubled
+share: the noise stretch row reads 43.3 nV/rtHz at ff_hot against 28.2 before,
+and the DC gain 63.0 dB at ff_hot against 63.8 dB.

@@ -351,9 +351,11 @@ single-corner runs of a fresh reviewer (G1 to G6). A bounds study replaced the
 boost by ideal currents keyed on the pin error (B1), and a second reviewer
 read the plan that answers them (T1 to T4). G3, G4, G5, G6 and T4 were fixed
 in this revision, and G2 has its figures. G1, B1, T1, T2 and T3 concern the
-boost's circuit, which the next revision rebuilds against its timing budget;
-until then the rows that they touch stay in ``signoff/pending``. In the last
-column, runs named ``extracted`` are ``make signoff`` on the extracted layout.
+boost's circuit, which a later revision rebuilt; the table gives the rebuilt
+circuit's figures. G1, T2 and T3 are fixed, B1 and T1 are not: the push still
+lags the pin error by 4.5 to 5.4 ns, and ``slew_boost`` and ``boost_settle``
+stay in ``signoff/pending``. In the last column, runs named ``extracted`` are
+``make signoff`` on the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -368,12 +370,17 @@ column, runs named ``extracted`` are ``make signoff`` on the extracted layout.
      - The boosted 0.8 V step overshoots by 18 to 45 %, against 0 to 1 % with
        the mirrors tied off, and no row judges it.
      - high
-     - The next revision of the boost (a push within 3 ns of the pin error,
-       a rate release), with a row of its own on the overshoot.
-     - ``slew`` (extracted, last ``make signoff``) prints the overshoot of
-       both loops: 20.3 % (ss_cold) to 43.9 % (ff_hot) boosted, under 0.7 %
-       tied. The
-       rows ``slew_boost``, ``boost_onset`` and ``boost_settle`` stay pending.
+     - The rebuilt boost: catch diodes hold the subtractors near their
+       rectifiers' turn-on, a clipped rate release (40 fF into a PMOS diode,
+       1:3 into the subtractor) cuts the pushing sign, the first-stage share
+       doubles, the lines' copies are drawn beside the line diodes, and the
+       row ``step_overshoot`` (10 %) judges the step (Design notes, from
+       "Subtractor held near its rectifier's turn-on" to "Results of the
+       rebuilt boost").
+     - ``slew`` (extracted, last ``make signoff``): overshoot 0.15 %
+       (ss_cold) to 8.35 % (ff_hot); ``boost_onset`` met, 6.6 to 8.8 ns;
+       ``boost_settle`` 0.82 to 1.07, missed at ff_hot and pending with
+       ``slew_boost`` (2.40 x at ss_cold).
    * - G2
      - The slew figure, the largest slope over any 5 % of the step, scores
        the late burst that makes G1.
@@ -433,26 +440,43 @@ column, runs named ``extracted`` are ``make signoff`` on the extracted layout.
        within about 0.5 ns of the pin error, or within 3 ns with a rate
        release; the landed boost reaches 90 % 9 to 13 ns after the edge.
      - high
-     - The next revision of the boost.
-     - ``boost_onset`` pending, 13.4 ns (ss_hot, extracted).
+     - The rebuilt boost, with the delay budgeted node by node (Design
+       notes, "Boost delay, node by node, after the rebuild").
+     - ``slew`` (extracted, last ``make signoff``, inner nodes saved in a
+       scratch copy): the push mirror's 50 % point 6.2 ns (ss_cold) and
+       7.0 ns (ff_hot) after the edge, about 4.5 to 5.4 ns after the pin
+       error against 3 ns. The bound itself was not re-run at this delay.
    * - T1
      - The mirror input is driven by the replica's 5.6 uA into 65 fF, about
        3.5 ns against its 0.7 ns share.
      - high
-     - The next revision of the boost.
-     - As B1.
+     - Not built: the copy's gate still sits on the mirror input. The
+       wiring on it fell from 31 to 12 fF in the redrawn layout.
+     - ``slew`` (as B1): the mirror input takes 1.65 ns (ss_cold) to 2.1 ns
+       (ff_hot) against its 0.7 ns share, driven by 2.0 to 2.5 uA into
+       30 fF.
    * - T2
      - A 0.2 pF release capacitor gives a 2.4 to 2.7 ns pole of its own,
        cancels the whole key and fires the opposite sign.
      - high
-     - The next revision of the boost.
-     - As B1.
+     - The release is a 40 fF capacitor into a PMOS diode of its own (pole
+       near 0.5 ns), copied 1:3 into the pushing sign's subtractor; a rising
+       output turns the diode off, so it cannot fire the other sign. The
+       model's release is clipped the same way.
+     - ``slew`` (extracted): ``opposite_boost`` at most 41.3 mV against
+       60 mV. ``model`` fits the release at 2.3 to 3.8 ns, against 1.8 to
+       2.6 ns from 120 fF over 47 to 67 uS.
    * - T3
      - A steering replica small enough for 15 uA has about 15 % sigma at
        the clamp.
      - high
-     - The next revision of the boost and its clamp-steering loop.
-     - As B1.
+     - The steering loop steers what spreads with the corner, its replica
+       keeps the real chain's lengths, the target is 250 uA, and the
+       mismatch target is recorded as 50 % over 30 samples (Design notes,
+       "Clamp steering loop").
+     - ``steer`` (blocks alone, schematic): push at the clamp 230.0 to
+       269.2 uA over the corners; 172.1 to 322.3 uA over 30 samples at
+       ff_hot (sigma 15.9 %); ``peak_samples`` (extracted) 0.817 mA.
    * - T4
      - No cascode fits the input tail or the CMFB tail at ss_cold, and 100 mV
        of output common-mode excursion takes the rest of the headroom.
@@ -472,8 +496,9 @@ Review of the common-mode revision
 The regulated input tail, the common-mode amplifier with subtracted halves
 and the plan for the next boost were read by a reviewer who had no part in
 them (C1 to C5). C1 and C2 were fixed in this revision, and C5 in part,
-because its trim was needed to keep ``held_cm_samples`` met. C3, C4 and the
-rest of C5 concern the boost's next revision and its clamp-steering loop. In
+because its trim was needed to keep ``held_cm_samples`` met. C3 and C4 were
+fixed with the rebuilt boost and its clamp-steering loop; the rest of C5 is
+not built, and the table says what holds the held common mode meanwhile. In
 the last column, runs named ``extracted`` are ``make signoff`` on the
 extracted layout.
 
@@ -522,17 +547,23 @@ extracted layout.
      - The quiescent room at the 30-sample worst is 17.5 uA, not 32.5 uA,
        so the steering loop cannot be added beside the clamp replica.
      - high
-     - The next revision of the boost: the steering loop replaces the clamp
-       replica and its reference.
-     - Not yet run. ``quiescent_samples`` (extracted, 30 samples, last
-       ``make signoff``) reads 0.462 mW at the worst sample, which leaves
-       14.8 uA under 0.48 mW.
+     - The steering loop replaces the clamp replica and its reference and
+       draws 13.3 uA against their 15 uA; the design notes keep a budget,
+       branch by branch ("Clamp steering loop").
+     - ``quiescent_samples`` (extracted, last ``make signoff``): 0.4573 mW
+       at the worst of 30 samples against 0.462 mW before, 18.9 uA under
+       0.48 mW; ``steer_iq`` 13.3 uA.
    * - C4
      - The steering integrator has no defined state after a long sleep.
      - medium
-     - The next revision of the boost, with the integrator parked on
-       ``enb``.
-     - Not yet built.
+     - The clamp gate is held at ``vss`` while ``en`` is low, the low end of
+       the clamp range, so a wake can only under-boost. Rows
+       ``steer_wake_low`` and ``steer_wake_high`` start the gate at each rail
+       (``.ic``) and judge the push at the clamp 1 us after ``en`` rises.
+     - ``steer`` (blocks alone, schematic, ss_cold and ff_hot): 230.0 to
+       269.2 uA from either rail against 225 to 275 uA; ``steer_start``
+       320 to 561 ns; ``steer_pm`` 60.6 to 93.7 deg, ``steer_return`` 27.7
+       to 555 over the corners.
    * - C5
      - With both mirrors held at ff_hot the common mode is 513 mV at the
        30-sample worst, and the two halves of the first-stage share differ
@@ -541,7 +572,10 @@ extracted layout.
      - In part: the PMOS half is drawn a fifth of the push diode, which
        balances the halves at ff_hot (Design notes, "Held common mode of
        490 mV over 30 samples"). Deriving both halves under one drain
-       condition is left to the next revision of the boost.
-     - ``held`` (extracted, last ``make signoff``): 568.4 to 586.7 mV over
-       the corners; ``held_cm_samples`` 534.7 to 598.3 mV at ff_hot, where
-       the first run of this revision read 490.4 mV before the trim.
+       condition is left to the next revision of the boost. In the rebuilt
+       boost both halves double to 25 uA (Design notes, "Rate release into
+       the subtractor"), each keeping its drain condition; deriving them
+       under one drain condition is still not built.
+     - ``held`` (extracted, last ``make signoff``): 585.9 to 658.7 mV over
+       the corners; ``held_cm_samples`` 572.4 mV at the lowest of 30 samples
+       at ff_hot.

@@ -21,8 +21,11 @@ import sg13g2_pycell_lib  # noqa: E402, F401  (registers SG13_dev)
 OUTPUT = "build/gds/ota.gds"
 PORTS = "inp inn outp outn vcm ibias en vdd vss".split()
 PROBES = "adapt_p adapt_n vboost_p vboost_n sense o1p o1n vcmfb".split()
-SHARED = set(PORTS + PROBES + "vbn vbp vbc iclamp enb rs".split())
+SHARED = set(PORTS + PROBES + "vbn vbp vbc iclamp enb rs bt".split())
 PARTNERS = [("inp", "inn"), ("o1p", "o1n"), ("adapt_p", "adapt_n"), ("vboost_p", "vboost_n")]
+
+# Nodes of the adaptive boost, whose spines take the slots nearest the devices
+QUICK = {f"{net}_{s}" for net in ("adapt", "vboost", "replica.sub", "replica.side", "clamp.bo") for s in "np"}
 
 # Devices of each block: kind, w and l (um), fingers drawn, nets "drain gate source body".
 # A device drawn as n fingers is n units of w/n, placed by the rows below. A name with {s}
@@ -38,7 +41,6 @@ DEVICES = {
         "np": ("n", 8, 4, 2, "vbp vbn vss vss"),
         "pd": ("p", 8, 2, 2, "vbp vbp vdd vdd"),
         "vbpoff": ("p", 1, 0.13, 1, "vbp en vdd vdd"),
-        "icl": ("p", 8, 2, 2, "iclamp vbp vdd vdd"),
         "pbc": ("p", 4, 1, 1, "vbc vbp vdd vdd"),
         "bctop": ("n", 0.45, 0.5, 1, "vbc vbc nbc vss"),
         "bcbot": ("n", 2, 1, 1, "nbc vbc vss vss"),
@@ -70,26 +72,13 @@ DEVICES = {
         "cmp": ("n", 3, 1.5, 2, "o1p vcmfb vss vss"),
         "cmn": ("n", 3, 1.5, 2, "o1n vcmfb vss vss"),
         "ndummy": ("n", 4, 2, 2, "vss vss vss vss"),
-        "btnp": ("n", 0.72, 0.3, 1, "bt vboost_p vss vss"),
-        "btnn": ("n", 0.72, 0.3, 1, "bt vboost_n vss vss"),
         "btd": ("p", 8, 1, 2, "bt bt vdd vdd"),
         "btc": ("p", 8, 1, 2, "cs bt vdd vdd"),
-        "bspp": ("n", 0.25, 0.3, 1, "o1p vboost_p vss vss"),
-        "bspn": ("n", 0.25, 0.3, 1, "o1p vboost_n vss vss"),
-        "bsnp": ("n", 0.25, 0.3, 1, "o1n vboost_p vss vss"),
-        "bsnn": ("n", 0.25, 0.3, 1, "o1n vboost_n vss vss"),
     },
     "output": {
         "cs": ("n", 20, 1, 2, "nc o1 vss vss"),
         "cas": ("n", 20, 0.5, 2, "out vbc nc vss"),
         "src": ("p", 80, 2, 8, "out vbp vdd vdd"),
-        "pn": ("n", 4.8, 0.3, 4, "bo vpush vss vss"),
-        "pd": ("p", 6, 0.3, 4, "bo bo vdd vdd"),
-        "pc": ("p", 30, 0.3, 20, "out bo vdd vdd"),
-        "o1s": ("n", 1.2, 0.3, 1, "o1 vpush vss vss"),
-        "o1p": ("p", 1.2, 0.3, 1, "o1x bo vdd vdd"),
-        "sk": ("n", 24, 0.3, 16, "out vsink vss vss"),
-        "booff": ("p", 0.3, 0.5, 1, "bo en vdd vdd"),
     },
     "cmfb": {
         "tail": ("n", 5.8, 2, 2, "ct vbn vss vss"),
@@ -111,11 +100,15 @@ DEVICES = {
         "pair_sub_{s}": ("p", 10, 0.13, 2, "sub_{s} {sub_gate} source_sub_{s} vdd"),
         "diode_{s}": ("n", 2, 1, 2, "side_{s} side_{s} vss vss"),
         "sink_{s}": ("n", 2, 1, 2, "sub_{s} side_{s} vss vss"),
-        "dead_{s}": ("p", 2.1, 1, 1, "sub_{s} vbp vdd vdd"),
+        "dead_{s}": ("p", 1.7, 1, 1, "sub_{s} vbp vdd vdd"),
+        "catch_{s}": ("n", 1, 1, 1, "sub_{s} sub_{s} vss vss"),
+        "reld_{s}": ("p", 0.6, 0.3, 1, "rel_{s} rel_{s} vdd vdd"),
+        "relc_{s}": ("p", 1.8, 0.3, 3, "sub_{s} rel_{s} vdd vdd"),
+        "relb_{s}": ("n", 0.32, 4, 1, "rel_{s} vbn vss vss"),
         "cascode_{s}": ("n", 2, 0.5, 1, "adapt_{s} cascode sub_{s} vss"),
         "cbias": ("p", 0.4, 1, 1, "cascode vbp vdd vdd"),
-        "cupper": ("n", 0.5, 0.5, 1, "cascode cascode cmid vss"),
-        "clower": ("n", 2, 1, 1, "cmid cmid vss vss"),
+        "cupper": ("n", 1, 0.5, 1, "cascode cascode cmid vss"),
+        "clower": ("n", 8, 1, 1, "cmid cmid vss vss"),
     },
     "clamp": {
         "in_{s}": ("p", 1.2, 0.3, 2, "adapt_{s} adapt_{s} vdd vdd"),
@@ -128,11 +121,35 @@ DEVICES = {
         "prebias1_{s}": ("n", 0.15, 10, 1, "adapt_{s} vbn prebias1_{s} vss"),
         "prebias2_{s}": ("n", 0.15, 10, 1, "prebias1_{s} vbn prebias2_{s} vss"),
         "prebias3_{s}": ("n", 0.15, 10, 1, "prebias2_{s} vbn vss vss"),
-        "rseries": ("n", 5, 0.5, 1, "vdd iclamp rsource vss"),
-        "rdiode": ("n", 0.6, 0.3, 1, "rsource rsource vss vss"),
-        "cascode": ("n", 4, 1, 2, "iclamp iclamp compare vss"),
-        "compare1": ("n", 0.6, 0.3, 1, "compare rsource vss vss"),
-        "compare2": ("n", 0.6, 0.3, 1, "compare rsource vss vss"),
+
+        # Devices of the output stages and the input stage gated by a line. Sign s is the line:
+        # its own output's push mirror, the first-stage share, the other output's sink, the
+        # tail boost and the boost load sinks.
+        "pn_{s}": ("n", 4.8, 0.3, 4, "bo_{s} vboost_{s} vss vss"),
+        "pd_{s}": ("p", 6, 0.3, 4, "bo_{s} bo_{s} vdd vdd"),
+        "pc_{s}": ("p", 30, 0.3, 20, "{out} bo_{s} vdd vdd"),
+        "booff_{s}": ("p", 0.3, 0.5, 1, "bo_{s} en vdd vdd"),
+        "o1s_{s}": ("n", 2.4, 0.3, 1, "{o1} vboost_{s} vss vss"),
+        "o1p_{s}": ("p", 2.4, 0.3, 1, "{o1x} bo_{s} vdd vdd"),
+        "sk_{s}": ("n", 24, 0.3, 16, "{other} vboost_{s} vss vss"),
+        "btn{s}": ("n", 0.72, 0.3, 1, "bt vboost_{s} vss vss"),
+        "bsp{s}": ("n", 0.25, 0.3, 1, "o1p vboost_{s} vss vss"),
+        "bsn{s}": ("n", 0.25, 0.3, 1, "o1n vboost_{s} vss vss"),
+    },
+    "steer": {
+        "rseries": ("n", 3.12, 0.5, 1, "vdd iclamp rline vss"),
+        "rline": ("n", 0.3, 0.3, 1, "rline rline vss vss"),
+        "rpush": ("n", 0.3, 0.3, 1, "rbo rline vss vss"),
+        "rpd": ("p", 0.38, 0.3, 1, "rbo rbo vdd vdd"),
+        "rpc": ("p", 0.38, 0.3, 1, "compare rbo vdd vdd"),
+        "rbooff": ("p", 0.3, 0.5, 1, "rbo en vdd vdd"),
+        "reference": ("n", 2.37, 4, 1, "compare vbn vss vss"),
+        "drive": ("n", 2, 1, 1, "iclamp compare common vss"),
+        "follow": ("n", 2, 1, 1, "vdd vcm common vss"),
+        "bypass": ("p", 10, 10, 1, "vdd common vdd vdd"),
+        "tail": ("n", 4, 4, 1, "common vbn vss vss"),
+        "load": ("p", 1.6, 2, 1, "iclamp vbp vdd vdd"),
+        "park": ("n", 0.3, 0.5, 1, "iclamp enb vss vss"),
     },
 }
 
@@ -142,20 +159,23 @@ SIGNS = {
         {"s": "n", "side_gate": "inp", "sub_gate": "inn", "out": "outp"},
         {"s": "p", "side_gate": "inn", "sub_gate": "inp", "out": "outn"},
     ],
-    "clamp": [{"s": "n"}, {"s": "p"}],
+    "clamp": [
+        {"s": "n", "out": "outn", "other": "outp", "o1": "o1n", "o1x": "o1p"},
+        {"s": "p", "out": "outp", "other": "outn", "o1": "o1p", "o1x": "o1n"},
+    ],
 }
 
 # Rows of each block, bottom to top: one unit a word, "name*k" for k fingers in one device,
 # "a+b" for devices in series along one active area. In a mirrored block the words left of
-# "|" are drawn for the first sign, and mirrored about the words right of it for the second.
+# "|" are drawn for the first sign beside the left channel and mirrored for the second sign
+# beside a channel of its own on the right. The words right of "|" are centred on the axis.
 ROWS = {
     "bias": [
         "invn vbnoff vbcoff swref",
         "np ref ref np bcbot bctop",
-        "invp park vbpoff icl pd pd icl pbc",
+        "invp park vbpoff pd pd pbc",
     ],
     "input": [
-        "bspp bsnp btnp btnn bsnn bspn",
         "ndummy cmp cmn fixp fixn cmn cmp ndummy",
         "pdummy pairp pairn pairn pairp pdummy",
         "pdummy pairn pairp pairp pairn pdummy",
@@ -166,28 +186,32 @@ ROWS = {
     ],
     "output": [
         "cs*2 cas*2",
-        "sk*4 pn sk*4 pn o1s pn sk*4 pn sk*4",
         "src*8",
-        "pc*3 pd pc*4 pd pc*3 o1p pc*3 pd pc*4 pd pc*3 booff",
     ],
     "cmfb": [
         "nd nm tail diode tail nm nd",
         "ndummy sen ref ref sen ndummy",
         "ldm lsm lds ldr ldr lds lsm ldm stand*5",
     ],
+    "steer": [
+        "park drive follow tail reference",
+        "rline rpush rseries",
+        "rpd rpc rbooff load bypass",
+    ],
     "replica": [
         "pair_side_{s} pair_sub_{s} pair_sub_{s} pair_side_{s} |",
-        "dead_{s} tail_{s} | cbias",
+        "reld_{s} relc_{s}*3 dead_{s} tail_{s} | cbias",
         "sink_{s} diode_{s} diode_{s} sink_{s} | clower",
-        "cascode_{s} | cupper",
+        "relb_{s} catch_{s} cascode_{s} | cupper",
     ],
     "clamp": [
         "prebias1_{s}+prebias2_{s} |",
         "copy_{s}*4 in_{s} copy_{s}*10 in_{s} copy_{s}*4 |",
         "keep2_{s}+keep1_{s} |",
-        "series_{s}*5 | cascode rseries cascode",
-        "lineoff_{s} diode_{s}*2 | compare1 rdiode compare2",
-        "prebias3_{s} |",
+        "series_{s}*5 |",
+        "o1s_{s} btn{s} bsp{s} bsn{s} lineoff_{s} prebias3_{s} |",
+        "sk_{s}*8 pn_{s}*2 diode_{s}*2 pn_{s}*2 sk_{s}*8 |",
+        "pc_{s}*10 pd_{s}*2 o1p_{s} pd_{s}*2 pc_{s}*10 booff_{s} |",
     ],
 }
 
@@ -197,11 +221,15 @@ RZ = (1, 24)             # nulling rppd w, l (um)
 RSENSE = (0.5, 497, 13)  # sense rhigh w, total l (um), bends
 CSENSE = 15              # bypass cmim side (um)
 DEGEN = (0.5, 20)        # replica source rppd w, l (um)
-RATE = 5                 # replica release cmim side (um)
+STEER_CC = 22             # steering Miller cmim side (um)
+STEER_RZ = (0.5, 11)     # steering zero rhigh w, l (um)
+RATE = 5.2               # replica release cmim side (um)
 
 # Floorplan (um)
 CHANNEL = 22         # width kept for a side column's spines
 CENTRE_CHANNEL = 30  # and for the centre column's
+HALF_CHANNEL = 14    # and for the right halves of its mirrored blocks
+CENTRE_GAP = 2       # between a mirrored half and the centre's devices
 BLOCK_GAP = 3
 ROW_GAP = 0.8
 
@@ -245,13 +273,16 @@ class Canvas:
     """Blocks that share one spine channel left of x = 0, drawn mirrored about the origin if asked.
 
     Every net that leaves its row is a Metal3 spine in the channel. Terminals reach it along
-    Metal2 tracks, and spines of other canvases join it through Metal4 straps.
+    Metal2 tracks, and spines of other canvases join it through Metal4 straps. A joined canvas
+    holds the second half of the centre's mirrored blocks, so its block nets join the centre's too.
     """
 
-    def __init__(self, top, x, mirror=False, names=None, channel=CHANNEL):
+    def __init__(self, top, x, mirror=False, names=None, channel=CHANNEL, joined=False):
         self.top, self.x, self.sign = top, x, -1 if mirror else 1
         self.names = names or {}
         self.channel = channel
+        self.joined = joined
+        self.joins = set()
         self.wires, self.ends, self.slots = [], [], {}
 
     def point(self, x, y):
@@ -264,12 +295,9 @@ class Canvas:
     def via(self, layer, x, y):
         self.box(layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
-    def place(self, cell, x, y, flip=False, turn=False):
-        """Place a cell with its origin at x, y, mirrored left to right if flip, turned by 90 degrees if turn."""
-        if turn:
-            trans = db.DTrans(db.DTrans.M45 if flip else db.DTrans.R90)
-        else:
-            trans = db.DTrans(db.DTrans.M90 if flip else db.DTrans.R0)
+    def place(self, cell, x, y, turn=False):
+        """Place a cell with its origin at x, y, turned by 90 degrees if turn."""
+        trans = db.DTrans(db.DTrans.R90 if turn else db.DTrans.R0)
         if self.sign < 0:
             trans = db.DTrans(db.DTrans.M90) * trans
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(*self.point(x, y))) * trans))
@@ -295,7 +323,7 @@ class Canvas:
         tracks = {}
         for net, *_ in self.wires:
             tracks[net] = tracks.get(net, 0) + 1
-        return {net for net, count in tracks.items() if count == 1 and "." in net}
+        return {net for net, count in tracks.items() if count == 1 and "." in net and net not in self.joins}
 
     def spans(self):
         spans, local = {}, self.local()
@@ -309,18 +337,23 @@ class Canvas:
         return -1.0 - SLOT * self.slots[net]
 
     def allocate(self):
-        # Share a slot between nets whose spans lie apart, and keep partners out of neighbouring slots
-        ends, spans = [], self.spans()
-        for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+        # Give the boost's nodes, then the shortest spines, the slots nearest the devices, share
+        # a slot between nets whose spans lie apart, and keep partners out of neighbouring slots
+        spans, taken = self.spans(), {}
+
+        def overlap(a, b):
+            return a[0] < b[1] + 1.5 and b[0] < a[1] + 1.5
+
+        for net, span in sorted(spans.items(), key=lambda item: (item[0] not in QUICK, item[1][1] - item[1][0], item[1])):
             near = {self.slots[other] + step for other in self.slots for step in (-1, 1)
-                    if self.partners(net, other) and spans[other][1] > low - 1.5}
-            free = [i for i, end in enumerate(ends) if end < low - 1.5 and i not in near]
-            slot = free[0] if free else next(i for i in itertools.count(len(ends)) if i not in near)
-            ends += [float("-inf")] * (slot + 1 - len(ends))
-            ends[slot] = high
+                    if self.partners(net, other) and overlap(span, spans[other])}
+            slot = next(i for i in itertools.count()
+                        if i not in near and not any(overlap(span, other) for other in taken.get(i, [])))
+            taken.setdefault(slot, []).append(span)
             self.slots[net] = slot
-        assert SLOT * len(ends) + 1 < self.channel, f"the spines need {SLOT * len(ends) + 1:.1f} um"
-        print(f"  {len(ends)} spine slots for {len(self.slots)} nets, {len(self.local())} nets within a row")
+        count = max(taken, default=-1) + 1
+        assert SLOT * count + 1 < self.channel, f"the spines need {SLOT * count + 1:.1f} um"
+        print(f"  {count} spine slots for {len(self.slots)} nets, {len(self.local())} nets within a row")
 
     def finish(self):
         half, local = TRACK / 2, self.local()
@@ -359,19 +392,16 @@ def table(block):
     return devices
 
 
-def words(block, text):
-    """The words of a row left to right, each with whether its unit is drawn mirrored."""
-    if "|" not in text:
-        return [(word, False) for word in text.split()]
+def halves(block, text):
+    """The units of a row of a mirrored block: a list for each sign, then the centre's."""
+    devices = table(block)
     half, _, centre = text.partition("|")
-    first, second = SIGNS[block]
-    return ([(word.format(**first), False) for word in half.split()]
-            + [(word, False) for word in centre.split()]
-            + [(word.format(**second), True) for word in reversed(half.split())])
+    sides = [[unit(devices, word.format(**sign)) for word in half.split()] for sign in SIGNS[block]]
+    return sides, [unit(devices, word) for word in centre.split()]
 
 
-def unit(devices, word, flip):
-    """One drawn device: kind, cell, the net of each source and drain strip, gate, body, flip, fingers placed."""
+def unit(devices, word):
+    """One drawn device: kind, cell, the net of each source and drain strip, gate, body, fingers placed."""
     if "+" in word:
         names = word.split("+")
         parts = [devices[name] for name in names]
@@ -382,14 +412,14 @@ def unit(devices, word, flip):
         kind, w, l = parts[0][:3]
         cell = pcell("pmos" if kind == "p" else "nmos", w=um(w * len(names)), l=um(l), ng=str(len(names)))
         strips = [chain[0][0]] + [None] * (len(names) - 1) + [chain[-1][2]]
-        return kind, cell, strips, chain[0][1], chain[0][3], flip, {name: 1 for name in names}
+        return kind, cell, strips, chain[0][1], chain[0][3], {name: 1 for name in names}
     name, _, count = word.partition("*")
     count = int(count or 1)
     kind, w, l, fingers, terminals = devices[name]
     drain, gate, source, body = terminals.split()
     cell = pcell("pmos" if kind == "p" else "nmos", w=um(w / fingers * count), l=um(l), ng=str(count))
     strips = [drain if i % 2 else source for i in range(count + 1)]
-    return kind, cell, strips, gate, body, flip, {name: count}
+    return kind, cell, strips, gate, body, {name: count}
 
 
 def extent(cell):
@@ -417,44 +447,58 @@ def gate_strap(canvas, gates, y):
     return middle
 
 
-def row(canvas, units, y, nets, axis=None):
-    """One row of units from y up: body tie, gate tracks, devices, source and drain tracks."""
-    kinds = {(kind, nets(body)) for kind, _, _, _, body, *_ in units}
-    assert len(kinds) == 1, f"one kind and one body in a row, not {kinds}"
-    kind, well = kinds.pop()
-    width = row_width(units)
-    start = 0.0 if axis is None else axis - width / 2
-    assert start >= 0, f"a row of {width:.1f} um does not fit beside its axis"
-
-    # Order the gate tracks below and the source and drain tracks above
+def tracks(canvas, units, nets):
+    """The gate tracks below a row and its source and drain tracks above, in order."""
     gate_nets = canvas.apart(dict.fromkeys(nets(unit[3]) for unit in units))
     side_nets = canvas.apart(dict.fromkeys(nets(net) for unit in units for net in unit[2] if net))
-    tap = y + 0.6
-    base = tap + 0.4 + 1.1 + PITCH * len(gate_nets)
+    return gate_nets, side_nets
+
+
+def frame(canvas, units, nets):
+    """Gate tracks and device height of a row, which a mirrored row shares with its partner."""
     height = max(gate.top for unit in units for gate in boxes(unit[1], "GatPoly"))
+    return len(tracks(canvas, units, nets)[0]), height
+
+
+def row(canvas, groups, y, nets, shared=None):
+    """One row from y up: body tie, gate tracks, devices, source and drain tracks.
+
+    Each group is the x of its first unit and its units, left to right along one tie.
+    """
+    units = [unit for _, group in groups for unit in group]
+    kinds = {(kind, nets(body)) for kind, _, _, _, body, _ in units}
+    assert len(kinds) == 1, f"one kind and one body in a row, not {kinds}"
+    kind, well = kinds.pop()
+    start = groups[0][0]
+    width = groups[-1][0] + row_width(groups[-1][1]) - start
+    assert start >= 0, f"a row of {width:.1f} um does not fit beside its axis"
+    for (x, group), (following, _) in zip(groups, groups[1:]):
+        assert x + row_width(group) + UNIT_GAP <= following, f"groups of a row overlap at {following:.1f} um"
+
+    # Order the gate tracks below and the source and drain tracks above
+    gate_nets, side_nets = tracks(canvas, units, nets)
+    gate_count, height = shared or frame(canvas, units, nets)
+    tap = y + 0.6
+    base = tap + 0.4 + 1.1 + PITCH * gate_count
 
     # Place the units, strap their gates and hook every terminal to its track
-    x, hooks = start, {}
-    for _, cell, strips, gate, _, flip, _ in units:
-        size = extent(cell)
-
-        def at(cell_x):
-            return x + size - cell_x if flip else x + cell_x
-
-        canvas.place(cell, x + size if flip else x, base, flip)
-        gates = sorted((at(box.right), at(box.left), box.bottom) for box in boxes(cell, "GatPoly"))
-        middle = gate_strap(canvas, gates, base)
-        hooks.setdefault((nets(gate), "gate"), []).append((middle, base - 0.47))
-        metal = boxes(cell, "Metal1")
-        assert len(metal) == len(strips), f"{len(metal)} strips drawn for {len(strips)} terminals"
-        for net, strip in zip(strips, metal):
-            centre = (at(strip.center().x), base + strip.center().y)
-            if net:
-                hooks.setdefault((nets(net), "side"), []).append(centre)
-            else:
-                # Lengthen a bare node inside a series chain to the least Metal1 area
-                canvas.box("Metal1", centre[0] - 0.08, centre[1] - 0.13, centre[0] + 0.08, centre[1] + 0.57)
-        x += size + UNIT_GAP
+    hooks = {}
+    for x, group in groups:
+        for _, cell, strips, gate, _, _ in group:
+            canvas.place(cell, x, base)
+            gates = sorted((x + box.right, x + box.left, box.bottom) for box in boxes(cell, "GatPoly"))
+            middle = gate_strap(canvas, gates, base)
+            hooks.setdefault((nets(gate), "gate"), []).append((middle, base - 0.47))
+            metal = boxes(cell, "Metal1")
+            assert len(metal) == len(strips), f"{len(metal)} strips drawn for {len(strips)} terminals"
+            for net, strip in zip(strips, metal):
+                centre = (x + strip.center().x, base + strip.center().y)
+                if net:
+                    hooks.setdefault((nets(net), "side"), []).append(centre)
+                else:
+                    # Lengthen a bare node inside a series chain to the least Metal1 area
+                    canvas.box("Metal1", centre[0] - 0.08, centre[1] - 0.13, centre[0] + 0.08, centre[1] + 0.57)
+            x += extent(cell) + UNIT_GAP
     for (net, where), points in hooks.items():
         if where == "gate":
             canvas.wire(net, base - 1.1 - PITCH * gate_nets.index(net), points)
@@ -473,28 +517,67 @@ def row(canvas, units, y, nets, axis=None):
     return base + height + 0.85 + PITCH * (len(side_nets) - 1)
 
 
+def tally(placed, units):
+    for *_, counts in units:
+        for name, fingers in counts.items():
+            placed[name] = placed.get(name, 0) + fingers
+
+
+def check(block, placed, y):
+    drawn = {name: device[3] for name, device in table(block).items()}
+    assert placed == drawn, f"{block}: rows place {placed}, the table asks for {drawn}"
+    print(f"  {block}: top at {y:.1f} um")
+
+
 def block_units(block):
     devices = table(block)
-    return [[unit(devices, word, flip) for word, flip in words(block, text)] for text in ROWS[block]]
+    return [[unit(devices, word) for word in text.split()] for text in ROWS[block]]
 
 
 def rows(canvas, block, y, nets, axis=None):
-    """Stack a block's rows from y; returns the block's top."""
+    """Stack a block's rows from y, centred on the axis if given; returns the block's top."""
     placed, previous = {}, None
     for units in block_units(block):
         kind = (units[0][0], nets(units[0][4]))
         # Keep wells of different nets, and wells from n-channel rows, further apart
         if previous and previous != kind:
             y += 1.5
-        top = row(canvas, units, y, nets, axis)
+        start = 0.0 if axis is None else axis - row_width(units) / 2
+        top = row(canvas, [(start, units)], y, nets)
         previous, y = kind, top + ROW_GAP
-        for *_, counts in units:
-            for name, count in counts.items():
-                placed[name] = placed.get(name, 0) + count
-    drawn = {name: device[3] for name, device in table(block).items()}
-    assert placed == drawn, f"{block}: rows place {placed}, the table asks for {drawn}"
-    print(f"  {block}: top at {y - ROW_GAP:.1f} um")
+        tally(placed, units)
+    check(block, placed, y - ROW_GAP)
     return y - ROW_GAP
+
+
+def mirrored(left, right, block, y, nets, axis):
+    """Stack a mirrored block's rows from y, the first sign beside the left canvas's channel and
+    the second beside the right one's; returns the block's top."""
+    placed, previous = {}, None
+    for text in ROWS[block]:
+        (first, second), centre = halves(block, text)
+        kind = (first[0][0], nets(first[0][4]))
+        if previous and previous != kind:
+            y += 1.5
+        groups = [(0.0, first)] + ([(axis - row_width(centre) / 2, centre)] if centre else [])
+
+        # Line both halves up on the taller frame, so the second is the first's mirror image
+        frames = [frame(left, first + centre, nets), frame(right, second, nets)]
+        shared = tuple(max(values) for values in zip(*frames))
+        top = max(row(left, groups, y, nets, shared), row(right, [(0.0, second)], y, nets, shared))
+        previous, y = kind, top + ROW_GAP
+        tally(placed, first + second + centre)
+    check(block, placed, y - ROW_GAP)
+    return y - ROW_GAP
+
+
+def centre_axis():
+    """Half the centre column's width: its widest row, or the widest mirrored half beside its centre."""
+    plain = max(row_width(units) for units in block_units("input")) / 2
+    halved = max(row_width(first) + CENTRE_GAP + (row_width(centre) / 2 if centre else 0)
+                 for block in ("replica", "clamp") for text in ROWS[block]
+                 for (first, _), centre in [halves(block, text)])
+    return max(plain, halved, degeneration_width() / 2, 3.0 + RATE + 3.4)
 
 
 def naming(block, ports=None):
@@ -526,55 +609,62 @@ def input_stage(canvas, y, axis):
     return rows(canvas, "input", y, naming("input"), axis)
 
 
-def clamp(canvas, y, axis):
-    return rows(canvas, "clamp", y, naming("clamp"), axis)
+def clamp(left, right, y, axis):
+    return mirrored(left, right, "clamp", y, naming("clamp"), axis)
 
 
-def degeneration(canvas, y, axis, nets):
-    """The replica pairs' source resistors, lying two a side and mirrored about the axis; returns the top."""
+def degeneration(canvas, y, axis, sign, nets):
+    """One replica pair's source resistors, lying left of the axis; returns the top."""
     resistor = pcell("rppd", w=um(DEGEN[0]), l=um(DEGEN[1]))
     inner, outer = [pad.center() for pad in sorted(boxes(resistor, "Metal1"), key=lambda pad: pad.bottom)]
-    lower, pitch = y + 0.6 + PITCH * 4, 2.0
-    below, above = {}, {}
-    for flip, sign in zip((False, True), SIGNS["replica"]):
-        x = axis + (1.0 + 0.61) * (1 if flip else -1)
+    lower, pitch = y + 0.6 + PITCH * 2, 2.0
+    x = axis - 1.0 - 0.61
 
-        def pad(centre, base):
-            return (x + (centre.y if flip else -centre.y), base + centre.x)
+    def pad(centre, base):
+        return (x - centre.y, base + centre.x)
 
-        # Join the common ends at the axis and take the sources out at the far ends
-        for base in (lower, lower + pitch):
-            canvas.place(resistor, x, base, flip, turn=True)
-        (xa, ya), (_, yb) = pad(inner, lower), pad(inner, lower + pitch)
-        canvas.box("Metal1", xa - 0.15, ya, xa + 0.15, yb)
-        below.setdefault(nets(f"common_{sign['s']}"), []).append((xa, ya))
-        below.setdefault(nets(f"source_side_{sign['s']}"), []).append(pad(outer, lower))
-        above.setdefault(nets(f"source_sub_{sign['s']}"), []).append(pad(outer, lower + pitch))
-    for i, (net, hooks) in enumerate(below.items()):
-        canvas.wire(net, y + 0.5 + PITCH * i, hooks)
+    # Join the common ends at the axis and take the sources out at the far ends
+    for base in (lower, lower + pitch):
+        canvas.place(resistor, x, base, turn=True)
+    (xa, ya), (_, yb) = pad(inner, lower), pad(inner, lower + pitch)
+    canvas.box("Metal1", xa - 0.15, ya, xa + 0.15, yb)
+    canvas.wire(nets(f"common_{sign['s']}"), y + 0.5, [(xa, ya)])
+    canvas.wire(nets(f"source_side_{sign['s']}"), y + 0.5 + PITCH, [pad(outer, lower)])
     top = lower + pitch + 0.7 + 0.8
-    for i, (net, hooks) in enumerate(above.items()):
-        canvas.wire(net, top + PITCH * i, hooks)
-    return top + PITCH * (len(above) - 1)
+    canvas.wire(nets(f"source_sub_{sign['s']}"), top, [pad(outer, lower + pitch)])
+    return top
 
 
 def degeneration_width():
     return 2 * (1.0 + 0.61 + DEGEN[1] + 0.61)
 
 
-def replica(canvas, y, axis, blocked):
+def replica(left, right, y, axis, blocked):
     """Both replica pairs with their subtractors, the left one for the negative error."""
     nets = naming("replica")
-    y = degeneration(canvas, y, axis, nets) + 1.5
+    halves = list(zip((left, right), SIGNS["replica"]))
+    y = max(degeneration(canvas, y, axis, sign, nets) for canvas, sign in halves) + 1.5
 
-    # Mirror the release capacitors; the right one's lanes pass beside the left one's pads
-    first, second = SIGNS["replica"]
-    capacitor(canvas, RATE, axis - 3.0 - RATE, y + 0.6, first["out"], nets(f"side_{first['s']}"))
-    capacitor(canvas, RATE, axis + 3.0, y + 0.6, second["out"], nets(f"side_{second['s']}"), lanes=(2.0, 4.6))
+    # Keep the release capacitors' plates on their own channel side
+    for canvas, sign in halves:
+        capacitor(canvas, RATE, axis - 3.0 - RATE, y + 0.6, sign["out"], nets(f"rel_{sign['s']}"))
     blocked.append((y, y + RATE + 1.8))
 
     # Put the rectifying cascodes on top, next to the mirror inputs
-    return rows(canvas, "replica", y + RATE + 2.8, nets, axis)
+    return mirrored(left, right, "replica", y + RATE + 2.8, nets, axis)
+
+
+def steer(canvas, y):
+    """The clamp steering loop with its Miller capacitor and zero resistor; returns its top."""
+    nets = naming("steer")
+    y = rows(canvas, "steer", y, nets) + BLOCK_GAP
+    resistor = pcell("rhigh", w=um(STEER_RZ[0]), l=um(STEER_RZ[1]), b="0")
+    canvas.place(resistor, 1.0, y + 2.0)
+    low, high = [(1.0 + pad.center().x, y + 2.0 + pad.center().y) for pad in sorted(boxes(resistor, "Metal1"), key=lambda pad: pad.bottom)]
+    canvas.wire(nets("compare"), low[1], [low])
+    canvas.wire(nets("cz"), high[1], [high])
+    capacitor(canvas, STEER_CC, 6.5, y, "iclamp", nets("cz"))
+    return y + max(STEER_CC, STEER_RZ[1] + 3)
 
 
 def output(canvas, y):
@@ -610,13 +700,13 @@ def main():
     top = layout.create_cell("ota")
     print("drawing the centre column")
     centre = Canvas(top, 0, channel=CENTRE_CHANNEL)
-    widest = max(row_width(units) for block in ("input", "replica", "clamp") for units in block_units(block))
-    axis = max(widest, degeneration_width(), 2 * (3.0 + RATE + 3.4)) / 2
+    axis = centre_axis()
+    half = Canvas(top, 2 * axis, mirror=True, channel=HALF_CHANNEL, joined=True)
     blocked = []
     y = input_stage(centre, 0.0, axis) + BLOCK_GAP
-    y = replica(centre, y, axis, blocked) + BLOCK_GAP
-    clamp(centre, y, axis)
-    width = top.dbbox().right
+    y = replica(centre, half, y, axis, blocked) + BLOCK_GAP
+    clamp(centre, half, y, axis)
+    width = 2 * axis + HALF_CHANNEL
 
     # Mirror the output stages about the centre column's axis
     print("drawing the output stages, the sense network and the common-mode feedback")
@@ -624,16 +714,12 @@ def main():
     right = width + 2 + CHANNEL
     left = 2 * middle - right
     sides = []
-    for mirror, o1, o1x, out, push, sink in (
-        (True, "o1p", "o1n", "outp", "vboost_p", "vboost_n"),
-        (False, "o1n", "o1p", "outn", "vboost_n", "vboost_p"),
-    ):
-        names = {"o1": o1, "o1x": o1x, "out": out, "vpush": push, "vsink": sink}
-        side = Canvas(top, left if mirror else right, mirror, names)
+    for mirror, o1, out in ((True, "o1p", "outp"), (False, "o1n", "outn")):
+        side = Canvas(top, left if mirror else right, mirror, {"o1": o1, "out": out})
         sides.append((side, output(side, 0) + BLOCK_GAP))
 
     # Keep sense within one canvas: the common-mode feedback and both halves of the sense
-    # network stack above the right output stage, so sense needs no strap and vcmfb stays low
+    # network stack above the right output stage, so sense needs no strap
     side, y = sides[1]
     y = cmfb(side, y) + BLOCK_GAP
     y = cmsense(side, y) + BLOCK_GAP
@@ -641,22 +727,30 @@ def main():
 
     print("drawing the bias above the left output stage")
     upper = [Canvas(top, left, True)]
-    bias(upper[0], sides[0][1] + BLOCK_GAP)
+    y = bias(upper[0], sides[0][1] + BLOCK_GAP) + BLOCK_GAP
+    print("drawing the clamp steering above the bias")
+    steer(upper[0], y)
 
-    # Join every shared net that two canvases use with a Metal4 strap to the centre's spine,
-    # keeping the straps off the via stacks of the centre column's capacitors and partners apart
-    others = [side for side, _ in sides] + upper
+    # Join every net that two canvases use with a Metal4 strap to the centre's spine, level
+    # with the net's lowest track in its canvas. Straps cross one another's channels, so each
+    # takes a height of its own, off the via stacks of the centre column's capacitors. A free
+    # height is kept between two straps, because they run in parallel over long stretches.
+    others = [half] + [side for side, _ in sides] + upper
+    half.joins = centre.joins = {net for net, *_ in half.wires} & {net for net, *_ in centre.wires}
     everywhere = [centre.nets()] + [canvas.nets() for canvas in others]
-    firsts, seconds = [a for a, _ in PARTNERS], [b for _, b in PARTNERS]
-    for i, canvas in enumerate(others):
-        y = min(y for _, y, *_ in canvas.wires) + (i % 2) * STRAP / 2
-        shared = [(net, mine) for net, mine in canvas.nets().items() if "." not in net and sum(net in nets for nets in everywhere) > 1]
-        for net, mine in sorted(shared, key=lambda item: (item[0] in seconds) - (item[0] in firsts)):
-            while any(low - 0.6 < y < high + 0.6 for low, high in blocked):
-                y += STRAP
-            canvas.ends.append((mine, y))
-            centre.ends.append((net, y))
-            y += STRAP
+    taken = set()
+    for canvas in others:
+        for net, mine in sorted(canvas.nets().items()):
+            if "." in net and not (canvas.joined and net in everywhere[0]):
+                continue
+            if sum(net in nets for nets in everywhere) < 2:
+                continue
+            step = round(min(y for wire, y, *_ in canvas.wires if wire == mine) / (STRAP / 2))
+            while taken & {step - 1, step, step + 1} or any(low - 0.6 < step * STRAP / 2 < high + 0.6 for low, high in blocked):
+                step += 1
+            taken.add(step)
+            canvas.ends.append((mine, step * STRAP / 2))
+            centre.ends.append((net, step * STRAP / 2))
     for canvas in [centre] + others:
         canvas.allocate()
     for canvas in others:

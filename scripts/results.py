@@ -40,7 +40,7 @@ def sense_of(spec: dict) -> tuple[str, float | None, float | None]:
 
 
 # Where a bench's figures come from, when the configuration simulates the extracted layout
-SOURCES = {"model": "model", "clamp": "schematic, blocks alone"}
+SOURCES = {"model": "model", "clamp": "schematic, blocks alone", "steer": "schematic, blocks alone"}
 
 
 def source_of(spec: dict, netlist: str) -> str:

@@ -233,6 +233,28 @@ def test_overshoot_takes_the_largest_pass_in_either_direction_of_step():
     assert measure.overshoot(t, v, 0.1e-6, 1e-6, 0.4, -0.4) == pytest.approx(0.05, rel=1e-9)
 
 
+def test_first_overshoot_takes_the_first_pass_only():
+    """A step of -0.8 V that passes its final level by 16 mV, then by 40 mV."""
+    t = np.linspace(0, 1e-6, 10001)
+    corners = [0, 0.1e-6, 0.3e-6, 0.35e-6, 0.4e-6, 0.5e-6, 0.6e-6, 1e-6]
+    v = np.interp(t, corners, [0.4, 0.4, -0.416, -0.39, -0.44, -0.4, -0.4, -0.4])
+    assert measure.first_overshoot(t, v, 0.1e-6, 1e-6, 0.4, -0.4) == pytest.approx(0.02, rel=1e-9)
+    assert measure.overshoot(t, v, 0.1e-6, 1e-6, 0.4, -0.4) == pytest.approx(0.05, rel=1e-9)
+
+
+def test_first_overshoot_of_a_second_order_step():
+    t = np.linspace(0, 2e-6, 200001)
+    v = second_order_step(t, 0.2e-6, 0.3, 0.5, 0.4, 2 * math.pi * 10e6)
+    exact = math.exp(-math.pi * 0.4 / math.sqrt(1 - 0.4**2))
+    assert measure.first_overshoot(t, v, 0.2e-6, 2e-6, 0.3, 0.8) == pytest.approx(exact, rel=1e-5)
+
+
+def test_first_overshoot_is_zero_short_of_the_final_level():
+    t = np.linspace(0, 1e-6, 1001)
+    short = np.interp(t, [0, 0.1e-6, 0.5e-6, 1e-6], [0, 0, 0.75, 0.75])
+    assert measure.first_overshoot(t, short, 0.1e-6, 1e-6, 0.0, 0.8) == 0.0
+
+
 def test_rise_time_raises_on_a_missing_crossing():
     t = np.linspace(0, 1e-6, 1001)
     half = np.interp(t, [0, 0.1e-6, 0.3e-6, 1e-6], [0, 0, 0.4, 0.4])

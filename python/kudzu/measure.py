@@ -376,6 +376,22 @@ def overshoot(time, v, t0, t1, initial, final) -> float:
     return float(max(0.0, np.max(u) - 1.0))
 
 
+def first_overshoot(time, v, t0, t1, initial, final) -> float:
+    """Excursion of v beyond final on its first pass over [t0, t1], as a part of the step.
+
+    The pass runs from the first sample at or beyond final to the next sample
+    back on the near side. It is 0 when v never reaches final.
+    """
+    _, u, _ = _progress(time, v, t0, t1, initial, final)
+    reached = np.flatnonzero(u >= 1.0)
+    if reached.size == 0:
+        return 0.0
+    first = reached[0]
+    back = np.flatnonzero(u[first:] < 1.0)
+    end = first + back[0] if back.size else u.size
+    return float(np.max(u[first:end]) - 1.0)
+
+
 def settling_time(time, v, t_step, final, step, tolerance=0.005, t_end=None) -> float:
     """Settling time of v after a step at t_step, in seconds.
 

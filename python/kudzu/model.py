@@ -171,9 +171,10 @@ def replica_rate(vid, u, p, slope=0.0):
     """Rate of a replica node following its input within its range, first order.
 
     The other output's slope reaches the node through the release capacitor,
-    beyond the replica pair, so the range does not limit it.
+    beyond the replica pair, so the range does not limit it. Only a falling
+    output cuts the boost: a rising one turns the release diode off.
     """
-    target = min(max(vid, -p.replica_range), p.replica_range) + p.release * slope
+    target = min(max(vid, -p.replica_range), p.replica_range) + p.release * min(slope, 0.0)
     return (target - u) / p.replica_lag
 
 
@@ -498,7 +499,7 @@ def lagged_boost(t, vid, p, slope=None, step=0.1e-9):
     t, vid = np.asarray(t, dtype=float), np.asarray(vid, dtype=float)
     inputs = np.clip(vid, -p.replica_range, p.replica_range)
     if slope is not None:
-        inputs = inputs + p.release * np.asarray(slope, dtype=float)
+        inputs = inputs + p.release * np.minimum(np.asarray(slope, dtype=float), 0.0)
     u, line = 0.0, 0.0
     out = [0.0]
     times, inputs = t.tolist(), inputs.tolist()

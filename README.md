@@ -29,30 +29,30 @@ the project the same way.
 
 <!-- results: written by scripts/results.py --readme from the last make signoff; do not edit -->
 
-Run: `make signoff` (signoff 1.6c, verdict OPEN), finished 2026-12-25 23:11 UTC.
+Run: `make signoff` (signoff 1.6c, verdict OPEN), finished 2026-12-26 04:15 UTC.
 
 | row | limit | worst | corner | source | bench |
 |---|---|---|---|---|---|
-| function_tt | -0.2 to 0.2 dB | -0.0412 dB | tt | extracted | function |
-| function | -0.2 to 0.2 dB | -0.05441 dB | ff_hot | extracted | function |
-| dc_gain | 60 dB min | 63.83 dB | ff_hot | extracted | openloop |
-| ugb | 15 MHz min | 18.6 MHz | ss_hot | extracted | loop |
-| pm_dm | 55 deg min | 69.18 deg | ff_cold | extracted | loop |
-| pm_cm | 45 deg min | 60.12 deg | ff_hot | extracted | loop |
-| offset | -6 to 6 mV | -4.891 mV | tt, 3sigma of 50 samples | extracted | offset |
-| slew_boost | 3 x min | 2.655 x | ss_cold | extracted | slew |
-| peak_current | 1.1 mA max | 0.9567 mA | ff_hot | extracted | overload |
-| quiescent | 0.48 mW max | 0.4451 mW | tt | extracted | quiescent |
-| model_settle | 15 % max | 9.839 % | ff_hot | model | model |
-| noise (stretch) | 20 nV/rtHz max | 28.22 nV/rtHz | ff_hot | extracted | noise |
-| hd3 (stretch) | -50 dBc max | -72.26 dBc | ss_hot | model | model |
-| startup | 550 to 650 mV | 596.8 mV | ff_cold | extracted | startup |
-| cm_return | 10  min | 325  | ff_hot | extracted | loop |
-| cm_return_low | 10  min | 321.1  | ff_hot | extracted | loop |
-| cm_return_high | 10  min | 319.1  | ff_hot | extracted | loop |
-| cm_positive | 1  max | 0.2704  | ss_cold | extracted | loop |
-| cm_positive_low | 1  max | 0.1259  | ss_cold | extracted | loop |
-| cm_positive_high | 1  max | 0.8884  | ss_cold | extracted | loop |
+| function_tt | -0.2 to 0.2 dB | -0.04321 dB | tt | extracted | function |
+| function | -0.2 to 0.2 dB | -0.05679 dB | ff_hot | extracted | function |
+| dc_gain | 60 dB min | 62.99 dB | ff_hot | extracted | openloop |
+| ugb | 15 MHz min | 18.52 MHz | ss_hot | extracted | loop |
+| pm_dm | 55 deg min | 69.31 deg | ff_cold | extracted | loop |
+| pm_cm | 45 deg min | 59.91 deg | ff_hot | extracted | loop |
+| offset | -6 to 6 mV | -5.819 mV | tt, 3sigma of 50 samples | extracted | offset |
+| slew_boost | 3 x min | 2.402 x | ss_cold | extracted | slew |
+| peak_current | 1.1 mA max | 0.7608 mA | ff_hot | extracted | overload |
+| quiescent | 0.48 mW max | 0.4459 mW | tt | extracted | quiescent |
+| model_settle | 15 % max | 12.93 % | ff_cold | model | model |
+| noise (stretch) | 20 nV/rtHz max | 43.33 nV/rtHz | ff_hot | extracted | noise |
+| hd3 (stretch) | -50 dBc max | -71.8 dBc | ss_hot | model | model |
+| startup | 550 to 650 mV | 596.4 mV | ff_cold | extracted | startup |
+| cm_return | 10  min | 281.9  | ff_hot | extracted | loop |
+| cm_return_low | 10  min | 278.2  | ff_hot | extracted | loop |
+| cm_return_high | 10  min | 277  | ff_hot | extracted | loop |
+| cm_positive | 1  max | 0.2577  | ss_cold | extracted | loop |
+| cm_positive_low | 1  max | 0.1199  | ss_cold | extracted | loop |
+| cm_positive_high | 1  max | 0.8465  | ss_cold | extracted | loop |
 
 <!-- end of results -->
 
@@ -68,29 +68,30 @@ What is not met or not built is listed in `signoff/pending`, which CI prints.
           +----v----v---+ vbn vbp vbc   +--------------v-+  sense  +-------------+
           |  ota_bias   |-------------->|    ota_cmfb    |<--------| ota_cmsense |<--+--+
           +------+------+               +-------+--------+         +-------------+   |  |
-                 | iclamp                       | vcmfb                              |  |
+                 |                              | vcmfb                              |  |
                  v                              v                                    |  |
   inp --+-->+-----------+   o1p, o1n   +-------------------+  outp ------------------+--|--> outp
         |   | ota_input |------------->| ota_output (x2)   |  outn ---------------------+--> outn
   inn --+-->+-----^-----+              +---------^---------+    |
         |         | tail boost, sinks            | push, sink,  |
         |         |                              | o1 share     |
-        |   +-----+------+ adapt_p, adapt_n +----+------------+ |
-        +-->| ota_replica|----------------->|   ota_clamp     | |
-            +-----^------+                  +-----------------+ |
+        |   +-----+------+ adapt_p, adapt_n +----+------------+ |       +-----------+
+        +-->| ota_replica|----------------->|   ota_clamp     |<|-------| ota_steer |<-- vcm
+            +-----^------+                  +-----------------+ | iclamp +-----------+
                   |  output rate (outp, outn)   vboost_p, vboost_n
                   +---------------------------------------------+
 ```
 
 | block | function |
 |---|---|
-| `ota_bias` | reference diode, `vbn`, `vbp`, wide-swing cascode bias `vbc`, the clamp reference `iclamp`, and the switches that put every bias at its rail when `en` is low |
+| `ota_bias` | reference diode, `vbn`, `vbp`, wide-swing cascode bias `vbc`, and the switches that put every bias at its rail when `en` is low |
 | `ota_input` | PMOS pair (4 x 10/0.5 a side), 30 uA tail regulated by a replica of itself and of the pair, NMOS loads split into a fixed part and a CMFB part, the CMFB's standing current, a tail boost of 7.5 uA a sign and load sinks of 0.7 of its half |
-| `ota_output` | cascoded NMOS common source, 100 uA PMOS source, Cc = 0.94 pF with Rz = 6.2 kOhm (rppd); while its output must rise, a push of up to 250 uA and a 12.5 uA share into each first-stage output; while the other output rises, an equal sink |
+| `ota_output` | cascoded NMOS common source, 100 uA PMOS source, Cc = 0.94 pF with Rz = 6.2 kOhm (rppd); while its output must rise, a push of up to 250 uA and a 25 uA share into each first-stage output; while the other output rises, an equal sink |
 | `ota_cmsense` | two rhigh resistors of 1.05 MOhm at ff_hot (the fewest squares above 1 MOhm) with 0.34 pF bypass capacitors |
 | `ota_cmfb` | NMOS pair comparing `sense` with `vcm`, PMOS diode loads at equal drain voltages, both halves copied and subtracted into the `vcmfb` diode on top of a standing current |
-| `ota_replica` | two degenerated replica pairs (15 uA tails), each with a rectified subtractor and a dead zone of 0.35 of its tail, one output a sign (`adapt_p`, `adapt_n`), and the release capacitors from the outputs |
-| `ota_clamp` | one scaling-and-clamping mirror a sign in the complementary weak-inversion form, with its keep-alive and input pre-bias, and one shared replica-biased clamp; lines `vboost_p` and `vboost_n` |
+| `ota_replica` | two degenerated replica pairs (15 uA tails), each with a rectified subtractor held near its rectifier's turn-on by a catch diode and a dead zone of about 0.37 of its tail, one output a sign (`adapt_p`, `adapt_n`), and a rate release a sign: 40 fF from the falling output into a PMOS diode copied 1:3 into the subtractor |
+| `ota_clamp` | one scaling-and-clamping mirror a sign in the complementary weak-inversion form, with its keep-alive and input pre-bias; lines `vboost_p` and `vboost_n` |
+| `ota_steer` | the clamp steering loop: an eighth-scale replica of one push chain at its clamp, draining at `vcm`, compared with 3.0 uA from `vbn` by an integrating amplifier that sets the clamp gate `iclamp`, which is held at `vss` while `en` is low |
 
 The replica pairs sense the error at the pins. While `inp` - `inn` is above
 the dead zone (92 to 113 mV over the corners, fitted to the `model` bench's DC run
@@ -101,10 +102,13 @@ first-stage output `o1p` down and pushes `o1n` up, and adds its share to the
 input tail. The negative sign does the same the other way round. The push and
 the sink are equal, so a boost carries no common mode. Each mirror scales its
 input until the series device of the complementary branch saturates, which
-clamps the line at 25 uA (five times half of `iclamp`). The falling output
-draws current out of the pushing sign's replica through a 37 fF capacitor,
-which releases the boost before the pins, lagging the outputs through the
-input pole, show the error closing.
+clamps the line. The steering loop sets the clamp gate so that the push at
+the clamp is 250 uA at tt and within 10 % of it at every corner. The falling
+output draws current through a 40 fF capacitor out of a PMOS diode, whose 1:3
+copy feeds the pushing sign's subtractor, which releases the boost before the
+pins, lagging the outputs through the input pole, show the error closing. A
+rising output only turns that diode off, so the release never fires the
+other sign.
 
 The common-mode loop senses the outputs through the rhigh resistors of
 `ota_cmsense`, compares `sense` with `vcm` in `ota_cmfb`, and steers the
@@ -159,21 +163,23 @@ printed it. The table is generated from the last `make signoff` run by
 `scripts/budget.py`) and redraws the curves (`scripts/plots.py`).
 
 What is not met or not built is listed in `signoff/pending`, which CI prints:
-the slew ratio, the boost onset and the boosted settling against the tied
-loop's, each after three or more recorded attempts, and one test of the
-model's settling sensitivity that fails at ss_cold. The design failures met
+the slew ratio and the boosted settling against the tied loop's (at ff_hot),
+each after three or more recorded attempts, the model's first overshoot
+against the transistors', and one test of the model's settling sensitivity
+that fails at ss_cold. The design failures met
 so far, with their causes and fixes, are in `doc/design_notes.rst`, and the
 reviews of the plan and of the circuit with the run that covers each finding
 are in `doc/design_review.rst`.
 
-Runs outside CI, each on the netlist extracted from the present layout:
+Runs outside CI. Their last runs were made on the layout before the boost was
+rebuilt (catch diodes, clipped release, doubled share, clamp steering) and
+have not been repeated on the present one:
 
 - `make crossings` runs the short benches at four crossings of the ranges
   that CI does not run; every bench worked at every crossing
   (`doc/crossings.rst`).
 - `make mismatch` runs the held boost, the start-up and the burst with 30
-  samples at each of the five corners. Its last run, on the present
-  layout, found no latch: with both mirrors held the output common mode
+  samples at each of the five corners. Its last run found no latch: with both mirrors held the output common mode
   stayed within 534.7 (ff_hot) to 615.9 mV (ss_cold) and the overshoot of
   a 20 mV step under 3.9 % (ff_cold), the start-up ended at 575.2 to
   617.0 mV, and the burst moved the output common mode by at most 94.9 mV
@@ -182,23 +188,23 @@ Runs outside CI, each on the netlist extracted from the present layout:
   those benches with 30 samples at one corner (rows `held_cm_samples`,
   `startup_samples` and `peak_samples`).
 - `make hd3` applies the 0.8 Vpp differential 1 MHz tone to the transistors
-  in the unity-gain loop at every corner. Its last run, on the present layout, gave HD3 of -73.7 dBc
-  at ss_hot (worst) to -97.3 dBc at ff_cold, within 3.7 dB of the model at
-  every corner; the datasheet tables both under Behavioural model.
+  in the unity-gain loop at every corner. Its last run gave HD3 of -73.7 dBc
+  at ss_hot (worst) to -97.3 dBc at ff_cold; the datasheet tables it beside
+  the present model's figures under Behavioural model.
 
 ## Layout
 
 `layout/ota.py` draws the whole OTA flat as cell `ota` into
 `build/gds/ota.gds`, from the kit's PCells (`nmos`, `pmos`, `rhigh`, `rppd`,
 `cmim`, `ptap1`, `ntap1`, `via_stack`) and explicit metal. The drawn block
-measures 195.4 x 230.0 um.
+measures 214.3 x 228.7 um.
 
 ![Layout of the OTA](doc/ota_layout.png)
 
 The input stage with its tail regulation, the two replica pairs and the two
 clamping mirrors are stacked in a centre column. The two output stages, each
-with its Miller capacitor and nulling resistor, are mirrored about the centre
-column's axis. The bias generator sits above the left output stage (`outp`).
+with its common-source device, cascode, current source, Miller capacitor and
+nulling resistor, are mirrored about the centre column's axis. The bias generator sits above the left output stage (`outp`).
 The common-mode feedback and both halves of the sense network are stacked
 above the right one (`outn`), so that `sense` stays within one channel and
 needs no strap: its capacitance against the bypass capacitors sets how fast
@@ -206,14 +212,30 @@ the output common mode settles. The CMFB's standing-current device sits in
 the CMFB block too, to keep `vcmfb` short, and takes its gate `rs` from its
 diode in the input stage.
 
-The replica and the clamp are drawn about the axis of the centre column's
-devices. The half for the negative error (`xpair_na` and `xpair_nb` with their
-subtractor, and `xmirror_n`) lies on the left, the half for the positive error
-lies on the right as its mirror image, finger by finger, and the shared devices
-(the cascode bias and the clamp replica) sit on the axis. Only the devices are
-mirrored. Every track still leaves the column on the left, so the wiring of
-the two halves is not. The replica's rectifying cascodes form its top row,
-right under the clamp's input rows, to keep `adapt_p` and `adapt_n` short.
+The replica and the clamp are drawn in two halves about the axis of the centre
+column's devices. The half for the negative error (`xpair_na` and `xpair_nb`
+with their subtractor, and `xmirror_n` with the devices on `vboost_n`) lies on
+the left beside the centre column's channel. The half for the positive error
+lies on the right as its mirror image, finger by finger and track by track,
+beside a channel of its own. The shared devices (the cascode bias and the clamp
+replica) sit on the axis and are wired to the left channel. Metal4 straps join
+the nets that the right half shares with the rest of the OTA to the left
+channel. The replica's rectifying cascodes form its top row, right under the
+clamp's input rows, so `adapt_p`, `adapt_n` and the subtractor nodes stay
+within a few rows.
+
+Every device whose gate is on a boost line is drawn in the clamp half of that
+line, next to the line diode, although the schematic places it in an output
+stage or in the input stage. The half of `vboost_p` holds the push mirror of
+`xoutp` (`xpn`, `xpd`, `xpc`, `xbooff`), its first-stage share (`xo1s`,
+`xo1p`), the sink of `xoutn` (`xsk`), the tail boost copy `xbtnp` and the
+boost load sinks `xbspp` and `xbsnp`. The half of `vboost_n` holds the same
+devices for the other sign. Each line therefore stays within its own half, and
+`bo` of each push mirror within two rows. The drain currents are carried to
+`outp`, `outn`, `o1p`, `o1n` and `bt` instead. The tail boost diode and copy
+(`xbtd`, `xbtc`) stay in the input stage, because `bt` drives their 16 um2 of
+gate and its wiring adds little there, whereas `cs` would have to be brought
+up from the input pair.
 
 Each block is a stack of rows, and each row holds devices of one kind on one
 body net. A row carries its substrate tie (`ptap1`) or well tie (`ntap1`)
@@ -221,10 +243,14 @@ along its whole length, the gate tracks below the devices and the source and
 drain tracks above them, all in Metal2. Devices in series with one gate (the
 pre-bias and keep-alive stacks) share one active area, so their inner nodes
 need no wiring. A net that leaves its row runs as a vertical Metal3 spine in a
-channel beside its column, and Metal4 straps join the spines of the side
-columns to those of the centre column. The partner nets `inp` and `inn`, `o1p`
-and `o1n`, `adapt_p` and `adapt_n`, and `vboost_p` and `vboost_n` are kept a
-free track, spine slot or strap apart to limit their coupling.
+channel beside its devices. The boost's nodes (`adapt`, `vboost`, the
+replica's subtractor and side nodes and `bo`) take the slots nearest the
+devices, then the shortest spines. Metal4 straps join the spines of the other
+channels to those of the centre column, each at the height of its net's lowest
+track in its own channel and a free height away from any other strap. The
+partner nets `inp` and `inn`, `o1p` and `o1n`, `adapt_p` and `adapt_n`, and
+`vboost_p` and `vboost_n` are kept a free track or spine slot apart to limit
+their coupling.
 
 | group | arrangement |
 |---|---|
@@ -235,21 +261,24 @@ free track, spine slot or strap apart to limit their coupling.
 | replica source resistors (`xdegen_*`) | lying in pairs with their common ends at the axis, mirror images |
 | side diodes and their copies (`xdiode_n`, `xsink_n`, `xdiode_p`, `xsink_p`) | ABBA in 1/1 units |
 | mirror input diode and copy (`xin`, `xcopy`) | 2 input fingers among 18 copy fingers on a common centroid, each mirror |
-| line diodes (`xdiode`) and clamp replica (`xrdiode`, `xcompare1`, `xcompare2`) | one row, the replica diode and its 2:1 copy on the axis between the two line diodes |
-| series devices (`xseries`) and their replica (`xrseries`) | one row, the replica on the axis |
-| tail boost copies and load sinks (`xbtnp`, `xbtnn`, `xbs*`) | one row, the `vboost_n` copies mirroring the `vboost_p` copies, the `o1p` and `o1n` sinks on a common centroid |
+| line diodes (`xdiode`), push and sink copies (`xpn`, `xsk`) | one row, each line diode on the centroid of its copies |
+| series devices (`xseries`) | one row, five fingers a sign |
+| catch diodes and rectifiers (`xcatch_*`, `xcascode_*`) with the release bias (`xrelb_*`) | one row beside the rectifier bias (`xcupper`), each sign's devices next to its subtractor |
+| release diodes and copies (`xreld_*`, `xrelc_*`) | in the dead-zone row, the diode beside its three copy fingers |
+| clamp steering (`ota_steer`) | above the bias block: its amplifier pair side by side, the replica chain in one row, its 0.7 pF capacitor and 30 kOhm rhigh beside them |
+| small line copies (`xo1s`, `xbtn*`, `xbs*`) | the row under the line diode, each half holding its own line's copies, the `o1p` and `o1n` sinks side by side |
 | tail boost mirror (`xbtd`, `xbtc`) | ABBA |
-| push mirror (`xpd`, `xpc`, `xo1p`) | 24 fingers of 1.5/0.3 and the 1.2/0.3 share finger, the diode and share fingers on the copy's centroid |
-| line copies of an output stage (`xpn`, `xo1s`, `xsk`) | one row on a common centroid |
+| push mirror (`xpd`, `xpc`, `xo1p`) | in the row above the line diode, 20 copy fingers of 1.5/0.3 in two groups about the diode's 4 fingers and the 1.2/0.3 share finger |
 | output stages | mirrored about one vertical axis |
 | tail and its replica (`xtail`, `xrtail`) | one row of 2/2 fingers, the replica at the end |
 | tail return mirror (`xrpdiode`, `xrpush`) | the copy between the diode's two 1/2 fingers |
 | tail sink (`xrsinkl`, `xrsinkm`) | two 3.4/8 devices in series on one active area |
 | sense resistors and capacitors | stacked above the right output stage, beside the CMFB |
 
-The copies of the boost lines sit in the blocks that use them, so each line
-diode is matched to the clamp replica's quarter diode in its own row, and the
-copies within each block are interdigitated with each other.
+Each line diode is matched in its own row to its copies. The steering
+replica is drawn apart from the chain it copies, so its mismatch and any
+gradient between the two reach the push at the clamp (the steering loop's
+mismatch target allows 50 %).
 
 The ports and the nets `adapt_p`, `adapt_n`, `vboost_p`, `vboost_n`, `sense`,
 `o1p`, `o1n` and `vcmfb` are labelled on their spines as Metal3 text (30/25),
@@ -265,7 +294,7 @@ shapes keep their GDS coordinates and ORIGIN moves the lower left corner of
 the block (-86.1, 0.18 um in the GDS) to the placement point. The lef check
 of `signoff run signoff/ota_layout.toml` judges the size, the pins and the
 cover of the abstract. After `make layout` and `make lef` on the present
-layout, it passed with a block of 195.38 x 230.005 um and 9 pins.
+layout, it passed with a block of 214.3 x 228.66 um and 9 pins.
 
 Results of `make layout` followed by `signoff run signoff/ota_layout.toml` and
 `make rules`:
@@ -273,33 +302,45 @@ Results of `make layout` followed by `signoff run signoff/ota_layout.toml` and
 | check | result |
 |---|---|
 | DRC, kit's KLayout deck | 0 errors |
-| LVS | matched, 132 devices and 9 ports (netgen) |
+| LVS | matched, 149 devices and 9 ports (netgen) |
 | LEF abstract | size, 9 pins and cover passed |
-| function_drawn, gain at 1 MHz (-0.2 to 0.2 dB) | -0.041 dB (tt), -0.033 dB (ss_cold), -0.054 dB (ff_hot) |
-| LU.b, farthest N+ point from a substrate tie (20 um allowed) | 7.8 um |
+| function_drawn, gain at 1 MHz (-0.2 to 0.2 dB) | -0.034 to -0.057 dB over tt, ss_cold and ff_hot |
+| LU.b, farthest N+ point from a substrate tie (20 um allowed) | 12.3 um |
 | wide-metal spacing | no violation |
 
 The extracted wiring of the inner nets is listed below as the sum of every
-extracted capacitor on the net, coupling to other nets included, read from
-`signoff extract signoff/ota_layout.toml` on the present layout. The schematic
-estimated 20 to 30 fF for each of them before the layout was drawn.
+extracted capacitor on the net, coupling to other nets included, read from the
+netlist that the last `make signoff` extracted from the present layout (the
+`function` bench at tt). The boost's nodes must stay under about 15 fF (`adapt_p`,
+`adapt_n` and the subtractor nodes) and 40 fF (`vboost_p`, `vboost_n`).
 
 | net | wiring |
 |---|---|
-| `o1p`, `o1n` | 73 fF, 74 fF |
-| `inp`, `inn` | 39 fF, 44 fF |
-| `adapt_p`, `adapt_n` | 34 fF, 31 fF |
-| `vboost_p`, `vboost_n` | 95 fF, 85 fF |
-| `sense` | 27 fF |
-| `vcmfb` | 64 fF |
-| `tg` (the tail gate) | 44 fF |
-| `re`, `rd` (the tail regulation's return mirror and replica diode) | 26 fF, 49 fF |
-| `rs` (the standing current's gate, input stage to CMFB) | 79 fF |
+| `xreplica_sub_p`, `xreplica_sub_n` (subtractor nodes) | 24 fF, 25 fF |
+| `xreplica_side_p`, `xreplica_side_n` (side diodes) | 13 fF, 15 fF |
+| `xreplica_rel_p`, `xreplica_rel_n` (release diodes) | 19 fF, 20 fF |
+| `adapt_p`, `adapt_n` | 14 fF, 15 fF |
+| `vboost_p`, `vboost_n` | 23 fF, 23 fF |
+| `xoutp_bo`, `xoutn_bo` (push mirror diodes) | 24 fF, 24 fF |
+| `iclamp` (the clamp gate, steering block to the series devices) | 43 fF |
+| `o1p`, `o1n` | 89 fF, 93 fF |
+| `outp`, `outn` | 104 fF, 119 fF |
+| `inp`, `inn` | 42 fF, 45 fF |
+| `sense` | 28 fF |
+| `vcmfb` | 61 fF |
+| `tg` (the tail gate) | 43 fF |
+| `re`, `rd` (the tail regulation's return mirror and replica diode) | 30 fF, 46 fF |
+| `rs` (the standing current's gate, input stage to CMFB) | 52 fF |
+| `bt` (the tail boost diode) | 41 fF |
 
-The first-stage outputs reach both output stages, because each drives the
-other side's first-stage share (`xo1p`), and each boost line reaches the input
-stage and both output stages. The p and n nets differ because every track of
-the centre column leaves on its left.
+The subtractor nodes are over their 15 fF budget, because the release copies
+and the catch diodes that hang on them are drawn in two other rows of the
+replica block.
+
+The first-stage outputs and the outputs reach both clamp halves as well as the
+output stages, because each half sinks and pushes both outputs. The p and n
+nets differ because the centre column's own channel lies on its left, so the
+right half and the right output stage reach it through longer straps.
 
 Each sense resistor is drawn with 13 bends, and the PCell's stripe length is
 chosen so that the centre line is the schematic's 497 um, which is what LVS
@@ -315,9 +356,15 @@ A name with `{s}` stands for one device of each sign in the replica and the
 clamp, its nets filled in from `SIGNS`. `ROWS` places each block's devices,
 one word a finger. `name*k` draws k fingers as one device, `a+b` draws devices
 in series along one active area, and in the replica and the clamp the words
-left of `|` are drawn for the negative sign and mirrored for the positive one
-about the words right of it. To resize a device, edit its line in `DEVICES`
-and, if its finger count changes, its words in `ROWS`. The script stops when a
+left of `|` are drawn for the negative sign on the left and mirrored for the
+positive sign on the right, while the words right of `|` are centred on the
+axis. To resize a device, edit its line in `DEVICES` and, if its finger count
+changes, its words in `ROWS`. A block of the drawing can hold devices of any
+schematic block, because LVS compares the flattened netlist (the clamp holds
+the output stages' and the input stage's line copies), and a new device of a
+mirrored block needs only its line with `{s}` and its word in one row. New
+devices around the clamp can be added above its top row, which is the top of
+the centre column. The script stops when a
 block's rows place a different number of fingers than the table asks for.
 Rows, blocks and spine channels are placed from their contents, so a larger
 device moves whatever lies above it. The passives are sized by `CC`, `RZ`,
@@ -403,10 +450,11 @@ minutes a corner on one core.
 | noise | en_nv (input-referred, OTA alone) |
 | settle | settle_ns, settle_pos_ns, settle_neg_ns |
 | clamp | rsense_mohm, knee_ua, clamp_ua, adapt_pos_ua, adapt_neg_ua, adapt_wrong_na, adapt_dead_na, adapt_asym_pct, rise_ns (blocks alone, from the schematic) |
+| steer | push_clamp_ua, iclamp_v, steer_return, steer_ugb_mhz, steer_pm_deg, iq_steer_ua, steer_start_ns, push_wake_low_ua, push_wake_high_ua (the steering loop with the mirrors and one output stage, blocks alone, from the schematic; a Tian probe in the replica's gate line) |
 | held | boost_supply_ua, held_vocm_mv, held_vcmfb_mv, quiet_vcmfb_mv, quiet_overshoot_pct, held_overshoot_pct, held_step_mv (both mirrors held at the clamp) |
 | startup | vocm_end_mv, vod_end_mv |
 | hd3 (outside CI, `records/hd3.toml`) | hd3_dbc, hd2_dbc, hd5_dbc, hd7_dbc, gain_db, hd3_half_dbc, hd3_shift_db |
-| model | settle_error_pct, settle_model_rise_ns, settle_model_fall_ns, settle_transistor_rise_ns, settle_transistor_fall_ns, hd3_dbc, peak_ma (model), peak_transistor_ma, peak_error_pct, dc_gain_db (model, with the network's load), gbw_mhz, clamp_ua (push at the clamp), dead_zone_mv, offset_mv, noise_1mhz_nv (model's fit) |
+| model | settle_error_pct, settle_model_rise_ns, settle_model_fall_ns, settle_transistor_rise_ns, settle_transistor_fall_ns, overshoot_transistor_pct, overshoot_model_pct, overshoot_error_pct, hd3_dbc, peak_ma (model), peak_transistor_ma, peak_error_pct, dc_gain_db (model, with the network's load), gbw_mhz, clamp_ua (push at the clamp), dead_zone_mv, offset_mv, noise_1mhz_nv (model's fit) |
 
 ### Loop figures
 
