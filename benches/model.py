@@ -169,14 +169,15 @@ cloadn outn 0 2p"""
     return np.real(vector(plots, 0, "frequency")), np.abs(vector(plots, 0, "inoise_spectrum"))
 
 
-def transistor_steps(sim):
-    body = FIXTURE.format(vcm_ac="") + """vsp sp 0 pulse(-0.1 0.3 1.5u 1n 1n 1.5u 10u)
-vsn sn 0 pulse(0.3 -0.1 1.5u 1n 1n 1.5u 10u)
+def transistor_step(sim, name, low, high):
+    """The closed loop's response to steps of each source between low and high, in opposite phase."""
+    body = FIXTURE.format(vcm_ac="") + f"""vsp sp 0 pulse({low:g} {high:g} 1.5u 1n 1n 1.5u 10u)
+vsn sn 0 pulse({high:g} {low:g} 1.5u 1n 1n 1.5u 10u)
 """ + NETWORK + ".options method=gear reltol=1e-5"
     plots = sim.run(
-        "step", body,
+        name, body,
         "save v(sp) v(sn) v(outp) v(outn)\ntran 0.2n 4.5u 1u 0.2n\nlet vid = v(sp) - v(sn)\n"
-        "let vod = v(outp) - v(outn)\nwrite step.raw vid vod",
+        f"let vod = v(outp) - v(outn)\nwrite {name}.raw vid vod",
     )
     return vector(plots, 0, "time"), vector(plots, 0, "vid"), vector(plots, 0, "vod")
 
@@ -185,15 +186,8 @@ def transistor_records(sim):
     """A small step, inside the dead zone, and a 1.0 V step, larger than the judged one, for the step fit."""
     records = []
     for name, low, high in (("small_step", 0.09, 0.11), ("large_step", -0.15, 0.35)):
-        body = FIXTURE.format(vcm_ac="") + f"""vsp sp 0 pulse({low:g} {high:g} 1.5u 1n 1n 1.5u 10u)
-vsn sn 0 pulse({high:g} {low:g} 1.5u 1n 1n 1.5u 10u)
-""" + NETWORK + ".options method=gear reltol=1e-5"
-        plots = sim.run(
-            name, body,
-            f"save v(sp) v(sn) v(outp) v(outn)\ntran 0.2n 4.5u 1u 0.2n\nlet vid = v(sp) - v(sn)\n"
-            f"let vod = v(outp) - v(outn)\nwrite {name}.raw vid vod",
-        )
-        records.append((2 * (high - low), vector(plots, 0, "time"), vector(plots, 0, "vod")))
+        time, _, vod = transistor_step(sim, name, low, high)
+        records.append((2 * (high - low), time, vod))
     return records
 
 
@@ -428,7 +422,7 @@ def compare(sim, m):
     figures = {}
 
     # the same steps, transistors and model
-    t_time, t_vid, t_vod = transistor_steps(sim)
+    t_time, t_vid, t_vod = transistor_step(sim, "step", -0.1, 0.3)
     m_time, m_vid, m_vod = model_steps(m)
     np.savetxt(sim.folder / "model_step.txt", np.column_stack([m_time, m_vid, m_vod]), header="time vid vod")
     transistor_ns = {sign: ts * 1e9 for sign, ts in measure.settling_by_sign(t_time, t_vid, t_vod).items()}
@@ -439,14 +433,9 @@ def compare(sim, m):
     figures["settle_transistor_rise_ns"] = transistor_ns[1]
     figures["settle_transistor_fall_ns"] = transistor_ns[-1]
 
-    # first overshoot of each step, in % of the step, transistors and model
-    for name, time, vid, vod in (("transistor", t_time, t_vid, t_vod), ("model", m_time, m_vid, m_vod)):
-        found = measure.steps(time, vid)
-        passes = []
-        for before, (t0, t1) in measure.step_windows(time, found):
-            _, initial, final = measure.inverting_levels(time, vid, vod, before, t0, t1)
-            passes.append(measure.first_overshoot(time, vod, t0, t1, initial, final))
-        figures[f"overshoot_{name}_pct"] = 100 * max(passes)
+    # first overshoot of the steps, in % of the step, transistors and model
+    figures["overshoot_transistor_pct"] = 100 * measure.first_overshoot_of_steps(t_time, t_vid, t_vod)
+    figures["overshoot_model_pct"] = 100 * measure.first_overshoot_of_steps(m_time, m_vid, m_vod)
     figures["overshoot_error_pct"] = abs(figures["overshoot_model_pct"] - figures["overshoot_transistor_pct"])
 
     # distortion, with a check that doubling the record does not move it

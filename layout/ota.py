@@ -221,7 +221,7 @@ RZ = (1, 24)             # nulling rppd w, l (um)
 RSENSE = (0.5, 497, 13)  # sense rhigh w, total l (um), bends
 CSENSE = 15              # bypass cmim side (um)
 DEGEN = (0.5, 20)        # replica source rppd w, l (um)
-STEER_CC = 22             # steering Miller cmim side (um)
+STEER_CC = 22            # steering Miller cmim side (um)
 STEER_RZ = (0.5, 11)     # steering zero rhigh w, l (um)
 RATE = 5.2               # replica release cmim side (um)
 

@@ -624,6 +624,17 @@ def test_settling_by_sign_keeps_each_sign_apart(first):
     assert found[-first] == pytest.approx(taus[-first] * np.log(200.0), rel=1e-3)
 
 
+def test_first_overshoot_of_steps_takes_the_larger_step():
+    from kudzu.measure import first_overshoot_of_steps
+
+    # an inverting loop that passes its final level by 2 % after the first edge and by 5 % after the second
+    time = np.linspace(0.0, 3e-6, 30001)
+    vin = np.where(time < 1e-6, -0.4, np.where(time < 2e-6, 0.4, -0.4))
+    vout = np.interp(time, [0, 1e-6, 1.05e-6, 1.1e-6, 2e-6, 2.05e-6, 2.1e-6, 3e-6],
+                     [0.4, 0.4, -0.416, -0.4, -0.4, 0.44, 0.4, 0.4])
+    assert first_overshoot_of_steps(time, vin, vout) == pytest.approx(0.05, rel=1e-6)
+
+
 def test_inverting_settling_refuses_an_output_that_moves_the_wrong_way():
     from kudzu.measure import inverting_settling
 

@@ -496,6 +496,19 @@ def settling_by_sign(time, vin, vout, tolerance=0.005) -> dict[int, float]:
     return result
 
 
+def first_overshoot_of_steps(time, vin, vout) -> float:
+    """Largest first overshoot of an inverting loop's output over the input's steps, as a part of the step.
+
+    Each step's levels are those of inverting_levels, and its overshoot that of first_overshoot.
+    """
+    found = steps(time, vin)
+    passes = []
+    for before, (t0, t1) in step_windows(time, found):
+        _, initial, final = inverting_levels(time, vin, vout, before, t0, t1)
+        passes.append(first_overshoot(time, vout, t0, t1, initial, final))
+    return max(passes)
+
+
 def _dwell_weights(t: np.ndarray) -> np.ndarray:
     dt = np.diff(t)
     weights = np.zeros(t.size)
