@@ -4,14 +4,14 @@ kudzu-tail OTA
 kudzu-tail is a fully differential two-stage Miller OTA for the active-RC
 baseband filter of a low-power receiver, drawn in the 1.2 V ``sg13_lv``
 devices of IHP SG13G2. On its extracted layout (``make signoff``, the run named
-under Performance) it idles at 0.445 mW at 1.2 V and 27 C with an untrimmed
-input offset of 4.9 mV (3 sigma). While a blocker drives a large error across
-its inputs, a replica of the input pair steers current through one
-scaling-and-clamping current mirror for each sign of the error. That mirror
-pushes current into the output that must rise, sinks as much from the other,
-helps the first stage and boosts the input tail, and clamps at a level set
-by the reference current, so the supply current stays bounded during an
-overload.
+under Performance) it idles at 0.446 mW at 1.2 V and 27 C with an untrimmed
+input offset of 5.7 mV (3 sigma of 50 samples). While a blocker drives a
+large error across its inputs, a replica of the input pair steers current
+through one scaling-and-clamping current mirror for each sign of the error.
+That mirror pushes current into the output that must rise, sinks as much from
+the other, helps the first stage and boosts the input tail, and clamps at a
+level set by the reference current, so the supply current stays bounded
+during an overload.
 
 You use the block as the amplifier of a unity-gain inverting stage with
 20 kOhm resistors and 2 pF loads. This datasheet gives its ports and
@@ -85,7 +85,7 @@ at every corner on the extracted layout.
 The boost needs no setting. It starts once the error across the pins passes
 its dead zone (92 to 118 mV over the corners, fitted to the ``model`` bench's DC run
 on the extracted layout). The clamp-steering loop sets the clamp so that the
-push into a rising output at the clamp is 250 uA at tt and 230 to 269 uA over
+push into a rising output at the clamp is 248 uA at tt and 230 to 269 uA over
 the corners (``steer``, blocks alone). Its gate is held at ``vss`` while ``en``
 is low, so the first burst after a wake can only be boosted less, and it
 reaches its final value 320 to 561 ns after ``en`` rises.
@@ -107,10 +107,13 @@ corner) or "schematic, blocks alone". "bench" names the bench of
 
 Rows marked as missed are listed, with their best figures and the attempts
 made, in ``signoff/pending`` and ``doc/design_notes.rst``: the slew ratio
-(2.65 x at ss_cold against 3 x), the boost onset and the boosted
-settling against the tied loop's. The noise row is a stretch goal and is
-missed at three corners; the input diodes of the two boost mirrors are its
-largest contributors.
+(2.40 x at ss_cold against 3 x), the boosted settling against the tied loop's
+at ff_hot and the model's first overshoot. The noise row is a stretch goal and
+is missed at four corners. It is met only at ss_cold, where the extracted
+layout reads 18.94 nV/rtHz at 1 MHz, against 28.5 to 43.3 nV/rtHz at the
+other four (``noise``). A run with per-device contributions at tt, made before
+the boost was rebuilt, found the input diodes of the two boost mirrors the
+largest contributors; it has not been repeated on the present circuit.
 
 Large steps
 ~~~~~~~~~~~
@@ -118,10 +121,11 @@ Large steps
 The ``slew`` bench steps the unity-gain loop by 0.8 V differential in both
 signs, once with the boost working and once with both mirror inputs tied off.
 The specification's slew figure is the largest slope over any 5 % of the
-step. Read it beside the averaged slope from 10 % to 90 % of the step and
-beside the overshoot: while the boost arrives late, its steepest stretch is
-the burst that carries the output past its final value. Each figure is the
-worse of the two signs (``make signoff``, extracted layout).
+step. Because a short steep stretch would score there even if it carried the
+output past its final value, the bench prints beside it the averaged slope
+from 10 % to 90 % of the step, the overshoot and the 0.5 % settling time of
+each loop. Each figure is the worse of the two signs (``make signoff``,
+extracted layout).
 
 .. list-table::
    :header-rows: 1
@@ -131,48 +135,55 @@ worse of the two signs (``make signoff``, extracted layout).
      - 10 to 90 % ratio
      - overshoot, boosted (%)
      - overshoot, tied (%)
+     - settling, boosted over tied
    * - tt
-     - 4.63
-     - 2.94
-     - 33.5
-     - 0.0
+     - 4.37
+     - 4.31
+     - 7.01
+     - 0.00
+     - 0.855
    * - ss_cold
-     - 2.65
-     - 2.18
-     - 20.3
-     - 0.0
+     - 2.40
+     - 2.56
+     - 0.15
+     - 0.00
+     - 0.831
    * - ss_hot
-     - 4.14
-     - 2.61
-     - 25.6
-     - 0.0
+     - 3.77
+     - 3.46
+     - 1.79
+     - 0.00
+     - 0.880
    * - ff_cold
-     - 4.46
-     - 3.09
-     - 32.9
-     - 0.0
+     - 4.14
+     - 4.47
+     - 7.75
+     - 0.00
+     - 0.817
    * - ff_hot
-     - 6.44
-     - 3.42
-     - 43.9
-     - 0.7
+     - 4.57
+     - 3.82
+     - 8.35
+     - 0.49
+     - 1.069
 
-The boosted step overshoots at every corner, so in a filter the boost shortens
-the climb but not the settling (``boost_settle``, pending). The next revision
-of the boost addresses this.
+The boosted step overshoots by at most 8.35 % (ff_hot) and settles faster
+than the tied loop at every corner except ff_hot, where it takes 1.069 times
+as long (``boost_settle``, pending). The largest-slope ratio misses 3 x at
+ss_cold only (``slew_boost``, pending).
 
 Common-mode loop
 ~~~~~~~~~~~~~~~~
 
-The output common mode rests within 5.6 mV of ``vcm`` at every corner on the
+The output common mode rests within 4.5 mV of ``vcm`` at every corner on the
 extracted layout (``function``, under the 1 MHz tone). The loop's return
 ratio, measured by a Tian probe in the ``vcmfb`` line of the application, is
-325 (ff_hot) to 761 (ss_cold) at DC and at least 319 with ``vcm`` at 0.5 V or
-0.7 V, with 59.8 deg of margin or more (``loop``). Inside it, the positive
+282 (ff_hot) to 699 (ss_cold) at DC and at least 277 with ``vcm`` at 0.5 V or
+0.7 V, with 59.6 deg of margin or more (``loop``). Inside it, the positive
 loop that the network closes through the input common mode and the tail stays
-at or below 0.28 at the rest point, and reaches 0.89 at ss_cold with ``vcm``
+at or below 0.26 at the rest point, and reaches 0.85 at ss_cold with ``vcm``
 at 0.7 V, where the tail has least headroom. A 20 mV step on ``vcm`` moves the
-output common mode by 23.4 mV at most and leaves it within 1.5 mV of its final
+output common mode by 23.8 mV at most and leaves it within 1.5 mV of its final
 value 200 ns later (``cmstep``). The sense network sets that tail: its
 resistors carry about 26 fF at each end, which the bypass capacitors do not
 fully cover.
@@ -197,23 +208,23 @@ application (``loop``, extracted layout):
    * - tt
      - 154
      - 2.90 to 2.91
-     - 69.5 to 69.6
+     - 69.3
    * - ss_cold
      - 163 to 172
-     - 3.14 to 3.39
-     - 71.0 to 73.9
+     - 3.13 to 3.39
+     - 70.8 to 73.7
    * - ss_hot
      - 116 to 121
-     - 2.53 to 2.64
-     - 69.0 to 70.7
+     - 2.52 to 2.64
+     - 68.8 to 70.5
    * - ff_cold
      - 149
      - 3.21 to 3.22
-     - 70.7
+     - 70.4
    * - ff_hot
      - 125
      - 2.59 to 2.60
-     - 68.3
+     - 68.0
 
 Each range covers ``vcm`` at 0.5, 0.6 and 0.7 V. The rows ask for a return
 ratio of at least 10 and 45 deg of margin, with 60 deg as the target.
@@ -232,20 +243,20 @@ outside the supply):
    * - corner
      - supply current with ``en`` low (uA)
    * - tt
-     - 0.066
+     - 0.047
    * - ss_cold
-     - 0.037
+     - 0.014
    * - ss_hot
-     - 0.096
+     - 0.092
    * - ff_cold
-     - 0.053
+     - 0.023
    * - ff_hot
-     - 0.579
+     - 0.653
 
 After ``en`` has been low for 2 us and rises, with a 0.1 V differential
-input held throughout, the output common mode stays within 9.9 mV of ``vcm``
+input held throughout, the output common mode stays within 10.8 mV of ``vcm``
 from 1.0 to 1.5 us later at every corner (worst at ss_hot), and the
-differential output is within 0.031 mV of its rest of about -100 mV 1 us
+differential output is within 0.004 mV of its rest of about -100 mV 1 us
 after the edge (``cmstep``).
 
 Behavioural model
@@ -418,13 +429,16 @@ regulation's devices were redrawn. It comes from differences between the
 drawn halves: the same bench on the schematic at tt gives HD2 of -232 dBc.
 The symmetric model has none.
 
-The model's peak supply current under the 1.6 Vpp overload, the idle current
-plus one sign's push at the clamp with the overshoot measured in the held
-step, is 0.790 mA at ff_hot against 0.761 mA on the transistors (3.9 %). The
-bench runs the ``overload`` bench's 1.6 Vpp burst on the transistors itself at
-the same corner, because benches share no results; the ``overload`` bench
-gives the same 0.761 mA. The model holds the push at its clamp, while in the
-circuit the release cuts it below the clamp during the burst. With the steering
+The overload of the ``overload`` bench, which every overload figure in this
+datasheet comes from, is a 1.6 Vpp differential square at 1 MHz with 1 ns
+edges, five periods long, applied to the application's inputs. The model's
+peak supply current under it, the idle current plus one sign's push at the
+clamp with the overshoot measured in the held step, is 0.790 mA at ff_hot
+against 0.761 mA on the transistors (3.9 %). The bench runs the same square
+on the transistors itself at the same corner, because benches share no
+results; the ``overload`` bench gives the same 0.761 mA. The model holds the
+push at its clamp, while in the circuit the release cuts it below the clamp
+during the burst. With the steering
 amplifier's inputs swapped (the planted fault ``steer_swapped``) the clamp
 gate runs to a rail and the push at the clamp reads 0.4 to 3.6 uA, which the
 ``steer_push`` row catches in ``make signoff``.
@@ -455,7 +469,7 @@ pair's. Their sum of squares is compared with the 50 fixed-seed mismatch
 samples of the ``offset`` bench. The common-mode loads are the devices through
 which the common-mode feedback acts on the first stage; the common-mode
 amplifier itself moves only the common mode. In the last ``make signoff`` the
-sum reads 1.30 mV at tt against 1.56 mV from the samples, 17 % under; devices
+sum reads 1.32 mV at tt against 1.91 mV from the samples, 31 % under; devices
 outside the four groups, such as the output stages referred through the first
 stage's gain, are not in the sum.
 
@@ -469,14 +483,20 @@ The supply table lists every branch that draws from ``vdd``, at rest and with
 one sign's boost held at the clamp (inputs 0.5 V apart, first-stage outputs
 and outputs held at rest). During a burst only one sign is active at a time. The
 peak under a burst adds the line's overshoot of the clamp and the current
-that charges the loads at each edge: 0.761 mA at ff_hot (``overload``), where
-the release cuts each push below its clamp. The steering loop holds the push at
-the clamp at 230 to 269 uA over the corners (``steer``, blocks alone), while
+that charges the loads at each edge: 0.761 mA at ff_hot under the 1 MHz
+square of the ``overload`` bench, where the release cuts each push below its
+clamp. The steering loop holds the push at the clamp at 230 to 269 uA over
+the corners (``steer``, blocks alone), while
 each line's own clamp current spreads from 20.0 uA at ff_hot to 30.5 uA at
 ss_cold (``clamp``, blocks alone), because the loop steers the whole chain to
 the push. Its replica's mismatch spreads the push at the clamp over 172 to
-322 uA in 30 samples at ff_hot, and the peak reaches 0.817 mA in the worst of
-30 samples (``peak_samples``), 26 % under the 1.1 mA limit.
+322 uA in 30 samples at ff_hot, and the peak under the same square reaches
+0.817 mA in the worst of 30 samples (``peak_samples``), 26 % under the 1.1 mA
+limit for that square. The rows ``peak_current``, ``peak_samples`` and
+``burst_cm`` are judged under that square alone. A faster overload of the
+same amplitude draws a higher peak and moves the output common mode further;
+no bench of this project runs one, so these margins hold for the square
+only.
 
 Curves
 ------

@@ -1296,7 +1296,7 @@ rework") in parentheses.
 
 The push mirror reaches its 50 % point 6.2 ns (ss_cold) and 7.0 ns (ff_hot)
 after the edge, against 10.2 and 8.7 ns before, and the supply current reaches
-90 % of its boost 6.6 to 8.8 ns after the edge (``boost_onset``, every corner).
+90 % of its boost 5.2 to 8.8 ns after the edge (``boost_onset``, every corner).
 From the pin error's 50 % point, about 1.6 ns after the edge, that is about
 4.5 to 5.4 ns to the push mirror's 50 % point against the 3 ns budget. The
 subtractor and the mirror input now take 1.8 and 1.7 to 2.1 ns, the line 1.5
@@ -1316,7 +1316,7 @@ but three: ``slew_boost`` 2.40 x at ss_cold (3.77 x at ss_hot),
 ``model_overshoot`` 7.6 % at ff_cold, all three in ``signoff/pending``. The
 boosted step overshoots by 0.15 % (ss_cold) to 8.35 % (ff_hot), against
 20.3 to 43.9 % before, under the new ``step_overshoot`` row of 10 %. The boost
-reaches 90 % 6.6 to 8.8 ns after the edge (``boost_onset`` met, against 8.7
+reaches 90 % 5.2 to 8.8 ns after the edge (``boost_onset`` met, against 8.7
 to 13.4 ns). The peak supply under the 1.6 Vpp burst fell from 0.957 to
 0.761 mA at ff_hot and from 1.023 to 0.817 mA over 30 samples, because the
 release now cuts the push below its clamp. The held common mode over 30

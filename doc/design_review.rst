@@ -250,11 +250,10 @@ outside CI on patched copies and are not repeated by CI.
        with an instant boost.
      - high
      - Steered boost with an equal sink; a small tail boost.
-     - ``slew`` (extracted, last ``make signoff``): 2.65 x at ss_cold and
-       4.14 x at ss_hot (2.84 x at ss_cold before the pre-bias stack was
-       shortened, 2.75 x before the input tail was regulated);
-       ``slew_boost`` stays pending with three recorded attempts.
-       ``overload`` at ff_hot: 0.957 mA.
+     - ``slew`` (extracted, last ``make signoff``): 2.40 x at ss_cold and
+       3.77 x at ss_hot (best 2.84 x at ss_cold, before the boost was
+       rebuilt); ``slew_boost`` stays pending with six recorded attempts.
+       ``overload`` (1 MHz square) at ff_hot: 0.761 mA.
    * - S1
      - A held tail boost of six times raises gm1 about 3.6 times and leaves
        the loop near 28 deg.
@@ -378,7 +377,7 @@ stay in ``signoff/pending``. In the last column, runs named ``extracted`` are
        "Subtractor held near its rectifier's turn-on" to "Results of the
        rebuilt boost").
      - ``slew`` (extracted, last ``make signoff``): overshoot 0.15 %
-       (ss_cold) to 8.35 % (ff_hot); ``boost_onset`` met, 6.6 to 8.8 ns;
+       (ss_cold) to 8.35 % (ff_hot); ``boost_onset`` met, 5.2 to 8.8 ns;
        ``boost_settle`` 0.82 to 1.07, missed at ff_hot and pending with
        ``slew_boost`` (2.40 x at ss_cold).
    * - G2
@@ -389,8 +388,8 @@ stay in ``signoff/pending``. In the last column, runs named ``extracted`` are
        averaged 10 to 90 % slope, their ratio and each loop's overshoot, with
        tests on a known ramp, on an exponential (tau ln 9) and on steps that
        overshoot.
-     - ``slew`` (extracted, last ``make signoff``): ``ratio_1090`` 2.18
-       (ss_cold) to 3.42 (ff_hot) against ``ratio`` 2.65 to 6.44; the
+     - ``slew`` (extracted, last ``make signoff``): ``ratio_1090`` 2.56
+       (ss_cold) to 4.47 (ff_cold) against ``ratio`` 2.40 to 4.57; the
        datasheet tables both.
    * - G3
      - At ff_hot the common-mode loop's return ratio is about -3 at DC, a
@@ -403,12 +402,12 @@ stay in ``signoff/pending``. In the last column, runs named ``extracted`` are
        and a Tian probe in the ``vcmfb`` line of the application
        (Design notes, from "Common-mode loop held by a right-half-plane pole"
        to "Held boost pulled the output common mode to 456 mV").
-     - ``loop`` (extracted, last ``make signoff``): ``cm_dc_gain`` 325
-       (ff_hot) to 761 (ss_cold), and at least 319 with ``vcm`` at 0.5 V or
-       0.7 V; the positive loop at most 0.28 at the rest point and 0.89 at
-       ss_cold with ``vcm`` at 0.7 V; ``pm_cm`` 60.1 deg (ff_hot). ``cmstep``:
-       largest move after a 20 mV step 23.4 mV, error after 200 ns 1.42 mV,
-       wake at most 9.9 mV from ``vcm`` over its window (ss_hot).
+     - ``loop`` (extracted, last ``make signoff``): ``cm_dc_gain`` 282
+       (ff_hot) to 699 (ss_cold), and at least 277 with ``vcm`` at 0.5 V or
+       0.7 V; the positive loop at most 0.26 at the rest point and 0.85 at
+       ss_cold with ``vcm`` at 0.7 V; ``pm_cm`` 59.9 deg (ff_hot). ``cmstep``:
+       largest move after a 20 mV step 23.8 mV, error after 200 ns 1.48 mV,
+       wake at most 10.8 mV from ``vcm`` over its window (ss_hot).
    * - G4
      - With ``en`` low the supply draws 4.9 uA at ff_hot while README and
        datasheet say below 1 uA, and the row is judged at tt only.
@@ -524,9 +523,10 @@ extracted layout.
        regulation with 25 deg of margin"). Rows ``tail_return`` and
        ``tail_pm`` at ``vcm`` of 0.5, 0.6 and 0.7 V.
      - ``loop`` (extracted, last ``make signoff``): ``tail_return`` 116 to
-       172, crossover 2.5 to 3.4 MHz, ``tail_pm`` 68.3 (ff_hot) to 73.9 deg
+       172, crossover 2.5 to 3.4 MHz, ``tail_pm`` 68.0 (ff_hot) to 73.7 deg
        over the corners and ``vcm`` levels. A 50 mV step of both sources
-       (scratch, extracted netlist of that run, every corner): one excursion
+       (scratch, extracted netlist of the layout before the boost was
+       rebuilt, every corner): one excursion
        of tg with an undershoot of at most 0.01 mV, and a rebound of the
        output common mode of 0.09 to 0.20 of its first excursion, against
        0.52 a half-cycle at 4.3 MHz on the landed layout (ff_hot).
@@ -541,8 +541,8 @@ extracted layout.
        common mode from ``vcm`` over 1.0 to 1.5 us after ``en`` rises. The
        limits are unchanged.
      - ``cmstep`` (extracted, last ``make signoff``): ``wake_rest_mv`` -99.4
-       to -99.7 mV, ``wake_dm`` 0.0002 to 0.031 mV, ``wake_cm`` 3.3 to
-       9.9 mV.
+       to -99.7 mV, ``wake_dm`` 0.0024 to 0.0039 mV, ``wake_cm`` 2.0 to
+       10.8 mV.
    * - C3
      - The quiescent room at the 30-sample worst is 17.5 uA, not 32.5 uA,
        so the steering loop cannot be added beside the clamp replica.
@@ -579,3 +579,22 @@ extracted layout.
      - ``held`` (extracted, last ``make signoff``): 585.9 to 658.7 mV over
        the corners; ``held_cm_samples`` 572.4 mV at the lowest of 30 samples
        at ff_hot.
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and its figure
+   * - D1
+     - Hand-kept tables described the circuit before the boost was rebuilt,
+       and the overload figures named no waveform.
+     - medium
+     - Refilled from the last ``make signoff``; the 1 MHz square is named.
+     - Read against that run's logs.

@@ -29,7 +29,7 @@ the project the same way.
 
 <!-- results: written by scripts/results.py --readme from the last make signoff; do not edit -->
 
-Run: `make signoff` (signoff 1.6c, verdict OPEN), finished 2026-12-26 04:15 UTC.
+Run: `make signoff` (signoff 1.6c, verdict OPEN), finished 2026-12-26 12:00 UTC.
 
 | row | limit | worst | corner | source | bench |
 |---|---|---|---|---|---|
@@ -94,7 +94,7 @@ What is not met or not built is listed in `signoff/pending`, which CI prints.
 | `ota_steer` | the clamp steering loop: an eighth-scale replica of one push chain at its clamp, draining at `vcm`, compared with 3.0 uA from `vbn` by an integrating amplifier that sets the clamp gate `iclamp`, which is held at `vss` while `en` is low |
 
 The replica pairs sense the error at the pins. While `inp` - `inn` is above
-the dead zone (92 to 113 mV over the corners, fitted to the `model` bench's DC run
+the dead zone (92 to 118 mV over the corners, fitted to the `model` bench's DC run
 on the extracted layout with the outputs held), the positive subtractor
 draws current from `adapt_p`, and its mirror raises `vboost_p`. That line
 pushes current into `outp`, sinks an equal current from `outn`, pulls the
@@ -103,12 +103,12 @@ input tail. The negative sign does the same the other way round. The push and
 the sink are equal, so a boost carries no common mode. Each mirror scales its
 input until the series device of the complementary branch saturates, which
 clamps the line. The steering loop sets the clamp gate so that the push at
-the clamp is 250 uA at tt and within 10 % of it at every corner. The falling
-output draws current through a 40 fF capacitor out of a PMOS diode, whose 1:3
-copy feeds the pushing sign's subtractor, which releases the boost before the
-pins, lagging the outputs through the input pole, show the error closing. A
-rising output only turns that diode off, so the release never fires the
-other sign.
+the clamp is 248 uA at tt and 230 to 269 uA over the corners (blocks alone).
+The falling output draws current through a 40 fF capacitor out of a PMOS
+diode, whose 1:3 copy feeds the pushing sign's subtractor, which releases
+the boost before the pins, lagging the outputs through the input pole, show
+the error closing. A rising output only turns that diode off, so the release
+never fires the other sign.
 
 The common-mode loop senses the outputs through the rhigh resistors of
 `ota_cmsense`, compares `sense` with `vcm` in `ota_cmfb`, and steers the
@@ -570,16 +570,13 @@ the worse of the two signs.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| sr_vus, sr_static_vus (V/us) | 192.2, 41.5 | 146.4, 55.1 | 146.5, 35.4 | 221.2, 49.7 | 205.9, 32.0 |
-| ratio | 4.63 | 2.65 | 4.14 | 4.46 | 6.44 |
-| slope_boost_vus, slope_tied_vus (V/us) | 76.1, 25.9 | 61.1, 28.1 | 59.8, 22.9 | 91.2, 29.5 | 86.1, 25.2 |
-| ratio_1090 | 2.94 | 2.18 | 2.61 | 3.09 | 3.42 |
-| overshoot_boost_pct, overshoot_tied_pct | 33.5, 0.0 | 20.3, 0.0 | 25.6, 0.0 | 32.9, 0.0 | 43.9, 0.7 |
-
-The boosted step overshoots by a fifth (ss_cold) to nearly half (ff_hot) of
-the step at every corner. Where the largest-slope ratio exceeds ratio_1090,
-the working loop's steepest 5 % lies in the burst that carries the output
-past its final value.
+| sr_vus, sr_static_vus (V/us) | 174.6, 39.9 | 128.1, 53.3 | 129.1, 34.2 | 197.6, 47.8 | 140.7, 30.8 |
+| ratio | 4.37 | 2.40 | 3.77 | 4.14 | 4.57 |
+| slope_boost_vus, slope_tied_vus (V/us) | 111.5, 25.9 | 72.1, 28.1 | 79.2, 22.9 | 132.1, 29.5 | 96.3, 25.2 |
+| ratio_1090 | 4.31 | 2.56 | 3.46 | 4.47 | 3.82 |
+| overshoot_boost_pct, overshoot_tied_pct | 7.01, 0.00 | 0.15, 0.00 | 1.79, 0.00 | 7.75, 0.00 | 8.35, 0.49 |
+| settle_boost_ns, settle_tied_ns | 43.4, 50.8 | 44.0, 53.0 | 52.9, 60.0 | 35.1, 43.0 | 39.7, 37.2 |
+| settle_ratio | 0.855 | 0.831 | 0.880 | 0.817 | 1.069 |
 
 Settling follows the rule of the `settle` bench. The final value is the
 output's level over the step's window and the ideal step is minus the input
