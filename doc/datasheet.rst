@@ -429,8 +429,8 @@ regulation's devices were redrawn. It comes from differences between the
 drawn halves: the same bench on the schematic at tt gives HD2 of -232 dBc.
 The symmetric model has none.
 
-The overload of the ``overload`` bench, which every overload figure in this
-datasheet comes from, is a 1.6 Vpp differential square at 1 MHz with 1 ns
+Every overload figure in this datasheet is taken under one waveform, that of
+the ``overload`` bench: a 1.6 Vpp differential square at 1 MHz with 1 ns
 edges, five periods long, applied to the application's inputs. The model's
 peak supply current under it, the idle current plus one sign's push at the
 clamp with the overshoot measured in the held step, is 0.790 mA at ff_hot
